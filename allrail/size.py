@@ -1,0 +1,357 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from allrail import gmid
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "netlist"
+
+
+@dataclass(frozen=True)
+class Sized:
+    netlist: str
+    instance: str
+    kind: str
+    current_ua: float
+    gm_id: float
+    length_um: float
+    fingers: int
+    reason: str
+    scale: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Fixed:
+    netlist: str
+    instance: str
+    kind: str
+    width_um: float
+    length_um: float
+    fingers: int
+    reason: str
+
+
+@dataclass(frozen=True)
+class Chain:
+    input_device: str
+    cc1_pf: float
+    cc2_pf: float
+    cgd_output_ff: float
+
+
+# device table, fast mode currents at tt
+DEVICES = (
+    Sized("allrail_input.spice", "xmn1", "nmos", 15, 18, 1.5, 10,
+          "nmos input pair, moderate inversion for gm per current and offset"),
+    Sized("allrail_input.spice", "xmp1", "pmos", 15, 18, 1.0, 24,
+          "pmos input pair, same gm/ID as the nmos pair to keep gm flat over VCM"),
+    Sized("allrail_input.spice", "xmn5", "nmos", 36, 5, 2.0, 2,
+          "bottom mirror, strong inversion for low offset and noise contribution"),
+    Fixed("allrail_input.spice", "xms1", "nmos", 2.0, 0.45, 1,
+          "mode switch, carries no signal current when closed"),
+)
+
+# unity-gain frequency chain
+CHAIN = Chain(input_device="xmn1", cc1_pf=1.1, cc2_pf=1.1, cgd_output_ff=65)
+
+CHAIN_CORNER = "ss_hot"
+PTAT_FACTOR = 398 / 300
+RPPD_WORST = 1.123
+CMIM_WORST = 1.10
+DOUBLET_LOSS = 0.05
+FOLLOWER_LOSS = 0.13
+UGF_MIN_MHZ = 11.5
+
+GRID_UM = 0.005
+FINGER_WIDTH_UM = (0.3, 10.0)
+WIDTH_TOLERANCE = 0.05
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    subckt: str
+    model: str
+    parameters: dict
+    line: int
+
+
+def spice_value(text):
+    match = NUMBER.fullmatch(text.strip())
+    if match is None:
+        raise ValueError(f"cannot read {text!r} as a number")
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split(";", 1)[0]
+        line = re.split(r"(?:^|\s)\$", line, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number} continues nothing")
+            lines[-1][1] += " " + stripped[1:]
+        else:
+            lines.append([number, stripped])
+    return lines
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} is missing")
+    instances = {}
+    subckt = ""
+    control = False
+    for number, line in logical_lines(path.read_text()):
+        line = re.sub(r"\s*=\s*", "=", line)
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head in (".control", ".endc"):
+            control = head == ".control"
+            continue
+        if control:
+            continue
+        if head == ".subckt":
+            subckt = tokens[1].lower() if len(tokens) > 1 else ""
+            continue
+        if head == ".ends":
+            subckt = ""
+            continue
+        if not head.startswith("x"):
+            continue
+        positional = [token for token in tokens if "=" not in token]
+        parameters = {}
+        for token in tokens:
+            if "=" in token:
+                key, value = token.split("=", 1)
+                parameters[key.lower()] = value
+        instance = Instance(head, subckt, positional[-1].lower(), parameters, number)
+        instances.setdefault(head, []).append(instance)
+    return instances
+
+
+def instance_geometry(instance, path):
+    def number(key, default=None):
+        if key not in instance.parameters:
+            if default is None:
+                raise NetlistError(f"{instance.name} in {path} line {instance.line} has no {key}")
+            return default
+        try:
+            return spice_value(instance.parameters[key])
+        except ValueError:
+            raise NetlistError(f"{instance.name} in {path} line {instance.line}: "
+                               f"{key}={instance.parameters[key]} is not a plain number")
+
+    fingers = number("ng", 1)
+    multiplier = number("m", 1)
+    if fingers != int(fingers) or fingers < 1:
+        raise NetlistError(f"{instance.name} in {path}: ng={fingers:g} is not a whole number")
+    if multiplier != 1:
+        raise NetlistError(f"{instance.name} in {path}: m={multiplier:g} is not supported, draw it with ng")
+    return number("w") * 1e6, number("l") * 1e6, int(fingers)
+
+
+def find_instance(netlists, device, cache):
+    path = Path(netlists) / device.netlist
+    if path not in cache:
+        cache[path] = read_netlist(path)
+    found = cache[path].get(device.instance.lower(), [])
+    if not found:
+        raise NetlistError(f"{device.instance} is missing from {path}")
+    if len(found) > 1:
+        places = ", ".join(f"line {item.line}" for item in found)
+        raise NetlistError(f"{device.instance} appears more than once in {path} ({places})")
+    instance = found[0]
+    if instance.model != MODELS[device.kind]:
+        raise NetlistError(f"{device.instance} in {path} is a {instance.model}, "
+                           f"the table gives {MODELS[device.kind]}")
+    return instance_geometry(instance, path)
+
+
+def grid_width(width_um, fingers):
+    finger = round(width_um / fingers / GRID_UM) * GRID_UM
+    return round(finger * fingers, 6), round(finger, 6)
+
+
+def sized_width(device, tables):
+    density = gmid.density_for_gmid("tt", device.kind, device.length_um, device.gm_id, tables)
+    return density, grid_width(device.current_ua * 1e-6 / density * 1e6, device.fingers)
+
+
+def compare(device, width_um, netlists, cache, failures):
+    try:
+        net_width, net_length, net_fingers = find_instance(netlists, device, cache)
+    except NetlistError as error:
+        failures.append(str(error))
+        return None
+    if abs(net_width - width_um) > WIDTH_TOLERANCE * width_um:
+        failures.append(f"{device.instance}: netlist W {net_width:g} um is "
+                        f"{(net_width / width_um - 1):+.1%} from {width_um:g} um")
+    if abs(net_length - device.length_um) > GRID_UM / 10:
+        failures.append(f"{device.instance}: netlist L {net_length:g} um, table {device.length_um:g} um")
+    if net_fingers != device.fingers:
+        failures.append(f"{device.instance}: netlist ng {net_fingers}, table {device.fingers}")
+    return net_width
+
+
+def check_finger(device, finger_um, failures):
+    low, high = FINGER_WIDTH_UM
+    if not low <= finger_um <= high:
+        failures.append(f"{device.instance}: {finger_um:g} um per finger is outside "
+                        f"{low:g} to {high:g} um, change ng")
+
+
+def check_devices(devices, netlists, tables, corner_names, failures):
+    cache = {}
+    sized_rows, fixed_rows = [], []
+    for device in devices:
+        if device.kind not in MODELS:
+            failures.append(f"{device.instance}: unknown kind {device.kind!r}")
+            continue
+        if isinstance(device, Fixed):
+            width, finger = grid_width(device.width_um, device.fingers)
+            if abs(width - device.width_um) > 1e-6:
+                failures.append(f"{device.instance}: W {device.width_um:g} um is off the "
+                                f"{GRID_UM * 1000:g} nm grid per finger")
+            check_finger(device, finger, failures)
+            net_width = compare(device, device.width_um, netlists, cache, failures)
+            fixed_rows.append((device, net_width))
+            continue
+
+        unknown = set(device.scale) - set(corner_names)
+        if unknown:
+            failures.append(f"{device.instance}: scale names unknown corners {sorted(unknown)}")
+        try:
+            density, (width, finger) = sized_width(device, tables)
+        except (gmid.TableError, ValueError) as error:
+            failures.append(f"{device.instance}: {error}")
+            continue
+        check_finger(device, finger, failures)
+        reached = {}
+        for corner in corner_names:
+            current = device.current_ua * 1e-6 * device.scale.get(corner, 1.0)
+            try:
+                reached[corner] = gmid.gmid_at_density(corner, device.kind, device.length_um,
+                                                       current / (width * 1e-6), tables)
+            except (gmid.TableError, ValueError) as error:
+                failures.append(f"{device.instance} at {corner}: {error}")
+                reached[corner] = math.nan
+        net_width = compare(device, width, netlists, cache, failures)
+        sized_rows.append((device, density, width, finger, net_width, reached))
+    return sized_rows, fixed_rows
+
+
+def ugf_chain(chain, devices, tables):
+    device = next((item for item in devices
+                   if isinstance(item, Sized) and item.instance == chain.input_device), None)
+    if device is None:
+        raise gmid.TableError(f"input device {chain.input_device} is not a gm/ID row of the device table")
+    _, (width, _) = sized_width(device, tables)
+    current = device.current_ua * 1e-6 * PTAT_FACTOR / RPPD_WORST
+    density = current / (width * 1e-6)
+    gm_id = gmid.gmid_at_density(CHAIN_CORNER, device.kind, device.length_um, density, tables)
+    gm = gm_id * current
+    cc = (chain.cc1_pf + chain.cc2_pf) * 1e-12 * CMIM_WORST + chain.cgd_output_ff * 1e-15
+    ugf = gm / (2 * math.pi * cc)
+    after_doublet = ugf * (1 - DOUBLET_LOSS)
+    after_follower = after_doublet * (1 - FOLLOWER_LOSS)
+    steps = [
+        (f"{device.instance} current at {CHAIN_CORNER}", f"{current * 1e6:.3f} uA",
+         f"{device.current_ua:g} uA x {PTAT_FACTOR:.4f} / {RPPD_WORST}"),
+        (f"{device.instance} density at {CHAIN_CORNER}", f"{density:.4f} A/m", f"W {width:g} um"),
+        (f"{device.instance} gm/ID at {CHAIN_CORNER}", f"{gm_id:.3f} 1/V", "from the table"),
+        ("gm1", f"{gm * 1e6:.2f} uS", ""),
+        ("Cc", f"{cc * 1e12:.4f} pF",
+         f"({chain.cc1_pf:g} + {chain.cc2_pf:g}) pF x {CMIM_WORST} + {chain.cgd_output_ff:g} fF"),
+        ("gm1 / (2 pi Cc)", f"{ugf / 1e6:.3f} MHz", ""),
+        ("bottom-mirror doublet", f"{after_doublet / 1e6:.3f} MHz", f"-{DOUBLET_LOSS:.0%}"),
+        ("follower at the input range ends", f"{after_follower / 1e6:.3f} MHz", f"-{FOLLOWER_LOSS:.0%}"),
+    ]
+    return steps, after_follower / 1e6
+
+
+def report(sized_rows, fixed_rows, corner_names):
+    header = (f"{'device':<6} {'kind':<4} {'I uA':>6} {'gm/ID':>6} {'L um':>5} {'ng':>3} "
+              f"{'ID/W A/m':>9} {'W um':>9} {'W/ng':>6} {'net W':>9}  "
+              + " ".join(f"{name:>8}" for name in corner_names))
+    print("gm/ID devices, fast mode (gm/ID reached per corner at the tt density)")
+    print(header)
+    for device, density, width, finger, net_width, reached in sized_rows:
+        net = f"{net_width:9.3f}" if net_width is not None else f"{'-':>9}"
+        print(f"{device.instance:<6} {device.kind:<4} {device.current_ua:6g} {device.gm_id:6g} "
+              f"{device.length_um:5g} {device.fingers:3d} {density:9.4f} {width:9.3f} {finger:6.3f} {net}  "
+              + " ".join(f"{reached[name]:8.2f}" for name in corner_names))
+    for device, *_ in sized_rows:
+        print(f"  {device.instance}: {device.reason}")
+
+    print()
+    print("fixed devices")
+    print(f"{'device':<6} {'kind':<4} {'W um':>9} {'L um':>5} {'ng':>3} {'net W':>9}  reason")
+    for device, net_width in fixed_rows:
+        net = f"{net_width:9.3f}" if net_width is not None else f"{'-':>9}"
+        print(f"{device.instance:<6} {device.kind:<4} {device.width_um:9.3f} {device.length_um:5g} "
+              f"{device.fingers:3d} {net}  {device.reason}")
+
+
+def run(netlists=NETLISTS, tables=gmid.TABLES, devices=DEVICES, chain=CHAIN, limits=gmid.LIMITS):
+    failures = []
+    corner_names = [corner["name"] for corner in gmid.corners(limits)]
+    if CHAIN_CORNER not in corner_names:
+        failures.append(f"corner {CHAIN_CORNER} is not in {limits}")
+    sized_rows, fixed_rows = check_devices(devices, netlists, tables, corner_names, failures)
+    report(sized_rows, fixed_rows, corner_names)
+
+    print()
+    print(f"unity-gain frequency at {CHAIN_CORNER}, fast mode")
+    ugf_mhz = None
+    try:
+        steps, ugf_mhz = ugf_chain(chain, devices, tables)
+    except (gmid.TableError, ValueError) as error:
+        failures.append(f"unity-gain chain: {error}")
+    else:
+        for label, value, note in steps:
+            print(f"  {label:<36} {value:>14}  {note}")
+        if not ugf_mhz >= UGF_MIN_MHZ:
+            failures.append(f"unity-gain frequency {ugf_mhz:.3f} MHz is below {UGF_MIN_MHZ} MHz")
+    return failures, ugf_mhz
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m allrail.size")
+    parser.add_argument("--netlists", default=str(NETLISTS))
+    parser.add_argument("--tables", default=str(gmid.TABLES))
+    arguments = parser.parse_args(argv)
+    try:
+        failures, _ = run(Path(arguments.netlists), Path(arguments.tables))
+    except (OSError, KeyError, gmid.TableError) as error:
+        failures = [f"{type(error).__name__}: {error}"]
+    print()
+    if failures:
+        for failure in dict.fromkeys(failures):
+            print(f"FAIL {failure}")
+        return 1
+    print("size check passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+* cm: unity-gain loop gain over the input common-mode range
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* input and feedback through 1 kohm
+vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
+rinp src inp 1k
+vprobe out fb dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+vshift sh fb dc 0
+rinn sh inn 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+set op_plot = $curplot
+let pole_mhz = @n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[gm]/(2*pi*(@n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xsum.xmn4.nsg13_hv_nmos[cgg]))/1e6
+echo "mirror_pole_mhz = $&pole_mhz"
+setplot const
+let vdd_value = {$op_plot}.v(vdd)
+let vref_value = {$op_plot}.v(xdut.vref)
+destroy $op_plot
+
+* 50 mV steps below the takeover, 20 mV from there to the nmos end
+let fine_from = vref_value - 0.3
+let level = 0.1
+let top = vdd_value - 0.1 + 1e-6
+let count = 0
+while level < top
+  alter vcm dc = level
+  alter vshift dc = level - vdd_value/2
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 6 10 1g
+  set voltage_run = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 6 10 1g
+  set current_run = $curplot
+  let vv = {$voltage_run}.v(out)
+  let iv = {$voltage_run}.i(vprobe)
+  let vi = v(out)
+  let ii = i(vprobe)
+  let vcm_level = 0*vi + level
+  setplot const
+  let count = count + 1
+  setplot $current_run
+  wrdata held_{$&count}.txt vv iv vi ii vcm_level
+  setplot const
+  destroy $voltage_run
+  destroy $current_run
+  if level < fine_from
+    let level = level + 0.05
+  else
+    let level = level + 0.02
+  end
+end
+
+* true followers at both ends
+let level = 0.1
+let count = 0
+while count < 2
+  alter vcm dc = level
+  alter vshift dc = 0
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 6 10 1g
+  set voltage_run = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 6 10 1g
+  set current_run = $curplot
+  let vv = {$voltage_run}.v(out)
+  let iv = {$voltage_run}.i(vprobe)
+  let vi = v(out)
+  let ii = i(vprobe)
+  let vcm_level = 0*vi + level
+  setplot const
+  let count = count + 1
+  setplot $current_run
+  wrdata follower_{$&count}.txt vv iv vi ii vcm_level
+  setplot const
+  destroy $voltage_run
+  destroy $current_run
+  let level = vdd_value - 0.1
+end
+.endc
+.end

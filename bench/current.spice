@@ -1,0 +1,38 @@
+* current: supply current at three input levels, output held at mid-supply
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+.param low=0.1 high={vdd - 0.1} quarter={vdd/4}
+
+* supply ramps in 10 us, mode pin driven at vih or vil
+vsup vdd 0 pwl(0 0 10u {vdd})
+vfast fastsrc 0 pwl(0 0 10u {0.3*vdd + 0.4*vdd*fast})
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* input at 0.1 V, mid-supply and vdd - 0.1 V with the output held at mid-supply, then a
+* follower at a quarter of the supply and 50 mV above for the slope check
+vcm src 0 pwl(0 {low} 40u {low} 40.1u {vdd/2} 70u {vdd/2} 70.1u {high} 100u {high}
++ 100.1u {quarter} 115u {quarter} 115.1u {quarter + 0.05})
+rinp src inp 1k
+vshift sh out pwl(0 {low - vdd/2} 40u {low - vdd/2} 40.1u 0 70u 0 70.1u {high - vdd/2} 100u {high - vdd/2}
++ 100.1u 0)
+rinn sh inn 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vsup#branch v(src) v(out)
+tran 20n 130u 0 100n
+rusage tranpoints
+let supply_current = -vsup#branch
+let input = v(src)
+let output = v(out)
+wrdata current_wave.txt supply_current input output
+.endc
+.end

@@ -1,0 +1,74 @@
+* gain: open-loop dc gain over the output range by the unity-gain loop
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* input and feedback through 1 kohm, the level shift sets the output
+vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
+rinp src inp 1k
+vprobe out fb dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+vshift sh fb dc 0
+rinn sh inn 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+set op_plot = $curplot
+setplot const
+let vdd_value = {$op_plot}.v(vdd)
+destroy $op_plot
+
+* inputs at 0.1 V, mid-supply and vdd - 0.1 V, outputs at seven levels from 0.3 V to vdd - 0.3 V
+let inputs = vector(3)
+let inputs[0] = 0.1
+let inputs[1] = vdd_value/2
+let inputs[2] = vdd_value - 0.1
+let count = 0
+let input_index = 0
+while input_index < 3
+  let output_index = 0
+  while output_index < 7
+    let level_in = inputs[input_index]
+    let level_out = 0.3 + output_index*(vdd_value - 0.6)/6
+    alter vcm dc = level_in
+    alter vshift dc = level_in - level_out
+    alter vprobe acmag = 1
+    alter iprobe acmag = 0
+    ac dec 2 0.1 1
+    set voltage_run = $curplot
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 2 0.1 1
+    set current_run = $curplot
+    let vv = {$voltage_run}.v(out)
+    let iv = {$voltage_run}.i(vprobe)
+    let vi = v(out)
+    let ii = i(vprobe)
+    let input_level = 0*vi + level_in
+    let output_level = 0*vi + level_out
+    setplot const
+    let count = count + 1
+    setplot $current_run
+    wrdata gain_{$&count}.txt vv iv vi ii input_level output_level
+    setplot const
+    destroy $voltage_run
+    destroy $current_run
+    let output_index = output_index + 1
+  end
+  let input_index = input_index + 1
+end
+.endc
+.end

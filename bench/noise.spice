@@ -1,0 +1,30 @@
+* noise: input-referred noise of the follower from .noise
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* follower through 1 kohm, both resistors count
+vcm src 0 dc {0.1 + cm_position*(vdd - 0.2)} ac 1
+rinp src inp 1k
+rinn out inn 1k
+
+.control
+noise v(out) vcm dec 10 1k 10meg
+setplot noise1
+let en = inoise_spectrum
+meas noise en_100k find en at=100e3
+let en_100k_nv = en_100k*1e9
+echo "en_100k_nv = $&en_100k_nv"
+.endc
+.end

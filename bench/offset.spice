@@ -1,0 +1,49 @@
+* offset: follower input offset, one mismatch sample a run
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* follower through 1 kohm
+vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
+rinp src inp 1k
+rinn out inn 1k
+
+.control
+op
+set op_plot = $curplot
+setplot const
+let vdd_value = {$op_plot}.v(vdd)
+let level = {$op_plot}.v(src)
+let vos_input = {$op_plot}.v(src)
+let vos_output = {$op_plot}.v(out)
+destroy $op_plot
+
+* slope over 50 mV at a quarter of the supply, away from the load's return
+let slope_a = vdd_value/4
+alter vcm dc = slope_a
+op
+set op_plot = $curplot
+setplot const
+let out_a = {$op_plot}.v(out)
+destroy $op_plot
+alter vcm dc = slope_a + 0.05
+op
+set op_plot = $curplot
+setplot const
+let out_b = {$op_plot}.v(out)
+destroy $op_plot
+let slope_b = slope_a + 0.05
+echo "$&slope_a $&out_a $&slope_b $&out_b $&vos_input $&vos_output" > offset_points.txt
+.endc
+.end

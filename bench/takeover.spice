@@ -1,0 +1,61 @@
+* takeover: steering of the tail between the pairs over the input common mode
+.include netlist/allrail_core.spice
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier with its output held at mid-supply by a level shift that follows the input
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
+rinp src inp 1k
+eshift sh out src mid 1
+rinn sh inn 1k
+
+* the same core with vref at vdd keeps the whole tail in the pmos pair, so its current
+* shows where that pair stops conducting
+xbias_p vdd 0 fast tail_p top_p pcas_p ncas_p abp_p abn_p vref_p allrail_bias
+xcore_p vdd 0 inp_p inn_p out_p vdd tail_p top_p pcas_p ncas_p abp_p abn_p allrail_core
+cload_p out_p 0 10p
+rload_p out_p mid 20k
+rinp_p src inp_p 1k
+eshift_p sh_p out_p src mid 1
+rinn_p sh_p inn_p 1k
+
+* and with vref at vss the whole tail goes to the nmos pair
+xbias_n vdd 0 fast tail_n top_n pcas_n ncas_n abp_n abn_n vref_n allrail_bias
+xcore_n vdd 0 inp_n inn_n out_n 0 tail_n top_n pcas_n ncas_n abp_n abn_n allrail_core
+cload_n out_n 0 10p
+rload_n out_n mid 20k
+rinp_n src inp_n 1k
+eshift_n sh_n out_n src mid 1
+rinn_n sh_n inn_n 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+set op_plot = $curplot
+setplot const
+let top = {$op_plot}.v(vdd)
+destroy $op_plot
+save @n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids]
++ @n.xcore_p.xin.xmp1.nsg13_hv_pmos[ids] @n.xcore_p.xin.xmp2.nsg13_hv_pmos[ids]
++ @n.xcore_n.xin.xmn1.nsg13_hv_nmos[ids] @n.xcore_n.xin.xmn2.nsg13_hv_nmos[ids]
+dc vcm 0 $&top 0.005
+let pmos_pair = abs(@n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids])
+let nmos_pair = abs(@n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids])
+let steered = abs(@n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids])
+let pmos_alone = abs(@n.xcore_p.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xcore_p.xin.xmp2.nsg13_hv_pmos[ids])
+let nmos_alone = abs(@n.xcore_n.xin.xmn1.nsg13_hv_nmos[ids]) + abs(@n.xcore_n.xin.xmn2.nsg13_hv_nmos[ids])
+wrdata takeover_sweep.txt pmos_pair nmos_pair steered pmos_alone nmos_alone
+.endc
+.end

@@ -1,0 +1,24 @@
+* allrail input stage: complementary pairs with constant-gm tail steering
+.subckt allrail_input vdd vss inp inn vref ib_tail dn1 dn2 dp1 dp2
+
+* pmos tail, 1:4 from the tail line
+xmptd ib_tail ib_tail vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ line diode, long for tail output resistance
+xmpt ps ib_tail vdd vdd sg13_hv_pmos w=32u l=2u ng=4 $ 30 uA tail, vsd,sat near 0.2 V sets the top of the pmos range
+
+* pmos pair, wells at vdd
+* the well stays at vdd so that the body effect lifts vsg near the bottom rail and leaves the
+* summing node cfn room below the pair's source
+xmp1 dp1 inn ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ 15 uA at gm/id 18, 240 um2 for offset
+xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ matched to xmp1
+
+* comparison transistor
+xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ one pair device wide, so half the tail moves at vcm near vref
+
+* nmos tail mirror
+xmncd nc nc vss vss sg13_hv_nmos w=8u l=2u ng=1 $ takes the steered current
+xmnt ns nc vss vss sg13_hv_nmos w=9.6u l=2u ng=1 $ 1.2 ratio equalises gm of the two pairs at the rails
+
+* nmos pair
+xmn1 dn1 inn ns vss sg13_hv_nmos w=100u l=1.5u ng=10 $ 18 uA at gm/id 17, 150 um2 for offset
+xmn2 dn2 inp ns vss sg13_hv_nmos w=100u l=1.5u ng=10 $ matched to xmn1
+.ends
