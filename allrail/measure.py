@@ -248,6 +248,18 @@ def rejection_db(freq, transfer, at_hz):
     return float(-level)
 
 
+def spot_density(freq, density, at_hz):
+    """A noise density at one frequency, interpolated in log frequency and log density."""
+    freq = _frequencies(freq)
+    magnitude = _magnitudes(density, "density")
+    _same_length(freq, magnitude)
+    at_hz = _number(at_hz, "frequency")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(
+            f"{at_hz:g} Hz is outside the data ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
+    return float(np.exp(np.interp(math.log(at_hz), np.log(freq), np.log(magnitude))))
+
+
 def dc_gain_db(freq, loop_gain):
     """20 log10 |T| at the lowest frequency of the data."""
     freq = _frequencies(freq)

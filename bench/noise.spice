@@ -20,11 +20,11 @@ rinp src inp 1k
 rinn out inn 1k
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(out) vcm dec 10 1k 10meg
 setplot noise1
-let en = inoise_spectrum
-meas noise en_100k find en at=100e3
-let en_100k_nv = en_100k*1e9
-echo "en_100k_nv = $&en_100k_nv"
+let input_noise = inoise_spectrum
+wrdata noise_spectrum.txt input_noise
 .endc
 .end

@@ -74,12 +74,18 @@ destroy all
 * slope check over 50 mV on the low follower, powered
 alter @vsup[pwl] = [ 0 $&top 1 $&top ]
 op
-let out_a = v(outlow)
-let in_a = v(lowin)
+set op_plot = $curplot
+setplot const
+let out_a = {$op_plot}.v(outlow)
+let in_a = {$op_plot}.v(lowin)
+destroy $op_plot
 alter vstep dc = 0.05
 op
-let out_b = v(outlow)
-let in_b = v(lowin)
+set op_plot = $curplot
+setplot const
+let out_b = {$op_plot}.v(outlow)
+let in_b = {$op_plot}.v(lowin)
+destroy $op_plot
 echo "$&in_a $&out_a $&in_b $&out_b" > startup_slope.txt
 .endc
 .end

@@ -8,8 +8,8 @@ vsup vdd 0 {vdd}
 vfast fastsrc 0 {vdd*fast}
 rfast fastsrc fast 1k
 
-* amplifier and load
-xdut vdd 0 inp inn out fast allrail
+* amplifier and load, named short so that show prints whole device names
+x vdd 0 inp inn out fast allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
@@ -62,8 +62,8 @@ set wr_vecnames
 tran 2n 7u 0 10n
 rusage tranpoints
 let supply = v(vdd)
-let gate_p = v(xdut.xcore.gp)
-let gate_n = v(xdut.xcore.gn)
+let gate_p = v(x.xcore.gp)
+let gate_n = v(x.xcore.gn)
 let output = v(out)
 wrdata stress_step.txt supply gate_p gate_n output
 .endc

@@ -18,8 +18,8 @@ rinp src inp 1k
 eshift sh out src mid 1
 rinn sh inn 1k
 
-* the same core with vref at vdd keeps the whole tail in the pmos pair, so its current
-* shows where that pair stops conducting
+* the same core with vref at vdd keeps the whole tail in the pmos pair, so its tail source
+* shows where that pair stops conducting (the tail leaves saturation)
 xbias_p vdd 0 fast tail_p top_p pcas_p ncas_p abp_p abn_p vref_p allrail_bias
 xcore_p vdd 0 inp_p inn_p out_p vdd tail_p top_p pcas_p ncas_p abp_p abn_p allrail_core
 cload_p out_p 0 10p
@@ -48,14 +48,14 @@ destroy $op_plot
 save @n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids]
-+ @n.xcore_p.xin.xmp1.nsg13_hv_pmos[ids] @n.xcore_p.xin.xmp2.nsg13_hv_pmos[ids]
-+ @n.xcore_n.xin.xmn1.nsg13_hv_nmos[ids] @n.xcore_n.xin.xmn2.nsg13_hv_nmos[ids]
++ @n.xcore_p.xin.xmpt.nsg13_hv_pmos[vds] @n.xcore_p.xin.xmpt.nsg13_hv_pmos[vdss]
++ @n.xcore_n.xin.xmnt.nsg13_hv_nmos[vds] @n.xcore_n.xin.xmnt.nsg13_hv_nmos[vdss]
 dc vcm 0 $&top 0.005
 let pmos_pair = abs(@n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids])
 let nmos_pair = abs(@n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids])
 let steered = abs(@n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids])
-let pmos_alone = abs(@n.xcore_p.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xcore_p.xin.xmp2.nsg13_hv_pmos[ids])
-let nmos_alone = abs(@n.xcore_n.xin.xmn1.nsg13_hv_nmos[ids]) + abs(@n.xcore_n.xin.xmn2.nsg13_hv_nmos[ids])
-wrdata takeover_sweep.txt pmos_pair nmos_pair steered pmos_alone nmos_alone
+let pmos_tail_margin = abs(@n.xcore_p.xin.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xcore_p.xin.xmpt.nsg13_hv_pmos[vdss])
+let nmos_tail_margin = abs(@n.xcore_n.xin.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xcore_n.xin.xmnt.nsg13_hv_nmos[vdss])
+wrdata takeover_sweep.txt pmos_pair nmos_pair steered pmos_tail_margin nmos_tail_margin
 .endc
 .end

@@ -15,10 +15,10 @@ xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ matched to xmp1
 xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ one pair device wide, so half the tail moves at vcm near vref
 
 * nmos tail mirror
-xmncd nc nc vss vss sg13_hv_nmos w=8u l=2u ng=1 $ takes the steered current
-xmnt ns nc vss vss sg13_hv_nmos w=9.6u l=2u ng=1 $ 1.2 ratio equalises gm of the two pairs at the rails
+xmncd nc nc vss vss sg13_hv_nmos w=16u l=4u ng=2 $ takes the steered current, long so the ratio holds as ns moves
+xmnt ns nc vss vss sg13_hv_nmos w=12.8u l=4u ng=2 $ 0.8 ratio equalises the unity-gain frequency at the two rails
 
 * nmos pair
-xmn1 dn1 inn ns vss sg13_hv_nmos w=100u l=1.5u ng=10 $ 18 uA at gm/id 17, 150 um2 for offset
-xmn2 dn2 inp ns vss sg13_hv_nmos w=100u l=1.5u ng=10 $ matched to xmn1
+xmn1 dn1 inn ns vss sg13_hv_nmos w=200u l=1.5u ng=20 $ 12 uA near weak inversion, 300 um2 for offset
+xmn2 dn2 inp ns vss sg13_hv_nmos w=200u l=1.5u ng=20 $ matched to xmn1
 .ends

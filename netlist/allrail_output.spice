@@ -6,6 +6,6 @@ xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=20 $ 200 uA quiescent, sources
 xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=8 $ 200 uA quiescent, sinks 80 uA from the load at 0.3 V
 
 * miller capacitors to the cascode nodes
-xcc1 cfp out cap_cmim w=27.7u l=27.7u $ 1.15 pF, half of the compensation
-xcc2 cfn out cap_cmim w=27.7u l=27.7u $ 1.15 pF, half of the compensation
+xcc1 cfp out cap_cmim w=30u l=30u $ 1.35 pF, half of the compensation
+xcc2 cfn out cap_cmim w=30u l=30u $ 1.35 pF, half of the compensation
 .ends

@@ -15,6 +15,7 @@ from allrail.measure import (
     mean_over,
     read_wrdata,
     rejection_db,
+    spot_density,
     tian_loop_gain,
     ugf_and_phase_margin,
     worst_of,
@@ -277,6 +278,20 @@ def test_rejection_of_first_order_transfer():
     for at_hz in (5.0, 2e7, math.nan):
         with pytest.raises(MeasureError):
             rejection_db(freq, transfer, at_hz)
+
+
+def test_spot_density_of_a_flicker_corner():
+    freq = np.logspace(2, 7, 26)
+    density = 10e-9 * np.sqrt(1 + 1e4 / freq)
+    assert 3e4 not in freq
+    assert spot_density(freq, density, 3e4) == pytest.approx(10e-9 * math.sqrt(1 + 1 / 3), rel=0.01)
+    assert spot_density(freq, density, 100) == pytest.approx(10e-9 * math.sqrt(101), rel=1e-9)
+    assert spot_density(freq, 2 * density, 3e4) == pytest.approx(2 * spot_density(freq, density, 3e4))
+    for at_hz in (50.0, 2e7, math.nan):
+        with pytest.raises(MeasureError):
+            spot_density(freq, density, at_hz)
+    with pytest.raises(MeasureError):
+        spot_density(freq, np.zeros_like(freq), 1e5)
 
 
 def test_dc_gain():

@@ -11,6 +11,16 @@ from allrail import measure
 RATING_V = 3.3
 
 
+def device_name(shown):
+    # show prints n.PATH.nsg13_hv_... cut to 21 characters, so keep PATH alone
+    parts = shown.split(".")
+    if parts and parts[0] == "n":
+        parts = parts[1:]
+    if len(parts) > 1 and ("nsg13_hv_nmos".startswith(parts[-1]) or "nsg13_hv_pmos".startswith(parts[-1])):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
 def read_show(path):
     devices = {}
     names = []
@@ -23,12 +33,12 @@ def read_show(path):
         elif fields[0] in ("vgs", "vds") and names:
             if len(fields) != len(names) + 1:
                 raise measure.MeasureError(f"{path.name}: {fields[0]} row does not match its device row")
-            for name, value in zip(names, fields[1:]):
+            for name, value in zip(map(device_name, names), fields[1:]):
                 if value.startswith("?"):
                     continue
                 devices.setdefault(name, {"vgs": 0.0, "vds": 0.0})
                 devices[name][fields[0]] = abs(float(value))
-    mos = {name: values for name, values in devices.items() if "nsg13_hv" in name}
+    mos = {name: values for name, values in devices.items() if name.startswith("x.")}
     if not mos:
         raise measure.MeasureError(f"{path.name} lists no MOS device")
     return mos
@@ -50,7 +60,7 @@ def main():
     step = measure.read_wrdata(folder / "stress_step.txt")
     output_p = {"vgs": float(np.max(step["supply"] - step["gate_p"])), "vds": float(np.max(step["supply"] - step["output"]))}
     output_n = {"vgs": float(np.max(step["gate_n"])), "vds": float(np.max(step["output"]))}
-    for name, values in (("n.xdut.xcore.xout.xmpo.nsg13_hv_pmos", output_p), ("n.xdut.xcore.xout.xmno.nsg13_hv_nmos", output_n)):
+    for name, values in (("x.xcore.xout.xmpo", output_p), ("x.xcore.xout.xmno", output_n)):
         entry = worst.setdefault(name, {"vgs": 0.0, "vds": 0.0})
         entry["vgs"] = max(entry["vgs"], values["vgs"])
         entry["vds"] = max(entry["vds"], values["vds"])

@@ -31,24 +31,24 @@ def main():
     start = first_crossing(level, steered_share, 0.02, rising=True)
     finish = first_crossing(level, steered_share, 0.98, rising=True)
 
-    pmos_full = float(np.interp(low, level, data["pmos_alone"]))
     above = level > low
-    pmos_limit = first_crossing(level[above], data["pmos_alone"][above], 0.98 * pmos_full, rising=False)
-    nmos_full = float(np.interp(high, level, data["nmos_alone"]))
+    pmos_limit = first_crossing(level[above], data["pmos_tail_margin"][above], 0.0, rising=False)
     below = level < high
-    reversed_level = level[below][::-1]
-    nmos_limit = first_crossing(reversed_level, data["nmos_alone"][below][::-1], 0.98 * nmos_full, rising=False)
+    nmos_limit = first_crossing(level[below][::-1], data["nmos_tail_margin"][below][::-1], 0.0, rising=False)
 
     print(f"nmos pair conducts above {nmos_limit:.3f} V, pmos pair below {pmos_limit:.3f} V")
     print(f"steering 2% at {start:.3f} V, 98% at {finish:.3f} V")
     margin = min(start - nmos_limit, pmos_limit - finish)
 
+    # the steered current reaches the nmos pair through the tail mirror, whose ratio is taken
+    # where the nmos pair has the whole tail
     inside = (level >= low) & (level <= high)
-    pmos_end = float(np.interp(low, level, data["pmos_pair"]))
-    nmos_end = float(np.interp(high, level, data["nmos_pair"]))
-    total = data["pmos_pair"][inside] + data["nmos_pair"][inside] * pmos_end / nmos_end
-    error = float(np.max(np.abs(total / pmos_end - 1))) * 100
-    print(f"nmos pair current scaled by {pmos_end / nmos_end:.4f} to the pmos pair's")
+    tail = data["pmos_pair"] + data["steered"]
+    ratio = float(np.interp(high, level, data["nmos_pair"] / data["steered"]))
+    total = data["pmos_pair"] + data["nmos_pair"] / ratio
+    departure = np.abs(total[inside] / tail[inside] - 1) * 100
+    error = float(np.max(departure))
+    print(f"tail mirror ratio {ratio:.4f}, largest departure at {level[inside][np.argmax(departure)]:.3f} V")
 
     print(f"margin_min_v = {margin:.4f}")
     print(f"sum_error_pct = {error:.4f}")
