@@ -37,36 +37,36 @@ let top = {$op_plot}.v(top)
 destroy $op_plot
 save v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 
-* ramp of 1 us
-tran 10n 40u 0 50n
+* ramp of 1 us, tmax of a two-thousandth of the run because the kit's models stall on start-up with longer steps
+tran 10n 40u 0 20n
 rusage tranpoints
 wrdata startup_1.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * ramp of 100 us
 alter @vsup[pwl] = [ 0 0 100e-6 $&top ]
-tran 100n 150u 0 200n
+tran 50n 150u 0 75n
 rusage tranpoints
 wrdata startup_2.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * ramp of 3 ms
 alter @vsup[pwl] = [ 0 0 3e-3 $&top ]
-tran 1u 3.05m 0 2u
+tran 1u 3.05m 0 1.5u
 rusage tranpoints
 wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * ramp that stalls at 1.4 V for 200 us
 alter @vsup[pwl] = [ 0 0 10e-6 1.4 210e-6 1.4 220e-6 $&top ]
-tran 100n 260u 0 500n
+tran 100n 260u 0 130n
 rusage tranpoints
 wrdata startup_4.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * dip to 1.0 V from a powered state
 alter @vsup[pwl] = [ 0 $&top 10e-6 $&top 11e-6 1.0 31e-6 1.0 32e-6 $&top ]
-tran 20n 80u 0 100n
+tran 20n 80u 0 40n
 rusage tranpoints
 wrdata startup_5.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all

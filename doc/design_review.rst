@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan of Allrail was reviewed against the specification before design work began, by working
+concrete cases through it at the worst corners. Each fault below was shown with its failing case.
+The table gives the fix taken into the design and the test or run that covers the fault now.
+Where a part is not built yet, the cover is named as pending and the fault stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A dead or half-started bias reads well: the start-up follower at VDD/2 sits on the load's
+       return, the current rows have only upper limits, and an offset at VDD/2 reads zero.
+     - high
+     - Start-up followers at 0.25 VDD and 0.75 VDD. The startup, current and offset benches check
+       that the output follows the input over 50 mV at a quarter of the supply (slope 0.99 to 1.01)
+       and print no figure otherwise.
+     - The slope check in ``bench/post/startup.py``, ``current.py`` and ``offset.py``. The fault
+       ``startup_injector_open`` removes the start-up injector in a copy and must fail the
+       ``current_fast`` row.
+   * - R2
+     - At ss_hot in fast mode the unity-gain frequency at the ends of the range fell to about
+       10 MHz once the mirror doublet, the rppd temperature coefficient, the fall of gm/ID at
+       125 C, the MIM perimeter and the output Cgd were counted.
+     - high
+     - Tail raised to 30 uA, bottom mirror at gm/ID of 6.5 or less with its pole near 80 MHz,
+       compensation of 2.7 pF, chain recomputed from the ss_hot tables.
+     - ``allrail/size.py`` prints the chain from the ss_hot tables and fails below 11.5 MHz. The
+       cm bench steps by 20 mV across the takeover and over the top 0.3 V of the range at every
+       corner and prints the mirror pole (``mirror_pole_mhz``) from the operating point.
+   * - R3
+     - At ss_cold and 3.0 V a ``vref`` made from an rppd drop or two PMOS diodes puts the takeover
+       outside the pairs' conduction limits and leaves a gm hole at one edge.
+     - medium
+     - ``vref`` is the ratiometric midpoint of a PMOS and an NMOS replica of the input devices,
+       fed from the unscaled reference, so it is the same in both modes.
+     - The takeover bench and its project rows ``takeover_sum`` and ``takeover_margin`` in both
+       modes at every corner.
+   * - R4
+     - One start-up transient of 3.5 ms at a 10 ns step is about 3.5e5 points, so the CI run
+       overran its time.
+     - medium
+     - Each start-up event is its own ``tran``, every transient deck states TSTEP and TMAX and
+       stays under 3e4 points, and the fault aims at an AC or short bench.
+     - ``rusage tranpoints`` in every transient deck, and the duration of the whole CI run in the
+       README.
+   * - R5
+     - At 3.6 V the mode buffer, leg switches and output devices see more than the kit's 3.3 V
+       gate-source rating, and no bench reports it.
+     - medium
+     - Every NMOS is at least 0.6 um long and every PMOS at least 0.5 um. The overstress is
+       stated in the README.
+     - The stress bench at ff_cold and its stretch row ``device_stress``, which lists the largest
+       VGS and VDS of each device.
+   * - R6
+     - A true follower at 0.1 V or VDD - 0.1 V puts the output device in triode, so the unity-gain
+       frequency falls by about 13% where the level-shifted sweep never looks.
+     - medium
+     - The cm bench adds true followers at both ends to the smallest unity-gain frequency and
+       phase margin.
+     - cm bench at every corner.
+   * - R7
+     - In fast mode the class-AB branch current moves with the input region, so the quiescent
+       current differs between the regions.
+     - low
+     - The current row takes the largest of three input levels.
+     - current bench.
+   * - R8
+     - Noise at ss_hot was underestimated once the 1 kohm source resistors and temperature were
+       counted.
+     - low
+     - Noise budget recomputed.
+     - noise bench at every corner (a stretch row).
+   * - R9
+     - DC gain and supply rejection are judged only at VDD/2, inside the takeover at 3.0 V, where
+       both pairs share the tail. A buffer near a rail uses one pair alone with other currents in
+       the summing circuit.
+     - medium
+     - The gain bench runs with the inputs at 0.1 V, VDD/2 and VDD - 0.1 V, and the psrr bench
+       as followers at 0.3 V, VDD/2 and VDD - 0.3 V. Each reports its smallest figure.
+     - gain and psrr benches.
+   * - R10
+     - The flatness row holds the output at mid-supply, but a buffer's output follows the input,
+       and its output device is in triode at the ends.
+     - medium
+     - A project row holds the ratio with the follower end points included to 1.3 as well.
+     - Project row ``ugf_flatness_follower`` on the cm bench.
+   * - R11
+     - The logic level of ``fast`` was not defined, so a 1.2 V register output would leave the
+       amplifier in low-power mode.
+     - medium
+     - ``fast`` is a VDD-domain input with VIL of 0.3 VDD and VIH of 0.7 VDD, and 1.2 V logic needs
+       a level shifter. Every bench drives the pin at VIL or VIH through 1 kohm.
+     - Every bench's mode drive, and the port table in the README.
