@@ -3,22 +3,22 @@
 
 * pmos tail, 1:4 from the tail line
 xmptd ib_tail ib_tail vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ line diode, long for tail output resistance
-xmpt ps ib_tail vdd vdd sg13_hv_pmos w=32u l=2u ng=4 $ 30 uA tail, vsd,sat near 0.2 V sets the top of the pmos range
+xmpt ps ib_tail vdd vdd sg13_hv_pmos w=37.2u l=2u ng=4 $ 35 uA tail, vsd,sat near 0.2 V sets the top of the pmos range
 
 * pmos pair, wells at vdd
 * the well stays at vdd so that the body effect lifts vsg near the bottom rail and leaves the
 * summing node cfn room below the pair's source
-xmp1 dp1 inn ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ 15 uA at gm/id 18, 240 um2 for offset
-xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ matched to xmp1
+xmp1 dp1 inn ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ 18 uA at gm/id 18, 240 um2 for offset
+xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ matched to xmp1
 
 * comparison transistor
-xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=24 $ one pair device wide, so half the tail moves at vcm near vref
+xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ one pair device wide, so half the tail moves at vcm near vref
 
 * nmos tail mirror
 xmncd nc nc vss vss sg13_hv_nmos w=16u l=4u ng=2 $ takes the steered current, long so the ratio holds as ns moves
 xmnt ns nc vss vss sg13_hv_nmos w=12.8u l=4u ng=2 $ 0.8 ratio equalises the unity-gain frequency at the two rails
 
 * nmos pair
-xmn1 dn1 inn ns vss sg13_hv_nmos w=200u l=1.5u ng=20 $ 12 uA near weak inversion, 300 um2 for offset
-xmn2 dn2 inp ns vss sg13_hv_nmos w=200u l=1.5u ng=20 $ matched to xmn1
+xmn1 dn1 inn ns vss sg13_hv_nmos w=200u l=1.5u ng=25 $ 14 uA near weak inversion, 300 um2 for offset
+xmn2 dn2 inp ns vss sg13_hv_nmos w=200u l=1.5u ng=25 $ matched to xmn1
 .ends

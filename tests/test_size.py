@@ -13,6 +13,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "size"
 INPUT = CASES / "allrail_input.spice"
 
+# a small table that matches the case netlist
+CASE_DEVICES = (
+    size.Sized("allrail_input.spice", "xmn1", "nmos", 15, 18, 1.5, 10, "nmos input device"),
+    size.Sized("allrail_input.spice", "xmp1", "pmos", 15, 18, 1.0, 24, "pmos input device"),
+    size.Sized("allrail_input.spice", "xmn5", "nmos", 36, 5, 2.0, 2, "mirror device"),
+    size.Fixed("allrail_input.spice", "xms1", "nmos", 2.0, 0.45, 1, "switch"),
+)
+CASE_CHAIN = size.Chain(input_device="xmn1", cc1_pf=1.1, cc2_pf=1.1, cgd_output_ff=65)
+
+
+def run_case(**options):
+    options.setdefault("netlists", CASES)
+    return size.run(devices=CASE_DEVICES, chain=options.pop("chain", CASE_CHAIN), **options)
+
 
 def corner_names():
     return [corner["name"] for corner in gmid.corners()]
@@ -107,7 +121,7 @@ def test_gm_matches_current_slope():
 # width check
 
 def test_matching_netlist_passes():
-    failures, ugf_mhz = size.run(netlists=CASES)
+    failures, ugf_mhz = run_case()
     assert failures == []
     assert ugf_mhz >= size.UGF_MIN_MHZ
 
@@ -115,14 +129,14 @@ def test_matching_netlist_passes():
 def test_width_ten_percent_off_fails(tmp_path):
     folder = edited_case(tmp_path, "xmn1 out1 inp tail_n vss sg13_hv_nmos w=95.15u",
                          "xmn1 out1 inp tail_n vss sg13_hv_nmos w=104.665u")
-    failures, _ = size.run(netlists=folder)
+    failures, _ = run_case(netlists=folder)
     assert len(failures) == 1
     assert "xmn1" in failures[0] and "+10.0%" in failures[0]
 
 
 def test_width_within_tolerance_passes(tmp_path):
     folder = edited_case(tmp_path, "w=95.15u l=1.5u ng=10\nxmn2", "w=99.5u l=1.5u ng=10\nxmn2")
-    failures, _ = size.run(netlists=folder)
+    failures, _ = run_case(netlists=folder)
     assert failures == []
 
 
@@ -133,12 +147,12 @@ def test_width_within_tolerance_passes(tmp_path):
     ("xmp1 out1 inp tail_p vdd sg13_hv_pmos", "xmp1 out1 inp tail_p vdd sg13_hv_nmos", "xmp1"),
 ])
 def test_netlist_mismatch_fails(tmp_path, old, new, expected):
-    failures, _ = size.run(netlists=edited_case(tmp_path, old, new))
+    failures, _ = run_case(netlists=edited_case(tmp_path, old, new))
     assert any(expected in failure for failure in failures)
 
 
 def test_missing_table_fails_sizing(tmp_path):
-    failures, ugf_mhz = size.run(netlists=CASES, tables=tmp_path)
+    failures, ugf_mhz = run_case(tables=tmp_path)
     assert failures and ugf_mhz is None
     assert any("no gm/ID table" in failure for failure in failures)
 
@@ -146,20 +160,20 @@ def test_missing_table_fails_sizing(tmp_path):
 # unity-gain frequency chain
 
 def test_chain_fails_with_large_cc():
-    chain = dataclasses.replace(size.CHAIN, cc1_pf=2.0, cc2_pf=2.0)
-    steps, ugf_mhz = size.ugf_chain(chain, size.DEVICES, gmid.TABLES)
+    chain = dataclasses.replace(CASE_CHAIN, cc1_pf=2.0, cc2_pf=2.0)
+    steps, ugf_mhz = size.ugf_chain(chain, CASE_DEVICES, gmid.TABLES)
     assert ugf_mhz < size.UGF_MIN_MHZ
-    failures, _ = size.run(netlists=CASES, chain=chain)
+    failures, _ = run_case(chain=chain)
     assert any("below 11.5 MHz" in failure for failure in failures)
 
 
 def test_chain_arithmetic():
-    steps, ugf_mhz = size.ugf_chain(size.CHAIN, size.DEVICES, gmid.TABLES)
-    device = next(item for item in size.DEVICES if item.instance == size.CHAIN.input_device)
+    steps, ugf_mhz = size.ugf_chain(CASE_CHAIN, CASE_DEVICES, gmid.TABLES)
+    device = next(item for item in CASE_DEVICES if item.instance == CASE_CHAIN.input_device)
     _, (width, _) = size.sized_width(device, gmid.TABLES)
     current = device.current_ua * 1e-6 * (398 / 300) / 1.123
     gm = current * gmid.gmid_at_density("ss_hot", device.kind, device.length_um, current / (width * 1e-6))
-    cc = (size.CHAIN.cc1_pf + size.CHAIN.cc2_pf) * 1.10e-12 + size.CHAIN.cgd_output_ff * 1e-15
+    cc = (CASE_CHAIN.cc1_pf + CASE_CHAIN.cc2_pf) * 1.10e-12 + CASE_CHAIN.cgd_output_ff * 1e-15
     assert ugf_mhz == pytest.approx(gm / (2 * math.pi * cc) * 0.95 * 0.87 / 1e6, rel=1e-9)
     assert len(steps) == 8
 
@@ -206,8 +220,8 @@ def test_duplicate_instance_fails(tmp_path):
 
 # command line
 
-def test_command_line():
-    command = [sys.executable, "-m", "allrail.size", "--netlists", str(CASES)]
+def test_command_line_on_the_design():
+    command = [sys.executable, "-m", "allrail.size"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "size check passed" in result.stdout
