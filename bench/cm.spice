@@ -34,8 +34,10 @@ let vdd_value = {$op_plot}.v(vdd)
 let vref_value = {$op_plot}.v(xdut.vref)
 destroy $op_plot
 
-* 50 mV steps below the takeover, 20 mV from there to the nmos end
-let fine_from = vref_value - 0.3
+* 20 mV steps across the takeover and over the top 0.3 V, 50 mV elsewhere
+let takeover_low = vref_value - 0.3
+let takeover_high = vref_value + 0.3
+let nmos_end = vdd_value - 0.4
 let level = 0.1
 let top = vdd_value - 0.1 + 1e-6
 let count = 0
@@ -44,11 +46,11 @@ while level < top
   alter vshift dc = level - vdd_value/2
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 6 10 1g
+  ac dec 6 0.1 1g
   set voltage_run = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 6 10 1g
+  ac dec 6 0.1 1g
   set current_run = $curplot
   let vv = {$voltage_run}.v(out)
   let iv = {$voltage_run}.i(vprobe)
@@ -62,11 +64,17 @@ while level < top
   setplot const
   destroy $voltage_run
   destroy $current_run
-  if level < fine_from
-    let level = level + 0.05
-  else
-    let level = level + 0.02
+  let level_step = 0.05
+  if level >= takeover_low
+    let level_step = 0.02
   end
+  if level >= takeover_high
+    let level_step = 0.05
+  end
+  if level >= nmos_end
+    let level_step = 0.02
+  end
+  let level = level + level_step
 end
 
 * true followers at both ends
@@ -77,11 +85,11 @@ while count < 2
   alter vshift dc = 0
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 6 10 1g
+  ac dec 6 0.1 1g
   set voltage_run = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 6 10 1g
+  ac dec 6 0.1 1g
   set current_run = $curplot
   let vv = {$voltage_run}.v(out)
   let iv = {$voltage_run}.i(vprobe)

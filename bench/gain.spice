@@ -47,11 +47,11 @@ while input_index < 3
     alter vshift dc = level_in - level_out
     alter vprobe acmag = 1
     alter iprobe acmag = 0
-    ac dec 2 0.1 1
+    ac dec 2 0.01 0.1
     set voltage_run = $curplot
     alter vprobe acmag = 0
     alter iprobe acmag = 1
-    ac dec 2 0.1 1
+    ac dec 2 0.01 0.1
     set current_run = $curplot
     let vv = {$voltage_run}.v(out)
     let iv = {$voltage_run}.i(vprobe)

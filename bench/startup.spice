@@ -13,7 +13,7 @@ rlow_top vdd low 4k
 rlow_bottom low 0 1.3333k
 rhigh_top vdd high 1.3333k
 rhigh_bottom high 0 4k
-vstep low lowin dc 0
+vstep low lowin pwl(0 0 1 0)
 
 * two followers with their loads
 xlow vdd 0 lowin outlow outlow_fb fast allrail
@@ -64,28 +64,11 @@ rusage tranpoints
 wrdata startup_4.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
-* dip to 1.0 V from a powered state
+* dip to 1.0 V from a powered state, then 50 mV on the low follower's input for the slope check
 alter @vsup[pwl] = [ 0 $&top 10e-6 $&top 11e-6 1.0 31e-6 1.0 32e-6 $&top ]
-tran 20n 80u 0 40n
+alter @vstep[pwl] = [ 0 0 100e-6 0 101e-6 0.05 ]
+tran 20n 120u 0 60n
 rusage tranpoints
 wrdata startup_5.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
-destroy all
-
-* slope check over 50 mV on the low follower, powered
-alter @vsup[pwl] = [ 0 $&top 1 $&top ]
-op
-set op_plot = $curplot
-setplot const
-let out_a = {$op_plot}.v(outlow)
-let in_a = {$op_plot}.v(lowin)
-destroy $op_plot
-alter vstep dc = 0.05
-op
-set op_plot = $curplot
-setplot const
-let out_b = {$op_plot}.v(outlow)
-let in_b = {$op_plot}.v(lowin)
-destroy $op_plot
-echo "$&in_a $&out_a $&in_b $&out_b" > startup_slope.txt
 .endc
 .end

@@ -8,8 +8,8 @@ xmp4 dn2 ib_top vdd vdd sg13_hv_pmos w=90u l=1.5u ng=10 $ matched to xmp3
 
 * pmos cascodes
 xmpcb ib_pcas ib_pcas vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ weak diode on 2.5 uA puts dn1 and dn2 about 0.35 V below vdd
-xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ short for a high cascode-node pole
-xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ matched to xmp5
+xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=80u l=1u ng=10 $ 1 um for gain at 125 C, wide to keep its node pole high
+xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=80u l=1u ng=10 $ matched to xmp5
 xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate, whose diode is 80 kohm, against the miller current
 
 * floating current source
@@ -22,8 +22,8 @@ xmn8 gp ib_abn gn vss sg13_hv_nmos w=8u l=0.6u ng=1 $ half the branch current at
 
 * nmos cascodes
 xmncb ib_ncas ib_ncas vss vss sg13_hv_nmos w=0.3u l=3u ng=1 $ weak diode on 2.5 uA puts dp1 and dp2 about 0.4 V above vss
-xmn5 bl ib_ncas dp1 vss sg13_hv_nmos w=20u l=0.6u ng=2 $ short for a high cascode-node pole
-xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=20u l=0.6u ng=2 $ matched to xmn5
+xmn5 bl ib_ncas dp1 vss sg13_hv_nmos w=40u l=1u ng=5 $ 1 um for gain at 125 C, wide to keep its node pole high
+xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=40u l=1u ng=5 $ matched to xmn5
 xcncas ib_ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5

@@ -2,21 +2,24 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from allrail import measure
 
 EVENTS = ["ramp of 1 us", "ramp of 100 us", "ramp of 3 ms", "ramp stalled at 1.4 V", "dip to 1.0 V"]
 SETTLED_US = 2
+SLOPE_US = (99, 119)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    fields = (folder / "startup_slope.txt").read_text().split()
-    if len(fields) != 4:
-        raise SystemExit(f"startup: expected four numbers in startup_slope.txt, found {len(fields)}")
-    slope = measure.follower_slope(*(float(field) for field in fields))
-    print(f"follower slope {slope:.5f} at {float(fields[0]):.3f} V")
+    dip = measure.read_wrdata(folder / f"startup_{len(EVENTS)}.txt")
+    before = [float(np.interp(SLOPE_US[0] * 1e-6, dip["time"], dip[name])) for name in ("v(lowin)", "v(outlow)")]
+    after = [float(np.interp(SLOPE_US[1] * 1e-6, dip["time"], dip[name])) for name in ("v(lowin)", "v(outlow)")]
+    slope = measure.follower_slope(before[0], before[1], after[0], after[1])
+    print(f"follower slope {slope:.5f} at {before[0]:.3f} V")
 
     errors = []
     for index, event in enumerate(EVENTS, start=1):

@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each note records a failure met while the first transistor cut was brought up, with its cause and
+the fix. Figures are from schematic runs at tt unless a corner is named.
+
+Bottom mirror in triode in the PMOS region
+------------------------------------------
+
+The open-loop gain with the PMOS pair conducting was about 25 dB below that of the NMOS region
+(74 dB against 100 dB in fast mode). The bottom mirror carries up to 60 uA there, and at gm/ID of 5
+its saturation voltage of about 0.37 V exceeded the 0.3 V that the cascode bias left across it.
+The mirror was made shorter and wider (36 um by 3 um, gm/ID about 6) and the NMOS cascode-bias diode
+weaker, which puts the summing nodes near 0.4 V above VSS. The gain in the PMOS region rose to about
+100 dB.
+
+Cascode bias scaled with the mode
+---------------------------------
+
+With every bias line scaled by six, the weak cascode-bias diodes lost most of their overdrive in
+low-power mode and the summing nodes fell to 0.16 V, below the mirror's saturation voltage. The two
+cascode lines (``ib_pcas``, ``ib_ncas``) now carry 2.5 uA in both modes, because a cascode gate needs
+a level, not a current that follows the mode.
+
+Miller current on the cascode gates
+-----------------------------------
+
+In the NMOS region the loop gain showed a shelf between 7 and 20 MHz and only 3 dB of gain margin
+near 70 MHz. The cascode gate nodes are fed by diodes of about 80 kohm, and the Miller current at the
+cascode sources coupled through the cascodes' gate-source capacitance into them, which made a
+pole-zero pair near 10 MHz. A 1 pF cap_cmim from each cascode gate to its rail removed it.
+
+NMOS pair current against the top sources
+-----------------------------------------
+
+Matching the NMOS region's unity-gain frequency to the PMOS region's by raising the NMOS tail current
+made it worse. With 22 uA in each NMOS device the top cascodes were left with 14 uA, so the
+impedance of the summing node that takes the Miller current rose and the unity-gain frequency in
+that region jumped by 50% with 52 deg of phase margin. The NMOS pair was made twice as wide
+(200 um, near weak inversion), the top sources were raised to 45 uA and the tail mirror was set to
+0.8. Both regions now sit within 3% of each other and the takeover bulge fell from 22% to 13%.
+
+Tail mirror ratio moving with the NMOS source node
+--------------------------------------------------
+
+The takeover bench found the two pairs' currents departing from the tail by 2.3% in fast mode and
+4% in low-power mode near the end of the steering. The NMOS tail mirror (2 um long) changed its ratio
+as the NMOS source node moved by more than 1 V over the range. A 4 um mirror brought the departure to
+1.2% and 2.0%.
+
+Unity-gain chain at ss_hot
+--------------------------
+
+With the compensation raised to 2.7 pF for phase margin, the chain that ``allrail/size.py`` computes
+from the ss_hot tables fell to 10.5 MHz at the ends of the range, below its 11.5 MHz floor. The tail
+was raised from 30 uA to 35 uA, which gives 11.8 MHz.
+
+Operating point of the closed loop
+----------------------------------
+
+ngspice's own operating point does not converge on the whole amplifier in unity gain when ``vref``
+comes from the bias block, at every corner, and falls back to a transient operating point, which
+does converge and ramps the supplies with the start-up circuit acting. With an ideal ``vref`` of the
+same value, or with the loop open, the operating point converges at once. Neither the divider's
+impedance (tried down to 30 kohm and behind an ideal buffer), nor rshunt, gmin, pivtol, itl1 or the
+stepping counts made it converge reliably. The fallback costs about 1 s a run, which shows in the
+cm bench, where each AC run solves its own operating point. The cause is still open.
+
+Device names in the stress bench
+--------------------------------
+
+ngspice's ``show`` cuts device names to 21 characters, so deep instance names could not be told apart.
+The stress bench names its amplifier ``x``, which keeps every name whole.
+
+Conduction limits in the takeover bench
+---------------------------------------
+
+A first version took a pair's conduction limit as the common mode where its current falls by 2%.
+The tail's finite output resistance alone moves the current by that much over 1 V, so the NMOS limit
+came out at 2.1 V. The limit is now where the tail device's VDS falls to its saturation voltage, read
+from the model on copies of the core with ``vref`` tied to VDD or VSS.
