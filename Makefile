@@ -45,7 +45,7 @@ test: pytest size signoff
 
 results: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
-	cat spec/table.md
+	cat build/signoff/allrail.sim.buffer/spec/table.md
 
 clean:
 	rm -rf build spec

@@ -52,7 +52,7 @@ destroy all
 
 * ramp of 3 ms
 alter @vsup[pwl] = [ 0 0 3e-3 $&top ]
-tran 1u 3.05m 0 1.5u
+tran 0.5u 3.05m 0 0.5u
 rusage tranpoints
 wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all

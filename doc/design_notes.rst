@@ -58,13 +58,15 @@ was raised from 30 uA to 35 uA, which gives 11.8 MHz.
 Operating point of the closed loop
 ----------------------------------
 
-ngspice's own operating point does not converge on the whole amplifier in unity gain when ``vref``
-comes from the bias block, at every corner, and falls back to a transient operating point, which
-does converge and ramps the supplies with the start-up circuit acting. With an ideal ``vref`` of the
-same value, or with the loop open, the operating point converges at once. Neither the divider's
-impedance (tried down to 30 kohm and behind an ideal buffer), nor rshunt, gmin, pivtol, itl1 or the
-stepping counts made it converge reliably. The fallback costs about 1 s a run, which shows in the
-cm bench, where each AC run solves its own operating point. The cause is still open.
+ngspice's own operating point often fails to converge on the whole amplifier in unity gain when
+``vref`` comes from the bias block, and falls back to a transient operating point. With an ideal
+``vref`` of the same value, or with the loop open, the operating point converges at once, and
+neither the divider's impedance (tried down to 100 kohm and behind an ideal buffer) nor rshunt,
+gmin, pivtol, itl1 or the stepping counts made it converge reliably. The transient fallback itself
+stalled on some runs at its default step of 100 ns. The configuration now sets ngspice's ``optran``
+to a 20 ns step over 4 us, which gave the same operating point as a 10 us run to six digits at every
+corner in both modes, and no stall in a matrix of 32 cases (four corners, four input levels, both
+modes). The root cause of the failing iterative operating point is still open.
 
 Device names in the stress bench
 --------------------------------
@@ -79,3 +81,14 @@ A first version took a pair's conduction limit as the common mode where its curr
 The tail's finite output resistance alone moves the current by that much over 1 V, so the NMOS limit
 came out at 2.1 V. The limit is now where the tail device's VDS falls to its saturation voltage, read
 from the model on copies of the core with ``vref`` tied to VDD or VSS.
+
+A 300 um pull-down on the mode pin
+----------------------------------
+
+With ``fast`` driven at VIL through 1 kohm, the takeover bench's operating point failed at ff_cold in
+low-power mode, and ngspice named the mode pin as the node in trouble. The pin's weak pull-down was a
+single NMOS 300 um long, far beyond the 10 um up to which the kit's model is fitted. Shortened to
+10 um the same case converged. The pull-down is now a 10 um copy of the line unit with its gate on
+the bias (about 40 nA), so an open pin reads low once the bias runs. The start-up pull-up (80 um) was
+tried as eight 10 um devices in series, which made the operating point fail more often, so it stays
+a single device.

@@ -24,15 +24,17 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        that the output follows the input over 50 mV at a quarter of the supply (slope 0.99 to 1.01)
        and print no figure otherwise.
      - The slope check in ``bench/post/startup.py``, ``current.py`` and ``offset.py``. The fault
-       ``startup_injector_open`` removes the start-up injector in a copy and must fail the
-       ``current_fast`` row.
+       ``startup_pullup_gate`` ties the start-up pull-up's gate to VDD in a copy, so neither injector
+       acts, and must fail the ``startup`` row. Run by hand on that copy at tt, the startup bench
+       printed no figure (follower slope 0.05) and neither did the current bench, while the offset
+       bench without mismatch printed -532 mV at VDD/2, far outside its limit.
    * - R2
      - At ss_hot in fast mode the unity-gain frequency at the ends of the range fell to about
        10 MHz once the mirror doublet, the rppd temperature coefficient, the fall of gm/ID at
        125 C, the MIM perimeter and the output Cgd were counted.
      - high
-     - Tail raised to 30 uA, bottom mirror at gm/ID of 6.5 or less with its pole near 80 MHz,
-       compensation of 2.7 pF, chain recomputed from the ss_hot tables.
+     - Tail raised to 35 uA, bottom mirror at gm/ID of about 6 with its pole near 77 MHz at tt,
+       compensation of 2.7 pF, chain recomputed from the ss_hot tables (11.8 MHz).
      - ``allrail/size.py`` prints the chain from the ss_hot tables and fails below 11.5 MHz. The
        cm bench steps by 20 mV across the takeover and over the top 0.3 V of the range at every
        corner and prints the mirror pole (``mirror_pole_mhz``) from the operating point.

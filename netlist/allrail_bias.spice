@@ -11,8 +11,8 @@ xmp2 pdrain2 pbias vdd vdd sg13_hv_pmos w=32u l=3u ng=4 $ matched to xmp1
 xmp2c pbias pcasc pdrain2 vdd sg13_hv_pmos w=40u l=1u ng=4 $ matched to xmp1c
 
 * start-up
-* the weak pull-up and the mode pull-down are longer than the 10 um up to which the kit's
-* model is fitted, so their currents are extrapolations
+* the weak pull-up is longer than the 10 um up to which the kit's model is fitted, so its current
+* is an extrapolation. Eight 10 um devices in series made the operating point fail more often.
 xmsw start vss vdd vdd sg13_hv_pmos w=0.3u l=80u ng=1 $ weak pull-up, about 0.4 uA
 xmss start nref vss vss sg13_hv_nmos w=7.5u l=1.5u ng=1 $ quarter of xmn1, outweighs the pull-up once the loop conducts
 * the cascode gate is pulled down as well, because pcasc left near vdd holds the loop off on slow ramps
@@ -35,7 +35,7 @@ xmnbd nbias ncasc nbias_drain vss sg13_hv_nmos w=8u l=1u ng=1 $ same cascode as 
 xmnbm nbias_drain nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ same unit as the sink lines
 
 * mode buffer
-xmfd fast vdd vss vss sg13_hv_nmos w=0.3u l=300u ng=1 $ open pin reads low, about 0.3 uA when driven high
+xmfd fast nbias vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ open pin reads low, a 0.03 copy of the line unit, about 40 nA
 xmf1n fast_bar fast vss vss sg13_hv_nmos w=0.3u l=5u ng=1 $ long and narrow for little current at vil and vih
 xmf1p fast_bar fast vdd vdd sg13_hv_pmos w=1.2u l=5u ng=1 $ trip point near vdd/2
 xmf2n fast_buf fast_bar vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ small, full-swing input
