@@ -92,3 +92,17 @@ single NMOS 300 um long, far beyond the 10 um up to which the kit's model is fit
 the bias (about 40 nA), so an open pin reads low once the bias runs. The start-up pull-up (80 um) was
 tried as eight 10 um devices in series, which made the operating point fail more often, so it stays
 a single device.
+
+Loop gain of the wrong sign at DC in low-power mode
+---------------------------------------------------
+
+In low-power mode with the output held at mid-supply and the NMOS pair conducting, Tian's probe gives
+a loop gain of about -1.9e6 at 0.01 Hz whose phase rises from -180 deg to -90 deg by 30 Hz (tt). That
+is a right-half-plane pole near 1.5 Hz in the loop with the feedback broken. The unity-gain loop stays
+stable, because the closed-loop pole lands at about -1.9e6 times that frequency, and true followers at
+both ends of the range show a normal loop gain. The same core with ideal bias currents shows it as
+soon as the NMOS cascode line carries less than about 2.5 uA (1.25 uA and 1.8 uA flip the sign, 2.5 uA
+does not), while the PMOS cascode line has no effect. The cm bench's phase-margin measurement refuses
+such a loop, so the low-power rows that rest on it stay unmeasured until the cause is found. It was
+found in the schematic at tt and ff_cold. An open-loop DC sweep of inn at tt showed a monotonic
+inverting transfer with no hysteresis at 2 uV steps.

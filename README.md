@@ -32,7 +32,31 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of a whole `signoff run signoff/allrail.toml` on these netlists (schematic, with estimated wire loads, no layout). Worst is over the four corners and both modes where the row has them. Rows that are not measured or missed are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.183 | MHz | ss_hot fast=1 | 12.183 | 22.322 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 |  | MHz |  |  |  | not measured |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1842 |  | ff_cold fast=1 | 1.1243 | 1.1842 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 |  | deg |  |  |  | not measured |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 89.23 | dB | ss_hot fast=1 | 89.23 | 103.2 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 49.19 | dB | ss_hot fast=1 | 49.19 | 53.49 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 49.26 | dB | ss_hot fast=1 | 49.26 | 53.62 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 29.27 | dB | ss_hot fast=1 | 29.27 | 33.59 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 29.17 | dB | ss_hot fast=1 | 29.17 | 33.52 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.2198 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.0598 | 2.2198 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 427.55 | uA | tt fast=1 | 427.55 | 427.55 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 95.88 | uA | tt fast=0 | 95.88 | 95.88 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0553 | mV | ss_hot fast=1 | 0.0002 | 0.0553 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0377 | mV | tt | 0.0377 | 0.0377 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0608 | mV | ss_hot | 0.0377 | 0.0608 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 |  | dB |  |  |  | not measured |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 23.747 | nV/rtHz | ss_hot fast=1 | 14.221 | 23.747 | met on the schematic (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.334 |  | ss_hot fast=1 | 1.1927 | 1.334 | missed on the schematic |
+| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 2.8319 | % | ff_cold fast=0 | 0.9502 | 2.8319 | missed on the schematic |
+| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1746 | V | ss_hot fast=1 | 0.1746 | 0.9251 | met on the schematic |
+| largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
 
 ## Ports
 
@@ -43,7 +67,7 @@ RESULTS_TABLE
 | fast | in | VDD-domain mode input: at or above 0.7 VDD selects fast mode, at or below 0.3 VDD or open selects low power |
 | vdd, vss | supply | 3.0 V to 3.6 V |
 
-The `fast` pin has a weak pull-down, so an open pin selects low power. Logic at 1.2 V cannot drive it
+The `fast` pin has a weak pull-down of about 40 nA, so an open pin selects low power once the bias runs. Logic at 1.2 V cannot drive it
 directly and needs a level shifter to the VDD domain.
 
 ## Use
@@ -76,4 +100,4 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 At 3.6 V some devices see more than the kit's 3.3 V gate-source rating: the mode buffer, the
 start-up pull-up and the mode clamps see the full supply on their gates, and the output devices see
 it across drain and source on a full-swing step. Every device is at least 0.6 um (NMOS) or 0.5 um
-(PMOS) long. STRESS_LINE
+(PMOS) long. The stress bench at ff_cold (schematic) lists 12 of 88 devices above 3.3 V: the mode buffer's inverters, the mode clamps and the start-up pull-up with 3.6 V gate-source, the mode pull-down with 3.6 V drain-source, the NMOS input pair with 3.37 V drain-source at the bottom of the input range, and the output devices with 3.5 V drain-source on the full-swing step.
