@@ -106,3 +106,12 @@ does not), while the PMOS cascode line has no effect. The cm bench's phase-margi
 such a loop, so the low-power rows that rest on it stay unmeasured until the cause is found. It was
 found in the schematic at tt and ff_cold. An open-loop DC sweep of inn at tt showed a monotonic
 inverting transfer with no hysteresis at 2 uV steps.
+
+Phase margin at ff_cold
+-----------------------
+
+At ff_cold in fast mode the unity-gain frequency peaks at 28 MHz at the top of the takeover and the
+phase margin there falls to 48.6 deg, against 62 deg in the PMOS region and 52 deg in the NMOS
+region. Raising the quiescent current by 25% (class-AB replicas 4 um and 1.6 um) gave 49.8 deg, and
+raising the top sources to 52 uA as well made the cm bench's operating point fail at ff_cold. Neither
+was kept. The row stands in ``signoff/pending``.
