@@ -231,33 +231,30 @@ def flatness_ratio(values):
     return float(values.max() / values.min())
 
 
+def _log_level_at(freq, values, name, at_hz):
+    """Natural log of |values| at one frequency, interpolated in log frequency."""
+    freq = _frequencies(freq)
+    magnitude = _magnitudes(values, name)
+    _same_length(freq, magnitude)
+    at_hz = _number(at_hz, "frequency")
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(
+            f"{at_hz:g} Hz is outside the data ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
+    return float(np.interp(math.log(at_hz), np.log(freq), np.log(magnitude)))
+
+
 def rejection_db(freq, transfer, at_hz):
     """Rejection -20 log10 |transfer| in dB at one frequency.
 
     The level in dB is interpolated linearly in log frequency. A frequency
     outside the data raises.
     """
-    freq = _frequencies(freq)
-    magnitude = _magnitudes(transfer, "transfer")
-    _same_length(freq, magnitude)
-    at_hz = _number(at_hz, "frequency")
-    if not freq[0] <= at_hz <= freq[-1]:
-        raise MeasureError(
-            f"{at_hz:g} Hz is outside the data ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
-    level = np.interp(math.log(at_hz), np.log(freq), 20 * np.log10(magnitude))
-    return float(-level)
+    return -20 / math.log(10) * _log_level_at(freq, transfer, "transfer", at_hz)
 
 
 def spot_density(freq, density, at_hz):
     """A noise density at one frequency, interpolated in log frequency and log density."""
-    freq = _frequencies(freq)
-    magnitude = _magnitudes(density, "density")
-    _same_length(freq, magnitude)
-    at_hz = _number(at_hz, "frequency")
-    if not freq[0] <= at_hz <= freq[-1]:
-        raise MeasureError(
-            f"{at_hz:g} Hz is outside the data ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
-    return float(np.exp(np.interp(math.log(at_hz), np.log(freq), np.log(magnitude))))
+    return math.exp(_log_level_at(freq, density, "density", at_hz))
 
 
 def dc_gain_db(freq, loop_gain):
