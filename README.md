@@ -101,3 +101,10 @@ At 3.6 V some devices see more than the kit's 3.3 V gate-source rating: the mode
 start-up pull-up and the mode clamps see the full supply on their gates, and the output devices see
 it across drain and source on a full-swing step. Every device is at least 0.6 um (NMOS) or 0.5 um
 (PMOS) long. The stress bench at ff_cold (schematic) lists 12 of 88 devices above 3.3 V: the mode buffer's inverters, the mode clamps and the start-up pull-up with 3.6 V gate-source, the mode pull-down with 3.6 V drain-source, the NMOS input pair with 3.37 V drain-source at the bottom of the input range, and the output devices with 3.5 V drain-source on the full-swing step.
+
+## CI time
+
+A whole `.ci/run` on a clean clone with an empty HOME took 795 s on this machine's 8 cores, of which
+`signoff run` took about 13 minutes (spec 528 s, faults 252 s). The longest benches are cm (two AC
+runs for each of about 90 input levels) and offset (720 operating points). Every transient deck
+prints `rusage tranpoints` and stays under 3e4 points.
