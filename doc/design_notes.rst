@@ -2,13 +2,16 @@ Design notes
 ============
 
 Each note records a failure met while the first transistor cut was brought up, with its cause and
-the fix. Figures are from schematic runs at tt unless a corner is named.
+the fix. Every figure is from the schematic. Unless a note says otherwise, it comes from
+``signoff sim signoff/allrail.toml BENCH`` of the bench the note names, at tt unless a corner is
+named. Notes that name the core with ideal bias currents, or a matrix of operating points, come from
+ngspice decks run by hand outside the project.
 
 Bottom mirror in triode in the PMOS region
 ------------------------------------------
 
-The open-loop gain with the PMOS pair conducting was about 25 dB below that of the NMOS region
-(74 dB against 100 dB in fast mode). The bottom mirror carries up to 60 uA there, and at gm/ID of 5
+In the gain bench, the open-loop gain with the PMOS pair conducting was about 25 dB below that of
+the NMOS region (74 dB against 100 dB in fast mode). The bottom mirror carries up to 60 uA there, and at gm/ID of 5
 its saturation voltage of about 0.37 V exceeded the 0.3 V that the cascode bias left across it.
 The mirror was made shorter and wider (36 um by 3 um, gm/ID about 6) and the NMOS cascode-bias diode
 weaker, which puts the summing nodes near 0.4 V above VSS. The gain in the PMOS region rose to about
@@ -17,15 +20,16 @@ weaker, which puts the summing nodes near 0.4 V above VSS. The gain in the PMOS 
 Cascode bias scaled with the mode
 ---------------------------------
 
-With every bias line scaled by six, the weak cascode-bias diodes lost most of their overdrive in
-low-power mode and the summing nodes fell to 0.16 V, below the mirror's saturation voltage. The two
-cascode lines (``ib_pcas``, ``ib_ncas``) now carry 2.5 uA in both modes, because a cascode gate needs
-a level, not a current that follows the mode.
+In a hand-run deck of the core with ideal bias currents, with every bias line scaled by six, the
+weak cascode-bias diodes lost most of their overdrive in low-power mode and the summing nodes fell
+to 0.16 V, below the mirror's saturation voltage. The two cascode lines (``ib_pcas``, ``ib_ncas``)
+were then given 2.5 uA in both modes. That went too far at ss_hot (see the gain note below), so they
+now carry 2.5 uA in fast mode and 1.25 uA in low-power mode.
 
 Miller current on the cascode gates
 -----------------------------------
 
-In the NMOS region the loop gain showed a shelf between 7 and 20 MHz and only 3 dB of gain margin
+In the cm bench, the NMOS region's loop gain showed a shelf between 7 and 20 MHz and only 3 dB of gain margin
 near 70 MHz. The cascode gate nodes are fed by diodes of about 80 kohm, and the Miller current at the
 cascode sources coupled through the cascodes' gate-source capacitance into them, which made a
 pole-zero pair near 10 MHz. A 1 pF cap_cmim from each cascode gate to its rail removed it.
@@ -34,7 +38,7 @@ NMOS pair current against the top sources
 -----------------------------------------
 
 Matching the NMOS region's unity-gain frequency to the PMOS region's by raising the NMOS tail current
-made it worse. With 22 uA in each NMOS device the top cascodes were left with 14 uA, so the
+made it worse in the cm bench. With 22 uA in each NMOS device the top cascodes were left with 14 uA, so the
 impedance of the summing node that takes the Miller current rose and the unity-gain frequency in
 that region jumped by 50% with 52 deg of phase margin. The NMOS pair was made twice as wide
 (200 um, near weak inversion), the top sources were raised to 45 uA and the tail mirror was set to
@@ -51,9 +55,26 @@ as the NMOS source node moved by more than 1 V over the range. A 4 um mirror bro
 Unity-gain chain at ss_hot
 --------------------------
 
-With the compensation raised to 2.7 pF for phase margin, the chain that ``allrail/size.py`` computes
+With the compensation raised to 2.7 pF for phase margin, the chain that ``python -m allrail.size`` computes
 from the ss_hot tables fell to 10.5 MHz at the ends of the range, below its 11.5 MHz floor. The tail
 was raised from 30 uA to 35 uA, which gives 11.8 MHz.
+
+Gain at ss_hot in low-power mode
+--------------------------------
+
+With the cascode lines at 2.5 uA in both modes, the gain bench gave 71.6 dB at ss_hot in low-power
+mode. The cascodes carry only 8 uA there, so the fixed cascode-gate level left them in triode with
+an output resistance of 10 to 30 kohm. The cascode lines now scale by two between the modes, which
+gave 94 dB, and the cascodes were lengthened from 0.5 um and 0.6 um to 1 um (twice as wide), which
+raised the fast-mode gain at ss_hot from 86.2 dB to 89.2 dB and the low-power gain to 97.5 dB.
+
+Replicas behind vref at old densities
+-------------------------------------
+
+The replicas that set ``vref`` were sized for the input devices of an earlier cut (15 uA and
+12 uA), while the pairs now carry 17.6 uA and 14.1 uA, so both replicas ran about 17% denser than
+the devices they copy. Both were resized to the present densities, and ``allrail/size.py`` gives
+them the same gm/ID as the pairs (17.6 and 21.8 at tt).
 
 Operating point of the closed loop
 ----------------------------------

@@ -25,7 +25,7 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        and print no figure otherwise.
      - The slope check in ``bench/post/startup.py``, ``current.py`` and ``offset.py``. The fault
        ``startup_pullup_gate`` ties the start-up pull-up's gate to VDD in a copy, so neither injector
-       acts, and must fail the ``startup`` row. Run by hand on that copy at tt, the startup bench
+       acts, and must fail the ``startup`` row. Run by hand on that copy at tt (schematic), the startup bench
        printed no figure (follower slope 0.05) and neither did the current bench, while the offset
        bench without mismatch printed -532 mV at VDD/2, far outside its limit.
    * - R2
@@ -33,8 +33,9 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        10 MHz once the mirror doublet, the rppd temperature coefficient, the fall of gm/ID at
        125 C, the MIM perimeter and the output Cgd were counted.
      - high
-     - Tail raised to 35 uA, bottom mirror at gm/ID of about 6 with its pole near 77 MHz at tt,
-       compensation of 2.7 pF, chain recomputed from the ss_hot tables (11.8 MHz).
+     - Tail raised to 35 uA, bottom mirror at gm/ID of about 6 with its pole near 77 MHz at tt
+       (``mirror_pole_mhz`` of the cm bench, schematic), compensation of 2.7 pF, chain recomputed
+       from the ss_hot gm/ID tables by ``allrail/size.py`` (11.8 MHz).
      - ``allrail/size.py`` prints the chain from the ss_hot tables and fails below 11.5 MHz. The
        cm bench steps by 20 mV across the takeover and over the top 0.3 V of the range at every
        corner and prints the mirror pole (``mirror_pole_mhz``) from the operating point.
@@ -100,5 +101,9 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        amplifier in low-power mode.
      - medium
      - ``fast`` is a VDD-domain input with VIL of 0.3 VDD and VIH of 0.7 VDD, and 1.2 V logic needs
-       a level shifter. Every bench drives the pin at VIL or VIH through 1 kohm.
-     - Every bench's mode drive, and the port table in the README.
+       a level shifter. The benches drive the pin at VIL or VIH through 1 kohm, except the stress
+       bench, which drives it to the rails for the largest device voltages, and the startup bench,
+       which ties it through 1 kohm to the ramping supply or to ground.
+     - The mode drive of the cm, gain, psrr, offset, current, buffer, noise and takeover benches, and
+       the port table in the README. The trip point of 0.48 to 0.50 VDD at every corner comes from
+       hand runs of the bias block (schematic).

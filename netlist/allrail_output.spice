@@ -2,8 +2,8 @@
 .subckt allrail_output vdd vss gp gn out cfp cfn
 
 * output devices
-xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ 200 uA quiescent, sources 80 uA into the load at vdd - 0.3 V
-xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ 200 uA quiescent, sinks 80 uA from the load at 0.3 V
+xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ about 190 uA quiescent at tt, sources 80 uA into the load at vdd - 0.3 V
+xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ about 190 uA quiescent at tt, sinks 80 uA from the load at 0.3 V
 
 * miller capacitors to the cascode nodes
 xcc1 cfp out cap_cmim w=30u l=30u $ 1.35 pF, half of the compensation
