@@ -121,9 +121,9 @@ DEVICES = (
           "source line unit"),
     Sized("allrail_bias.spice", "xmbf", "pmos", 6.3, 9.42, 3, 5,
           "five source line units"),
-    Sized("allrail_bias.spice", "xmrp", "pmos", 3.12, 17.62, 1, 5,
+    Sized("allrail_bias.spice", "xmrp", "pmos", 3.12, 18.29, 1, 5,
           "pmos input device replica at its density"),
-    Sized("allrail_bias.spice", "xmrn", "nmos", 3.12, 21.84, 1.5, 5,
+    Sized("allrail_bias.spice", "xmrn", "nmos", 3.12, 22.55, 1.5, 6,
           "nmos input device replica at its density"),
 
     # sized by ratio to a row above, or carrying no signal (switches, start-up, logic)

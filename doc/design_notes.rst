@@ -72,9 +72,10 @@ Replicas behind vref at old densities
 -------------------------------------
 
 The replicas that set ``vref`` were sized for the input devices of an earlier cut (15 uA and
-12 uA), while the pairs now carry 17.6 uA and 14.1 uA, so both replicas ran about 17% denser than
-the devices they copy. Both were resized to the present densities, and ``allrail/size.py`` gives
-them the same gm/ID as the pairs (17.6 and 21.8 at tt).
+12 uA), while the pairs now carry 17.6 uA and 14.1 uA, so both replicas run about 17% denser than
+the devices they copy. Because both move alike, the midpoint moves by only a few millivolts. Resizing
+both replicas to the present densities made the gain bench's operating point fail at ff_cold in
+fast mode in a whole CI run, so the resize was taken back and the mismatch stays open.
 
 Operating point of the closed loop
 ----------------------------------
