@@ -32,7 +32,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 
 ## Results
 
-The table below is `spec/table.md` of a whole `signoff run signoff/allrail.toml` on these netlists (schematic, with estimated wire loads, no layout). Worst is over the four corners and both modes where the row has them. Rows that are not measured or missed are listed with their reasons in `signoff/pending`.
+The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on a clean clone of commit 077072d (schematic, with estimated wire loads, no layout). Worst is over the four corners and both modes where the row has them. Rows that are not measured or missed are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ it across drain and source on a full-swing step. Every device is at least 0.6 um
 
 ## CI time
 
-A whole `.ci/run` on a clean clone with an empty HOME took 795 s on this machine's 8 cores, of which
-`signoff run` took about 13 minutes (spec 528 s, faults 252 s). The longest benches are cm (two AC
+A whole `.ci/run` on a clean clone of commit 077072d with an empty HOME took 863 s on this machine's 8
+cores, of which `signoff run` took about 14 minutes (spec 577 s, faults 271 s). The longest benches are cm (two AC
 runs for each of about 90 input levels) and offset (720 operating points). Every transient deck
 prints `rusage tranpoints` and stays under 3e4 points.
