@@ -258,10 +258,20 @@ def spot_density(freq, density, at_hz):
 
 
 def dc_gain_db(freq, loop_gain):
-    """20 log10 |T| at the lowest frequency of the data."""
+    """Open-loop DC gain, 20 log10 |T| at the lowest frequency of the data.
+
+    T must have a positive real part there. A loop gain of the wrong sign
+    at DC (a right-half-plane pole with the feedback broken) is a circuit
+    fault and raises, however large |T| is. A positive T below 1 is
+    reported as it is, a gain below 0 dB, because it is a real measurement
+    of an amplifier with little gain and the limit judges it.
+    """
     freq = _frequencies(freq)
+    loop_gain = _vector(loop_gain, "loop gain", complex)
+    _same_length(freq, loop_gain)
     magnitude = _magnitudes(loop_gain, "loop gain")
-    _same_length(freq, magnitude)
+    if loop_gain[0].real <= 0:
+        raise MeasureError("T has no positive real part at the lowest frequency")
     return float(20 * math.log10(magnitude[0]))
 
 

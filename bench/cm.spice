@@ -34,16 +34,22 @@ let vdd_value = {$op_plot}.v(vdd)
 let vref_value = {$op_plot}.v(xdut.vref)
 destroy $op_plot
 
-* 20 mV steps across the takeover and over the top 0.3 V, 50 mV elsewhere
+* held levels from 0.1 V up, 20 mV apart across the takeover and over the top 0.4 V and 50 mV
+* elsewhere, then true followers at both ends, each level with Tian's voltage and current runs
 let takeover_low = vref_value - 0.3
 let takeover_high = vref_value + 0.3
 let nmos_end = vdd_value - 0.4
-let level = 0.1
 let top = vdd_value - 0.1 + 1e-6
+let held = 1
+let level = 0.1
 let count = 0
 while level < top
   alter vcm dc = level
-  alter vshift dc = level - vdd_value/2
+  if held
+    alter vshift dc = level - vdd_value/2
+  else
+    alter vshift dc = 0
+  end
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 6 0.1 1g
@@ -60,50 +66,39 @@ while level < top
   setplot const
   let count = count + 1
   setplot $current_run
-  wrdata held_{$&count}.txt vv iv vi ii vcm_level
+  if held
+    wrdata held_{$&count}.txt vv iv vi ii vcm_level
+  else
+    wrdata follower_{$&count}.txt vv iv vi ii vcm_level
+  end
   setplot const
   destroy $voltage_run
   destroy $current_run
-  let level_step = 0.05
-  if level >= takeover_low
-    let level_step = 0.02
-  end
-  if level >= takeover_high
-    let level_step = 0.05
-  end
-  if level >= nmos_end
-    let level_step = 0.02
-  end
-  let level = level + level_step
-end
 
-* true followers at both ends
-let level = 0.1
-let count = 0
-while count < 2
-  alter vcm dc = level
-  alter vshift dc = 0
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 6 0.1 1g
-  set voltage_run = $curplot
-  alter vprobe acmag = 0
-  alter iprobe acmag = 1
-  ac dec 6 0.1 1g
-  set current_run = $curplot
-  let vv = {$voltage_run}.v(out)
-  let iv = {$voltage_run}.i(vprobe)
-  let vi = v(out)
-  let ii = i(vprobe)
-  let vcm_level = 0*vi + level
-  setplot const
-  let count = count + 1
-  setplot $current_run
-  wrdata follower_{$&count}.txt vv iv vi ii vcm_level
-  setplot const
-  destroy $voltage_run
-  destroy $current_run
-  let level = vdd_value - 0.1
+  * next level
+  if held
+    let level_step = 0.05
+    if level >= takeover_low
+      let level_step = 0.02
+    end
+    if level >= takeover_high
+      let level_step = 0.05
+    end
+    if level >= nmos_end
+      let level_step = 0.02
+    end
+    let level = level + level_step
+    if level >= top
+      let held = 0
+      let level = 0.1
+      let count = 0
+    end
+  else
+    if count = 2
+      break
+    end
+    let level = vdd_value - 0.1
+  end
 end
 .endc
 .end

@@ -297,10 +297,39 @@ def test_spot_density_of_a_flicker_corner():
 def test_dc_gain():
     freq = np.logspace(-1, 9, 201)
     assert dc_gain_db(freq, two_pole(freq, 1e4, 1e3, 15e6)) == pytest.approx(80, abs=1e-4)
+    assert dc_gain_db(freq, two_pole(freq, 3e4, 30, 15e6)) == pytest.approx(89.542, abs=0.01)
     with pytest.raises(MeasureError):
         dc_gain_db(freq[::-1], two_pole(freq, 1e4, 1e3, 15e6))
     with pytest.raises(MeasureError):
         dc_gain_db([1, 10], [0, 1])
+    with pytest.raises(MeasureError):
+        dc_gain_db(freq[:-1], two_pole(freq, 1e4, 1e3, 15e6))
+    with pytest.raises(MeasureError):
+        dc_gain_db([1, 10], [np.nan, 1])
+
+
+def test_dc_gain_of_a_right_half_plane_pole_is_refused():
+    # the loop that the cm and gain benches met in low-power mode: -1.9e6 at DC, pole at 1.5 Hz
+    freq = np.logspace(-2, 9, 111)
+    loop_gain = -1.9e6 / (1 - 1j * freq / 1.5)
+    assert 20 * math.log10(abs(loop_gain[0])) > 125
+    with pytest.raises(MeasureError, match="positive real part"):
+        dc_gain_db(freq, loop_gain)
+    assert dc_gain_db(freq, -loop_gain) == pytest.approx(20 * math.log10(1.9e6), abs=0.01)
+
+
+def test_dc_gain_sign_is_taken_at_the_lowest_frequency():
+    freq = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError):
+        dc_gain_db(freq, np.array([-1e4, 1e4, 1e3], complex))
+    with pytest.raises(MeasureError):
+        dc_gain_db(freq, np.array([1e4j, 1e4, 1e3]))
+    assert dc_gain_db(freq, np.array([1e4, -1e4, -1e3], complex)) == pytest.approx(80)
+
+
+def test_dc_gain_below_one_is_reported():
+    freq = np.logspace(0, 6, 61)
+    assert dc_gain_db(freq, 0.5 / (1 + 1j * freq / 1e3)) == pytest.approx(-6.0206, abs=0.01)
 
 
 @pytest.mark.parametrize("values", [[85.2, 91.0], [91.0, 85.2]])

@@ -22,10 +22,10 @@ def main():
 
     inputs = [float(np.interp(moment, time, data["input"])) for moment in SLOPE_TIMES]
     outputs = [float(np.interp(moment, time, data["output"])) for moment in SLOPE_TIMES]
-    slope = measure.follower_slope(inputs[0], outputs[0], inputs[1], outputs[1])
-    print(f"follower slope {slope:.5f} at {inputs[0]:.3f} V")
-    if not measure.follows(slope):
-        print("the output does not follow the input, so no current is given")
+    check = measure.follower_check((inputs[0], outputs[0]), (inputs[1], outputs[1]), "current")
+    print(check.report)
+    if check.refusal:
+        print(check.refusal)
         return
     print(f"idd_ua = {measure.worst_of(currents, 'largest') * 1e6:.3f}")
 

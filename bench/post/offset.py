@@ -14,10 +14,10 @@ def main():
         raise SystemExit(f"offset: expected six numbers in {path.name}, found {len(fields)}")
     slope_in_a, slope_out_a, slope_in_b, slope_out_b, vin, vout = (float(field) for field in fields)
 
-    slope = measure.follower_slope(slope_in_a, slope_out_a, slope_in_b, slope_out_b)
-    print(f"follower slope {slope:.5f} at {slope_in_a:.3f} V")
-    if not measure.follows(slope):
-        print("the output does not follow the input, so no offset is given")
+    check = measure.follower_check((slope_in_a, slope_out_a), (slope_in_b, slope_out_b), "offset")
+    print(check.report)
+    if check.refusal:
+        print(check.refusal)
         return
     print(f"vos_mv = {(vout - vin) * 1e3:.4f}")
 

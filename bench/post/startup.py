@@ -18,8 +18,8 @@ def main():
     dip = measure.read_wrdata(folder / f"startup_{len(EVENTS)}.txt")
     before = [float(np.interp(SLOPE_US[0] * 1e-6, dip["time"], dip[name])) for name in ("v(lowin)", "v(outlow)")]
     after = [float(np.interp(SLOPE_US[1] * 1e-6, dip["time"], dip[name])) for name in ("v(lowin)", "v(outlow)")]
-    slope = measure.follower_slope(before[0], before[1], after[0], after[1])
-    print(f"follower slope {slope:.5f} at {before[0]:.3f} V")
+    check = measure.follower_check(before, after, "start-up error")
+    print(check.report)
 
     errors = []
     for index, event in enumerate(EVENTS, start=1):
@@ -31,8 +31,8 @@ def main():
         print(f"{event}: {low:.3f} mV at a quarter of the supply, {high:.3f} mV at three quarters")
         errors += [low, high]
 
-    if not measure.follows(slope):
-        print("the output does not follow the input, so no start-up error is given")
+    if check.refusal:
+        print(check.refusal)
         return
     print(f"err_max_mv = {measure.worst_of(errors, 'largest'):.4f}")
 
