@@ -3,6 +3,7 @@
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -338,6 +339,39 @@ def follows(slope):
     """True when a follower slope lies within 0.99 to 1.01."""
     slope = _number(slope, "slope")
     return 0.99 <= slope <= 1.01
+
+
+class SlopeCheck(NamedTuple):
+    slope: float
+    report: str
+    refusal: str | None
+
+
+def follower_check(first, second, figure):
+    """Check that a follower's output follows its input between two points.
+
+    first and second are (input, output) pairs in volts, in either order.
+    Returns the slope, the line that reports it at the lower input, and the
+    line that a bench prints in place of its figure when the slope lies
+    outside 0.99 to 1.01 (None when the output follows). figure names what
+    the bench then withholds, for example "current".
+    """
+    pairs = []
+    for name, pair in (("first", first), ("second", second)):
+        pair = _sequence(pair, name)
+        if len(pair) != 2:
+            raise MeasureError(f"{name} point {pair!r} is not an (input, output) pair")
+        pairs.append((_number(pair[0], f"{name} input"), _number(pair[1], f"{name} output")))
+    if not isinstance(figure, str) or not figure.strip():
+        raise MeasureError(f"figure must name what is withheld, not {figure!r}")
+
+    slope = follower_slope(*pairs[0], *pairs[1])
+    low = min(pairs[0][0], pairs[1][0])
+    report = f"follower slope {slope:.5f} at {low:.3f} V"
+    refusal = None
+    if not follows(slope):
+        refusal = f"the output does not follow the input, so no {figure} is given"
+    return SlopeCheck(slope, report, refusal)
 
 
 def mean_over(time, value, start, stop):

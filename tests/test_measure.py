@@ -9,6 +9,7 @@ from allrail.measure import (
     MeasureError,
     dc_gain_db,
     flatness_ratio,
+    follower_check,
     follower_error_mv,
     follower_slope,
     follows,
@@ -388,6 +389,51 @@ def test_follower_slope():
         follower_slope(1.0, 1.0, 1.0005, 1.0005)
     with pytest.raises(MeasureError):
         follows(math.nan)
+
+
+def test_follower_check_of_a_good_follower():
+    check = follower_check((0.825, 0.8251), (0.875, 0.87509), "current")
+    assert check.slope == pytest.approx(0.04999 / 0.05)
+    assert check.refusal is None
+    assert check.report == "follower slope 0.99980 at 0.825 V"
+
+
+def test_follower_check_in_both_orders():
+    forward = follower_check((0.825, 0.8251), (0.875, 0.87509), "offset")
+    reverse = follower_check((0.875, 0.87509), (0.825, 0.8251), "offset")
+    assert reverse == forward
+
+
+@pytest.mark.parametrize("first, second, slope", [
+    ((0.825, 1.650), (0.875, 1.6525), 0.05),
+    ((0.5, 0.25), (0.75, 0.75), 2.0),
+    ((0.825, 0.875), (0.875, 0.825), -1.0),
+    ((0.825, 0.825), (0.875, 0.874), 0.98),
+    ((0.825, 0.825), (0.875, 0.876), 1.02),
+], ids=["dead", "exactly two", "inverting", "just below", "just above"])
+def test_follower_check_refuses_outside_the_band(first, second, slope):
+    for points in ((first, second), (second, first)):
+        check = follower_check(*points, "start-up error")
+        assert check.slope == pytest.approx(slope, rel=1e-9)
+        assert check.refusal == "the output does not follow the input, so no start-up error is given"
+        assert check.report == f"follower slope {slope:.5f} at {first[0]:.3f} V"
+
+
+@pytest.mark.parametrize("first, second, figure", [
+    ((0.825, 0.825), (0.825, 0.875), "current"),
+    ((0.825, 0.825), (0.8255, 0.8255), "current"),
+    ((0.825,), (0.875, 0.875), "current"),
+    ((0.825, 0.825, 0.0), (0.875, 0.875), "current"),
+    ((0.825, math.nan), (0.875, 0.875), "current"),
+    ((0.825, "dead"), (0.875, 0.875), "current"),
+    (0.825, (0.875, 0.875), "current"),
+    ((0.825, 0.825), (0.875, 0.875), ""),
+    ((0.825, 0.825), (0.875, 0.875), None),
+], ids=["equal inputs", "inputs 0.5 mV apart", "short pair", "long pair", "nan", "text",
+        "not a pair", "empty figure", "no figure"])
+def test_follower_check_refused(first, second, figure):
+    with pytest.raises(MeasureError):
+        follower_check(first, second, figure)
 
 
 def test_mean_over_uneven_steps():
