@@ -6,7 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gmid size pytest signoff test results clean
+SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
+JOBS ?= 2
+
+# worst combination of each mode for the offset sigma in the last whole run. Fast mode had no
+# record of its own, so it takes the corner and input level of the low-power one
+MISMATCH_SAMPLES ?= 200
+MISMATCH_MODES ?= lowpower fast
+MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
+MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
+
+.PHONY: all venv gmid size pytest signoff test results mismatch crossing clean
 
 all: test
 
@@ -46,6 +56,30 @@ test: pytest size signoff
 results: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
 	cat build/signoff/allrail.sim.buffer/spec/table.md
+
+# each mode in a run folder of its own. The sigma that signoff prints is the sample standard
+# deviation (n - 1).
+mismatch: venv
+	$(foreach mode,$(MISMATCH_MODES),$(if $(MISMATCH_AT_$(mode)),,$(error no combination for mode $(mode))))
+	@rm -rf build/signoff/mismatch; mkdir -p build/signoff/mismatch; status=0; \
+	$(foreach mode,$(MISMATCH_MODES),\
+	  echo "== offset, $(mode) mode, $(MISMATCH_SAMPLES) samples: $(MISMATCH_AT_$(mode))"; \
+	  $(SIGNOFF_HERE) sim signoff/allrail.toml offset $(MISMATCH_AT_$(mode)) --samples $(MISMATCH_SAMPLES) \
+	    -j $(JOBS) --out build/signoff/mismatch/$(mode) > build/signoff/mismatch/$(mode).log 2>&1 || status=1; \
+	  cat build/signoff/mismatch/$(mode).log;) \
+	echo "== offset sigma of each combination"; \
+	$(foreach mode,$(MISMATCH_MODES),\
+	  grep "^row offset_sigma.*sigma of $(MISMATCH_SAMPLES) samples" build/signoff/mismatch/$(mode).log \
+	    || { echo "$(mode) mode: no sigma of $(MISMATCH_SAMPLES) samples"; status=1; };) \
+	exit $$status
+
+crossing: venv
+	@$(SIGNOFF_HERE) run signoff/crossing/allrail_crossing.toml -j $(JOBS) --out build/signoff/crossing \
+	  > build/signoff_crossing.log 2>&1; status=$$?; \
+	cat build/signoff_crossing.log; \
+	echo "== build/signoff/crossing/spec/table.md"; \
+	cat build/signoff/crossing/spec/table.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -77,6 +77,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 ```
 make results    # simulates the amplifier at tt with the buffer bench and prints the table
 make test       # builds the gm/ID tables, runs the Python tests, the size check and signoff on every configuration
+make mismatch   # outside CI: the offset bench with 200 mismatch samples at the worst combination of each mode
+make crossing   # outside CI: the shortest benches at the crossed corners of signoff/crossing, then the table
 ```
 
 The test command is `make test`, which `.ci/run` calls. It needs Python 3.11, ngspice, the IHP
