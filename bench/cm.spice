@@ -34,8 +34,9 @@ let vdd_value = {$op_plot}.v(vdd)
 let vref_value = {$op_plot}.v(xdut.vref)
 destroy $op_plot
 
-* held levels from 0.1 V up, 20 mV apart across the takeover and over the top 0.4 V and 50 mV
-* elsewhere, then true followers at both ends, each level with Tian's voltage and current runs
+* held levels from 0.1 V to VDD - 0.1 V, 20 mV apart across the takeover and above VDD - 0.4 V
+* and 50 mV elsewhere, then true followers at both ends, each level with Tian's voltage and
+* current runs
 let takeover_low = vref_value - 0.3
 let takeover_high = vref_value + 0.3
 let nmos_end = vdd_value - 0.4
