@@ -89,7 +89,7 @@ xmbfc ib_abn pcasc_fast abn_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five cascode
 xmrp replica_p replica_p vdd vdd sg13_hv_pmos w=50u l=1u ng=5 $ pmos input device at 15 uA, an earlier cut's current, same length
 xmrps replica_p_sink nbias vss vss sg13_hv_nmos w=6u l=3u ng=2 $ two units
 xmrpc replica_p ncasc replica_p_sink vss sg13_hv_nmos w=16u l=1u ng=2 $ two cascodes
-xmrn replica_n replica_n vss vss sg13_hv_nmos w=52u l=1.5u ng=6 $ nmos input device at 12 uA, an earlier cut's current, same length
+xmrn replica_n replica_n vss vss sg13_hv_nmos w=51.6u l=1.5u ng=6 $ nmos input device at 12 uA, an earlier cut's current, same length
 xmrns replica_n_feed pbias vdd vdd sg13_hv_pmos w=16u l=3u ng=2 $ two units
 xmrnc replica_n pcasc replica_n_feed vdd sg13_hv_pmos w=20u l=1u ng=2 $ two cascodes
 xrd1 replica_p vref vss rppd w=0.5u l=3400u $ about 1.75 Mohm

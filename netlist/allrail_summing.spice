@@ -14,11 +14,16 @@ xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate, whose dio
 
 * floating current source
 xmp7 bl ib_abp al vdd sg13_hv_pmos w=20u l=0.5u ng=2 $ copy of xmp8
-xmn7 al ib_abn bl vss sg13_hv_nmos w=8u l=0.6u ng=1 $ copy of xmn8
+xmn7 al_drop ib_abn bl vss sg13_hv_nmos w=8u l=0.6u ng=1 $ copy of xmn8
+xmn7d al al al_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ copy of xmn8d
 
 * floating class-ab control
+* the nmos half sees gp - gn, up to 2.3 V at 3.6 V, and its impact-ionization current to the
+* substrate then grows faster with the node voltages than the cascodes' output conductance, which
+* turned the low-power loop gain negative at dc. A diode in its drain takes about 1 V of that.
 xmp8 gn ib_abp gp vdd sg13_hv_pmos w=20u l=0.5u ng=2 $ half the branch current at the quiescent point
-xmn8 gp ib_abn gn vss sg13_hv_nmos w=8u l=0.6u ng=1 $ half the branch current at the quiescent point
+xmn8 gp_drop ib_abn gn vss sg13_hv_nmos w=8u l=0.6u ng=1 $ half the branch current at the quiescent point
+xmn8d gp gp gp_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ drain diode, leaves xmn8 0.3 V at ss_cold and 3.0 V
 
 * nmos cascodes
 xmncb ib_ncas ib_ncas vss vss sg13_hv_nmos w=0.3u l=3u ng=1 $ weak diode on 2.5 uA puts dp1 and dp2 about 0.4 V above vss
@@ -27,8 +32,8 @@ xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=40u l=1u ng=5 $ matched to xmn5
 xcncas ib_ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
-xmn3 dp1 bl vss vss sg13_hv_nmos w=36u l=3u ng=4 $ up to 50 uA at gm/id 6.5, 108 um2 for offset
-xmn4 dp2 bl vss vss sg13_hv_nmos w=36u l=3u ng=4 $ matched to xmn3
+xmn3 dp1 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ up to 50 uA at gm/id 6.5, short so its pole sits near 4 ugf at ff_cold
+xmn4 dp2 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ matched to xmn3
 
 * class-ab bias stacks
 xmp9 abp1 abp1 vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 $ output pmos replica, sets the quiescent current
