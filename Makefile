@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gmid size pytest signoff test results clean
+.PHONY: all venv gmid size pytest rules signoff test results clean
 
 all: test
 
 $(VENV)/.done:
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib klayout gdstk
 	touch $@
 
 venv: $(VENV)/.done
@@ -28,6 +28,10 @@ size: gmid
 
 pytest: gmid
 	$(PY) -m pytest -q tests
+
+# the project's own LU.b and wide-metal spacing check; fails when the GDS is missing
+rules: venv
+	$(PY) layout/rules.py build/gds/allrail_core.gds
 
 signoff: venv
 	@status=0; for config in $(CONFIGS); do \

@@ -91,6 +91,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `netlist/` | hand-written SPICE subcircuits, one block a file, and the core and top levels with estimated wire loads |
 | `bench/` | ngspice benches and their post scripts |
 | `allrail/` | gm/ID sweeps (`gmid.py`), the sizing check (`size.py`) and the measurements (`measure.py`) |
+| `layout/` | the project's own check of the kit's LU.b and wide-metal spacing rules on a GDS (`rules.py`, `make rules` on `build/gds/allrail_core.gds`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | Python tests, own test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review table and design notes |
