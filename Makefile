@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+<<<<<<< HEAD
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
 
@@ -17,12 +18,15 @@ MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
 .PHONY: all venv gmid size pytest signoff test results mismatch crossing clean
+=======
+.PHONY: all venv gmid size pytest rules signoff test results clean
+>>>>>>> rules
 
 all: test
 
 $(VENV)/.done:
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib klayout gdstk
 	touch $@
 
 venv: $(VENV)/.done
@@ -38,6 +42,10 @@ size: gmid
 
 pytest: gmid
 	$(PY) -m pytest -q tests
+
+# the project's own LU.b and wide-metal spacing check; fails when the GDS is missing
+rules: venv
+	$(PY) layout/rules.py build/gds/allrail_core.gds
 
 signoff: venv
 	@status=0; for config in $(CONFIGS); do \
