@@ -6,7 +6,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-<<<<<<< HEAD
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
 
@@ -17,10 +16,7 @@ MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
-.PHONY: all venv gmid size pytest signoff test results mismatch crossing clean
-=======
-.PHONY: all venv gmid size pytest rules signoff test results clean
->>>>>>> rules
+.PHONY: all venv gmid size pytest rules signoff test results mismatch crossing clean
 
 all: test
 
