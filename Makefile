@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gmid size pytest signoff test results clean
+.PHONY: all venv gmid size pytest layout layout-png signoff test results clean
 
 all: test
 
 $(VENV)/.done:
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib gdstk klayout
 	touch $@
 
 venv: $(VENV)/.done
@@ -29,7 +29,13 @@ size: gmid
 pytest: gmid
 	$(PY) -m pytest -q tests
 
-signoff: venv
+layout: venv
+	$(PY) layout/allrail_core.py
+
+layout-png: layout
+	$(PY) layout/plot.py
+
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1; rc=$$?; \
@@ -43,7 +49,7 @@ signoff: venv
 
 test: pytest size signoff
 
-results: venv
+results: venv layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
 	cat build/signoff/allrail.sim.buffer/spec/table.md
 
