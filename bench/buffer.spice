@@ -1,5 +1,4 @@
 * buffer: follower on a rail-to-rail staircase with a mode change, then a full-swing step
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 .param low=0.1 stair={(vdd - 0.2)/7}

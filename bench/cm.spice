@@ -1,5 +1,4 @@
 * cm: unity-gain loop gain over the input common-mode range
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

@@ -1,5 +1,4 @@
 * current: supply current at three input levels, output held at mid-supply
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 .param low=0.1 high={vdd - 0.1} quarter={vdd/4}

@@ -1,5 +1,4 @@
 * gain: open-loop dc gain over the output range by the unity-gain loop
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

@@ -1,5 +1,4 @@
 * noise: input-referred noise of the follower from .noise
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

@@ -1,5 +1,4 @@
 * offset: follower input offset, one mismatch sample a run
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

@@ -1,5 +1,4 @@
 * psrr: supply and ground rejection of the follower
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

@@ -1,5 +1,4 @@
 * startup: followers at a quarter and three quarters of the supply through supply events
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

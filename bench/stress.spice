@@ -1,5 +1,4 @@
 * stress: largest device voltages in both modes, at the ends of the range and on a full-swing step
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 

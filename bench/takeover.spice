@@ -1,5 +1,4 @@
 * takeover: steering of the tail between the pairs over the input common mode
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
