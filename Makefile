@@ -16,13 +16,13 @@ MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
-.PHONY: all venv gmid size pytest rules signoff test results mismatch crossing clean
+.PHONY: all venv gmid size pytest layout layout-png rules signoff test results mismatch crossing clean
 
 all: test
 
 $(VENV)/.done:
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib klayout gdstk
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib gdstk klayout
 	touch $@
 
 venv: $(VENV)/.done
@@ -39,11 +39,17 @@ size: gmid
 pytest: gmid
 	$(PY) -m pytest -q tests
 
-# the project's own LU.b and wide-metal spacing check; fails when the GDS is missing
-rules: venv
+layout: venv
+	$(PY) layout/allrail_core.py
+
+layout-png: layout
+	$(PY) layout/plot.py
+
+# the project's own check of LU.b and the wide-metal spacing on the drawn core
+rules: layout
 	$(PY) layout/rules.py build/gds/allrail_core.gds
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1; rc=$$?; \
@@ -55,9 +61,9 @@ signoff: venv
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: pytest size signoff
+test: pytest size rules signoff
 
-results: venv
+results: venv layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
 	cat build/signoff/allrail.sim.buffer/spec/table.md
 
