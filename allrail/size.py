@@ -51,9 +51,9 @@ DEVICES = (
           "matched to xmp1"),
     Sized("allrail_input.spice", "xmpc", "pmos", 35, 14.5, 1, 30,
           "comparison transistor, one pair device wide"),
-    Sized("allrail_input.spice", "xmn1", "nmos", 14.1, 22, 1.5, 25,
+    Sized("allrail_input.spice", "xmn1", "nmos", 14.1, 22, 1.5, 24,
           "nmos pair, near weak inversion, wide for the gm of the pmos pair"),
-    Sized("allrail_input.spice", "xmn2", "nmos", 14.1, 22, 1.5, 25,
+    Sized("allrail_input.spice", "xmn2", "nmos", 14.1, 22, 1.5, 24,
           "matched to xmn1"),
     Sized("allrail_input.spice", "xmpt", "pmos", 35.2, 5.2, 2, 4,
           "pmos tail, strong inversion for output resistance"),
@@ -230,7 +230,7 @@ DEVICES = (
 )
 
 # unity-gain frequency chain
-CHAIN = Chain(input_device="xmp1", cc1_pf=1.35, cc2_pf=1.35, cgd_output_ff=65)
+CHAIN = Chain(input_device="xmp1", cc1_pf=0.73, cc2_pf=1.94, cgd_output_ff=65)
 
 CHAIN_CORNER = "ss_hot"
 PTAT_FACTOR = 398 / 300

@@ -457,8 +457,8 @@ def floorplan(devices):
         Row("nmos", nmos_pair_upper),
         Row("nmos", [single(d["xin.xmncd"]), single(d["xin.xmnt"]), interdigitated(d["xsum.xmn3"], d["xsum.xmn4"])]),
         Row("nmos", [single(d["xsum.xmncb"]), single(d["xsum.xmn5"]), single(d["xsum.xmn6"])]),
-        Row("nmos", [single(d["xout.xmno"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
-                     single(d["xsum.xmn10"]), single(d["xsum.xmn9"])]),
+        Row("nmos", [single(d["xout.xmno"]), single(d["xsum.xmn8d"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
+                     single(d["xsum.xmn7d"]), single(d["xsum.xmn10"]), single(d["xsum.xmn9"])]),
     ]
     pmos = [
         Row("pmos", [single(d["xout.xmpo"]), single(d["xsum.xmp8"]), single(d["xsum.xmp7"]),

@@ -19,6 +19,6 @@ xmncd nc nc vss vss sg13_hv_nmos w=16u l=4u ng=2 $ takes the steered current, lo
 xmnt ns nc vss vss sg13_hv_nmos w=12.8u l=4u ng=2 $ 0.8 ratio equalises the unity-gain frequency at the two rails
 
 * nmos pair
-xmn1 dn1 inn ns vss sg13_hv_nmos w=200u l=1.5u ng=25 $ 14 uA near weak inversion, 300 um2 for offset
-xmn2 dn2 inp ns vss sg13_hv_nmos w=200u l=1.5u ng=25 $ matched to xmn1
+xmn1 dn1 inn ns vss sg13_hv_nmos w=204u l=1.5u ng=24 $ 14 uA near weak inversion, 300 um2 for offset
+xmn2 dn2 inp ns vss sg13_hv_nmos w=204u l=1.5u ng=24 $ matched to xmn1
 .ends
