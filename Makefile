@@ -16,7 +16,7 @@ MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
-.PHONY: all venv gmid size pytest layout layout-png rules signoff test results mismatch crossing clean
+.PHONY: all venv gmid size pytest layout layout-png extracted rules signoff test results mismatch crossing clean
 
 all: test
 
@@ -45,11 +45,16 @@ layout: venv
 layout-png: layout
 	$(PY) layout/plot.py
 
+# the extraction with its fingers merged, which the amplifier's configuration simulates
+extracted: layout
+	$(SIGNOFF_HERE) extract signoff/allrail_core.toml allrail_core
+	$(PY) layout/merge_fingers.py build/extracted/allrail_core.spice build/extracted/allrail_core.merged.spice
+
 # the project's own check of LU.b and the wide-metal spacing on the drawn core
 rules: layout
 	$(PY) layout/rules.py build/gds/allrail_core.gds
 
-signoff: venv layout
+signoff: venv layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1; rc=$$?; \
@@ -63,7 +68,7 @@ signoff: venv layout
 
 test: pytest size rules signoff
 
-results: venv layout
+results: venv extracted
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
 	cat build/signoff/allrail.sim.buffer/spec/table.md
 

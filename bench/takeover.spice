@@ -1,4 +1,5 @@
 * takeover: steering of the tail between the pairs over the input common mode
+.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
@@ -41,6 +42,8 @@ set wr_singlescale
 set wr_vecnames
 op
 set op_plot = $curplot
+let pole_mhz = @n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[gm]/(2*pi*(@n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xsum.xmn4.nsg13_hv_nmos[cgg]))/1e6
+echo "mirror_pole_mhz = $&pole_mhz"
 setplot const
 let top = {$op_plot}.v(vdd)
 destroy $op_plot

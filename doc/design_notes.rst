@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a failure met while the first transistor cut was brought up, with its cause and
-the fix. Every figure is from the schematic. Unless a note says otherwise, it comes from
+Each note records a failure met while the transistor cuts were brought up, with its cause and
+the fix. Every figure is from the schematic unless a note names the extracted core. Unless a note says otherwise, it comes from
 ``signoff sim signoff/allrail.toml BENCH`` of the bench the note names, at tt unless a corner is
 named. Notes that name the core with ideal bias currents, or a matrix of operating points, come from
 ngspice decks run by hand outside the project.
@@ -118,22 +118,112 @@ a single device.
 Loop gain of the wrong sign at DC in low-power mode
 ---------------------------------------------------
 
-In low-power mode with the output held at mid-supply and the NMOS pair conducting, Tian's probe gives
-a loop gain of about -1.9e6 at 0.01 Hz whose phase rises from -180 deg to -90 deg by 30 Hz (tt). That
-is a right-half-plane pole near 1.5 Hz in the loop with the feedback broken. The unity-gain loop stays
-stable, because the closed-loop pole lands at about -1.9e6 times that frequency, and true followers at
-both ends of the range show a normal loop gain. The same core with ideal bias currents shows it as
-soon as the NMOS cascode line carries less than about 2.5 uA (1.25 uA and 1.8 uA flip the sign, 2.5 uA
-does not), while the PMOS cascode line has no effect. The cm bench's phase-margin measurement refuses
-such a loop, so the low-power rows that rest on it stay unmeasured until the cause is found. It was
-found in the schematic at tt and ff_cold. An open-loop DC sweep of inn at tt showed a monotonic
-inverting transfer with no hysteresis at 2 uV steps.
+In low-power mode with the output held at mid-supply and the NMOS pair conducting, Tian's probe gave
+a loop gain of about -1.9e6 at 0.01 Hz whose phase rose from -180 deg to -90 deg by 30 Hz (tt), a
+right-half-plane pole near 1.5 Hz in the loop with the feedback broken. The unity-gain loop stayed
+stable, but the phase-margin measurement refused it and the gain bench printed its magnitude as a
+gain of 126 to 135 dB, which ``measure.dc_gain_db`` now refuses as well.
+
+The cause is impact ionization in the class-AB NMOS ``xmn8``. Its drain sits on ``gp`` and its
+source on ``gn``, so it sees 1.98 V at tt and 2.31 V at ff_cold and 3.6 V. Its current to the
+substrate grows with that voltage (``iavl`` over ``ids`` of 5.4e-4 at ff_cold in low-power mode in
+the operating-point listing), and because ``gn`` moves about 13.5% more than ``gp`` in the signal
+mode, the lost current grows as the nodes fall. In low-power mode that negative conductance was
+larger than the output conductance of the cascodes. Hand-run decks at tt, ss_cold and ff_cold,
+both modes, held levels from 0.3 V to 3.0 V, gave the sign of T at 0.01 Hz for these variants:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant of ``xmn7``, ``xmn8`` and ``xmn10``
+     - Loop gain at 0.01 Hz, low-power mode
+   * - as drawn (0.6 um)
+     - negative at tt from VCM 1.8 V and at ff_cold at every level
+   * - 1.5, 2 and 3 um long, W scaled with L
+     - positive at tt from 2 um, still negative at ff_cold at every length
+   * - 2 um long at a quarter of the width (higher overdrive)
+     - negative at ff_cold with the NMOS pair conducting
+   * - 0.6 um with an NMOS diode (8 um by 0.6 um) in its drain
+     - positive at every corner and level, 1.0e5 to 4.2e5
+
+Lengthening only lowers the lateral field a little, while the diode takes about 1 V of
+``gp - gn`` off ``xmn8``. The ratio ``iavl/ids`` at ff_cold fell from 5.4e-4 to 2.8e-7. The
+floating current source's ``xmn7`` carries the same diode so that the two branches stay alike. At
+ss_cold and 3.0 V in fast mode the diode leaves ``xmn8`` 0.31 V, which is enough in weak inversion.
+With the diode, a hand-run deck gave 49.1 deg of phase margin at the ff_cold takeover peak,
+against 48.6 deg from the cm bench before, so its capacitance on ``gp`` costs no margin. The same decks at 3.6 V and tt, at ss_hot and at ff with 125 C and 3.0 V showed a
+positive loop gain in both modes.
+
+The iterative operating point was tried again without ``optran`` on the mended circuit at the four
+corners, both modes, held levels of 0.1, 1.5, 1.8 and 2.9 V and both true followers. It still fell
+back to the transient operating point in 21 of 48 cases, mostly across the takeover and in the
+follower at the top of the range, and gmin stepping failed outright in three at ss_hot. The
+near-zero conductance was therefore not the whole cause, and ``optran`` stays in both
+configurations.
 
 Phase margin at ff_cold
 -----------------------
 
-At ff_cold in fast mode the unity-gain frequency peaks at 28 MHz at the top of the takeover and the
-phase margin there falls to 48.6 deg, against 62 deg in the PMOS region and 52 deg in the NMOS
-region. Raising the quiescent current by 25% (class-AB replicas 4 um and 1.6 um) gave 49.8 deg, and
-raising the top sources to 52 uA as well made the cm bench's operating point fail at ff_cold. Neither
-was kept. The row stands in ``signoff/pending``.
+At ff_cold in fast mode the unity-gain frequency peaked at 28 MHz at the top of the takeover and the
+phase margin there fell to 48.6 deg. The bias itself tracks. ``gm R`` of the input stage, with R the
+reference resistor's value read from the operating point, lies between 9.5 and 10.2 at the ends of
+the input range at all four corners, so gm follows 1/R within 7%. The spread of the unity-gain
+frequency comes from rppd (13.5 kohm at ff_cold against 17.1 kohm at ss_hot), from cap_cmim
+(plus and minus 10%), from the takeover bulge, which is 20% at ff_cold against 9% at ss_hot because
+the NMOS pair is more strongly inverted when cold, and from the followers at the ends of the range.
+
+Node-by-node probes with 100 fF added at ff_cold showed the largest phase loss at ``gn``, ``bl``
+and ``gp``, and a 5 pF load instead of 10 pF gained only 4 deg, so the output pole was not the only
+limit. Hand-run variants, each at ff_cold in fast mode at the takeover peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Phase margin at the peak
+   * - as drawn
+     - 49.1 deg
+   * - output quiescent current up by half
+     - 51.4 deg
+   * - top sources 60 uA, wider mirror
+     - 47.9 deg
+   * - wider PMOS or NMOS cascodes, wider class-AB pair
+     - 48.0 to 49.8 deg
+   * - Miller capacitors 32 um instead of 30 um
+     - 54.7 deg, but 11.1 MHz at ss_hot and a chain below its floor
+   * - NMOS pair 1.5 and 2 times wider, tail mirror ratio lowered to match
+     - 47.0 and 45.4 deg
+   * - bottom mirror 24 um by 2 um instead of 36 um by 3 um
+     - 54.9 deg
+   * - bottom mirror 18 um by 1.5 um
+     - 57.5 deg, offset sigma 3.33 mV at ss_hot in low-power mode
+
+The bottom mirror, which half of either pair's signal passes, had its pole at 77 MHz at tt. At 2 um
+it moved to 182 MHz at ff_cold (``mirror_pole_mhz`` of the takeover bench), so the mirror is now 24
+um by 2 um. Its offset share grows with 1/L, and the offset bench at ss_hot gave a sigma of
+2.67 mV against 2.22 mV before.
+
+
+Flatness with the follower end points
+-------------------------------------
+
+A true follower at VDD - 0.1 V runs its PMOS output device in triode with 0.1 V across it, and its
+drain conductance, about the current over that voltage, then loads the output as much as the NMOS
+device drives it. The unity-gain frequency there falls by 15% against the held level (12.6 MHz
+against 15.0 MHz at ss_hot), so the project row ``ugf_flatness_follower`` read 1.334 at ss_hot.
+Three hand-run attempts on the follower ends did not move it: output devices 1.5 times wider with
+their class-AB replicas (12.3 MHz), NMOS cascodes twice as wide (11.1 against 11.1 MHz with the
+32 um capacitors), and a lower NMOS cascode bias (11.3 MHz, with 9 to 20 dB less loop gain at the bottom follower). The takeover peak
+was lowered instead. With 0.73 pF of the compensation on the NMOS-pair side (``cfp``) and 1.94 pF on
+the PMOS-pair side (``cfn``), the peak at ss_hot fell from 16.66 MHz to 16.30 MHz while the
+followers held, and the cm bench at ss_hot gave 1.293. The phase margin at the ff_cold peak fell by
+about 1.5 deg with that split.
+
+Device probes on the extracted core
+-----------------------------------
+
+The extraction splits every multi-finger device into single fingers under new names, so a bench
+that reads ``@n.xdut.xcore.xsum.xmn3...`` stops on the extracted core. The cm bench no longer
+prints the mirror pole, and the takeover bench, which reads the currents of the pairs and of the
+comparison transistor, runs in ``signoff/allrail_schematic.toml`` on the schematic, where it also
+prints ``mirror_pole_mhz``.

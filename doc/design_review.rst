@@ -107,3 +107,56 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - The mode drive of the cm, gain, psrr, offset, current, buffer, noise and takeover benches, and
        the port table in the README. The trip point of 0.48 to 0.50 VDD at every corner comes from
        hand runs of the bias block (schematic).
+   * - R12
+     - Held follower at tt in low-power mode, VCM 1.8 V to 3.2 V: the loop gain at 0.01 Hz is
+       about -1.9e6, a right-half-plane pole near 1.5 Hz. With 1 A of AC current into ``gn`` the
+       first stage shows a negative DC conductance at its output. Impact ionization in the
+       class-AB NMOS ``xmn8`` (VDS 1.98 V at tt, 2.31 V at ff_cold) sends part of its current to
+       the substrate, more as ``gn`` and ``gp`` fall.
+     - high
+     - An NMOS diode in the drains of ``xmn8`` and of its copy ``xmn7`` takes about 1 V of
+       ``gp - gn`` (``doc/design_notes.rst``, "Loop gain of the wrong sign at DC in low-power
+       mode"). ``optran`` stays, because the iterative operating point still fails in 21 of 48
+       cases.
+     - The cm bench in both modes at every corner (including ff_cold at 3.6 V), whose phase-margin
+       measurement refuses a loop gain without a positive real part at its lowest frequency, and the
+       gain bench in both modes.
+   * - R13
+     - ``measure.dc_gain_db`` returned the magnitude of the loop gain whatever its sign, so the gain
+       bench printed 126 to 135 dB for the loops of R12.
+     - high
+     - It refuses a loop gain whose real part at the lowest frequency is not positive.
+     - ``tests/test_measure.py``: a loop with a right-half-plane pole must raise, and its negation
+       gives its level.
+   * - R14
+     - ff_cold, fast mode, at the top of the takeover: phase margin 48.6 deg at 28 MHz, and 26% and
+       28% overshoot for a 20 mV step through 1 kohm at VCM 1.81 V. The unity-gain frequency spans
+       12.2 MHz (ss_hot) to 28.4 MHz (ff_cold).
+     - high
+     - gm follows 1/R within 7% at every corner; the spread comes from rppd, cap_cmim, the takeover
+       bulge and the follower ends. The bottom mirror's pole was the limit and the mirror is now 2 um
+       long (``doc/design_notes.rst``, "Phase margin at ff_cold").
+     - The cm bench at every corner in both modes, on the extracted core (row ``phase_margin``).
+   * - R15
+     - The project row ``ugf_flatness_follower`` read 1.334 at ss_hot, because the true follower at
+       VDD - 0.1 V falls to 12.2 MHz while the held sweep peaks at 16.3 MHz.
+     - medium
+     - Three attempts on the follower ends did not move it. The compensation is split 0.73 pF to
+       1.94 pF between the NMOS-pair and PMOS-pair sides, which lowers the takeover peak
+       (``doc/design_notes.rst``, "Flatness with the follower end points").
+     - Project row ``ugf_flatness_follower`` on the cm bench at every corner.
+   * - R16
+     - The ``vref`` replicas run at an earlier cut's densities, about 17% denser than the pairs, and
+       ``takeover_sum`` reads 2.8% in low-power mode at the cold corners.
+     - low
+     - None yet. Resizing the replicas made an operating point fail at ff_cold before R12 was
+       mended.
+     - The takeover bench on the schematic (``signoff/allrail_schematic.toml``), row
+       ``takeover_sum`` in ``signoff/pending``.
+   * - R17
+     - The follower-slope check was written out three times, the cm deck repeated its pair of AC
+       runs, and ``allrail/size.py`` carried gm/ID targets to four digits.
+     - low
+     - One ``measure.follower_check`` used by the current, offset and startup benches, one loop in
+       the cm deck, round targets in the device table (two significant digits or halves).
+     - ``tests/test_measure.py`` and the size check in ``make test``.
