@@ -74,7 +74,7 @@ results: venv extracted
 
 # each mode in a run folder of its own. The sigma that signoff prints is the sample standard
 # deviation (n - 1).
-mismatch: venv
+mismatch: extracted
 	$(foreach mode,$(MISMATCH_MODES),$(if $(MISMATCH_AT_$(mode)),,$(error no combination for mode $(mode))))
 	@rm -rf build/signoff/mismatch; mkdir -p build/signoff/mismatch; status=0; \
 	$(foreach mode,$(MISMATCH_MODES),\
@@ -88,7 +88,7 @@ mismatch: venv
 	    || { echo "$(mode) mode: no sigma of $(MISMATCH_SAMPLES) samples"; status=1; };) \
 	exit $$status
 
-crossing: venv
+crossing: extracted
 	@$(SIGNOFF_HERE) run signoff/crossing/allrail_crossing.toml -j $(JOBS) --out build/signoff/crossing \
 	  > build/signoff_crossing.log 2>&1; status=$$?; \
 	cat build/signoff_crossing.log; \

@@ -49,9 +49,9 @@ rusage tranpoints
 wrdata startup_2.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
-* ramp of 3 ms
+* ramp of 3 ms, tmax 0.25 us because 0.5 us stopped on a too small step near 1 V on the extracted core
 alter @vsup[pwl] = [ 0 0 3e-3 $&top ]
-tran 0.5u 3.05m 0 0.5u
+tran 0.25u 3.05m 0 0.25u
 rusage tranpoints
 wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all

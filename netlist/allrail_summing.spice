@@ -27,8 +27,8 @@ xmn8d gp gp gp_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ drain diode, leaves xmn8
 
 * nmos cascodes
 xmncb ib_ncas ib_ncas vss vss sg13_hv_nmos w=0.3u l=3u ng=1 $ weak diode on 2.5 uA puts dp1 and dp2 about 0.4 V above vss
-xmn5 bl ib_ncas dp1 vss sg13_hv_nmos w=40u l=1u ng=5 $ 1 um for gain at 125 C, wide to keep its node pole high
-xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=40u l=1u ng=5 $ matched to xmn5
+xmn5 bl ib_ncas dp1 vss sg13_hv_nmos w=60u l=1.5u ng=8 $ 1.5 um for gain at 125 C above the 2 um mirror
+xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=60u l=1.5u ng=8 $ matched to xmn5
 xcncas ib_ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
@@ -38,6 +38,6 @@ xmn4 dp2 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ matched to xmn3
 * class-ab bias stacks
 xmp9 abp1 abp1 vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 $ output pmos replica, sets the quiescent current
 xmp10 ib_abp ib_abp abp1 vdd sg13_hv_pmos w=12.5u l=0.5u ng=2 $ xmp8 replica at the line current
-xmn9 abn1 abn1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 $ output nmos replica, sets the quiescent current
+xmn9 abn1 abn1 vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1 $ output nmos replica, sets the quiescent current
 xmn10 ib_abn ib_abn abn1 vss sg13_hv_nmos w=5u l=0.6u ng=1 $ xmn8 replica at the line current
 .ends
