@@ -227,3 +227,61 @@ that reads ``@n.xdut.xcore.xsum.xmn3...`` stops on the extracted core. The cm be
 prints the mirror pole, and the takeover bench, which reads the currents of the pairs and of the
 comparison transistor, runs in ``signoff/allrail_schematic.toml`` on the schematic, where it also
 prints ``mirror_pole_mhz``.
+
+Gain at ss_hot with the output high
+-----------------------------------
+
+With the 2 um bottom mirror the gain bench gave 85.02 dB at ss_hot in fast mode with the input at
+0.1 V and the output at 2.7 V, against 89.2 dB before. The mirror's shorter length lowers its output
+resistance, and with the output high the NMOS output device carries little current, so ``gn`` sits
+low and leaves the NMOS cascode ``xmn6`` 0.24 V against its 0.22 V saturation voltage. Hand-run
+decks at that point gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Gain, output 2.7 V and 0.3 V
+     - Other effect
+   * - as above
+     - 85.0 dB, 87.1 dB
+     -
+   * - 3 um mirror back
+     - 87.7 dB, 89.7 dB
+     - phase margin back to 49 deg at ff_cold
+   * - NMOS cascodes 60 um by 1.5 um
+     - 85.9 dB, 89.3 dB
+     - 0.3 deg less phase margin at ff_cold
+   * - and output NMOS 60 um
+     - 89.8 dB, 90.2 dB
+     - the floating current source's PMOS turns off at ss_hot in low-power mode and the NMOS-region
+       unity-gain frequency falls from 3.2 MHz to 2.4 MHz
+   * - NMOS cascodes 40 um by 2 um or 30 um by 1.5 um
+     - 84.0 dB, 83.1 dB
+     - the mirror loses its headroom
+   * - NMOS cascodes 80 um by 2 um, or PMOS cascodes 120 um by 1.5 um as well
+     - 86.3 dB, 86.1 dB
+     - 0.7 deg and 1.6 deg less phase margin
+
+The floating current source balances only while the mirror's gate ``bl`` sits near the output
+NMOS's gate ``gn``, which a narrower output device breaks. The NMOS cascodes are now 60 um by 1.5 um,
+and the gain at ss_hot keeps under 1 dB above its 85 dB limit.
+
+Start-up ramp on the extracted core
+-----------------------------------
+
+On the extracted core the 3 ms ramp of the startup bench stopped in low-power mode at ff_cold and at
+ss_cold with a timestep too small near a supply of 1 V, while the schematic core ran through. A
+maximum step of 0.25 us instead of 0.5 us ran through at both corners, and the run stays near
+12,000 points.
+
+Offset with the 2 um mirror
+---------------------------
+
+The offset bench's sigma at ss_hot in low-power mode at VCM 0.1 V rose from 2.22 mV to 2.88 mV with
+the 2 um mirror (30 samples). A hand-run sensitivity deck, 1 mV in the gate of each device in turn
+at ss_hot in low-power mode with the follower at 0.1 V, gave the threshold part alone as 2.53 mV,
+of which the mirror is 2.36 mV (its sensitivity is 1.65, because in low-power mode it sits in
+moderate inversion while the pair is in weak inversion), the top sources 0.82 mV and the PMOS pair
+0.41 mV. A 36 um and a 48 um mirror at 2 um gave 2.40 mV and 2.29 mV for 1.6 deg and 2.8 deg less
+phase margin at ff_cold, so the mirror stays 24 um. The 200-sample run below holds the figure.

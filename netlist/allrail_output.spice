@@ -3,7 +3,7 @@
 
 * output devices
 xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ about 190 uA quiescent at tt, sources 80 uA into the load at vdd - 0.3 V
-xmno out gn vss vss sg13_hv_nmos w=60u l=0.6u ng=8 $ about 190 uA quiescent at tt, narrow so gn leaves the nmos cascode room with the output high
+xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ about 190 uA quiescent at tt, sinks 80 uA from the load at 0.3 V
 
 * miller capacitors to the cascode nodes
 xcc1 cfp out cap_cmim w=22u l=22u $ 0.73 pF to the nmos-pair side, the smaller share keeps the takeover peak down

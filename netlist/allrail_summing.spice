@@ -38,6 +38,6 @@ xmn4 dp2 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ matched to xmn3
 * class-ab bias stacks
 xmp9 abp1 abp1 vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 $ output pmos replica, sets the quiescent current
 xmp10 ib_abp ib_abp abp1 vdd sg13_hv_pmos w=12.5u l=0.5u ng=2 $ xmp8 replica at the line current
-xmn9 abn1 abn1 vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1 $ output nmos replica, sets the quiescent current
+xmn9 abn1 abn1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 $ output nmos replica, sets the quiescent current
 xmn10 ib_abn ib_abn abn1 vss sg13_hv_nmos w=5u l=0.6u ng=1 $ xmn8 replica at the line current
 .ends
