@@ -9,8 +9,8 @@ export PDK := ihp-sg13g2
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
 
-# worst combination of each mode for the offset sigma in the last whole run. Fast mode had no
-# record of its own, so it takes the corner and input level of the low-power one
+# worst combination of each mode for the offset sigma in the 30-sample runs: ss_hot at VCM 0.1 V
+# in both modes
 MISMATCH_SAMPLES ?= 200
 MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0

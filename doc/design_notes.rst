@@ -284,4 +284,9 @@ at ss_hot in low-power mode with the follower at 0.1 V, gave the threshold part 
 of which the mirror is 2.36 mV (its sensitivity is 1.65, because in low-power mode it sits in
 moderate inversion while the pair is in weak inversion), the top sources 0.82 mV and the PMOS pair
 0.41 mV. A 36 um and a 48 um mirror at 2 um gave 2.40 mV and 2.29 mV for 1.6 deg and 2.8 deg less
-phase margin at ff_cold, so the mirror stays 24 um. The 200-sample run below holds the figure.
+phase margin at ff_cold, so the mirror stays 24 um.
+
+``make mismatch`` ran the offset bench with 200 fixed-seed samples at ss_hot with VCM at 0.1 V,
+the worst combination of either mode in the 30-sample runs, on the extracted core. It gave a sigma
+(sample standard deviation) of 2.76 mV in low-power mode and 2.03 mV in fast mode, against the
+specification's 3 mV. The 30-sample figures at the same points were 2.70 mV and 2.04 mV.

@@ -133,9 +133,13 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        28% overshoot for a 20 mV step through 1 kohm at VCM 1.81 V. The unity-gain frequency spans
        12.2 MHz (ss_hot) to 28.4 MHz (ff_cold).
      - high
-     - gm follows 1/R within 7% at every corner; the spread comes from rppd, cap_cmim, the takeover
-       bulge and the follower ends. The bottom mirror's pole was the limit and the mirror is now 2 um
-       long (``doc/design_notes.rst``, "Phase margin at ff_cold").
+     - gm follows 1/R within 7% at every corner, and the spread comes from rppd, cap_cmim, the
+       takeover bulge and the follower ends. The bottom mirror's pole limited the margin, so the
+       mirror is now 2 um long (``doc/design_notes.rst``, "Phase margin at ff_cold"). The smallest
+       margin is 51.6 deg at ff_cold on the extracted core, short of the 55 deg aimed for on the
+       schematic. The 20 mV step still overshoots by 26% and 27% at ff_cold (9% and 11% at tt, VCM
+       1.65 V) in a hand-run transient of the schematic, because the step crosses the takeover
+       peak; no row holds the overshoot.
      - The cm bench at every corner in both modes, on the extracted core (row ``phase_margin``).
    * - R15
      - The project row ``ugf_flatness_follower`` read 1.334 at ss_hot, because the true follower at
