@@ -1,0 +1,122 @@
+Crossing runs
+=============
+
+The locked corners pair slow transistors with high passives and fast transistors with low
+passives. The specification's ranges also allow the crossings below, which ``make crossing`` runs
+through ``signoff/crossing/allrail_crossing.toml``, a configuration that CI does not pick up. It runs
+the shortest benches of the amplifier once at each crossing: current (start-up of the bias and the
+supply current), psrr, gain and cm (unity-gain frequency, flatness and phase margin). The core is the
+extracted layout with its fingers merged, as in CI, and the bias is the schematic. Its rows copy the
+specification's limits and judge them at every crossing, which CI does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - rppd, cap_cmim
+   * - ss_cold_3v6
+     - ss
+     - 3.6 V
+     - -40 C
+     - wcs
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0 V
+     - 125 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 3.6 V
+     - -40 C
+     - wcs
+
+Results
+-------
+
+Every figure below is from one ``make crossing`` on the commit that adds this document (extracted
+core, schematic bias), which ended in SIGNOFF FAIL with 7 of 11 rows met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - smallest unity-gain frequency, fast mode (MHz)
+     - 15.32
+     - 15.87
+     - 16.99
+     - 15.80
+   * - largest unity-gain frequency, held sweep, fast mode (MHz)
+     - 18.86
+     - 23.94
+     - 24.07
+     - 19.42
+   * - flatness, held sweep, fast mode
+     - 1.168
+     - 1.135
+     - 1.144
+     - 1.167
+   * - flatness with the follower end points, fast mode
+     - 1.231
+     - 1.508
+     - 1.417
+     - 1.229
+   * - smallest unity-gain frequency, low-power mode (MHz)
+     - 3.66
+     - 4.34
+     - 4.43
+     - not measured
+   * - smallest phase margin, fast and low-power mode (deg)
+     - 63.4, 77.6
+     - 50.3, 69.5
+     - 55.0, 74.2
+     - 62.7, not measured
+   * - smallest DC gain, fast and low-power mode (dB)
+     - 97.1, 101.1
+     - 69.3, 72.9
+     - 77.9, 88.3
+     - 96.6, 101.1
+   * - VDD and VSS rejection at 100 kHz, fast mode (dB)
+     - 55.2, 47.0
+     - 57.6, 49.5
+     - 57.5, 49.3
+     - 55.5, 47.3
+   * - VDD and VSS rejection at 1 MHz, fast mode (dB)
+     - 35.1, 27.1
+     - 37.5, 29.6
+     - 37.2, 29.4
+     - 35.4, 27.3
+   * - supply current, fast and low-power mode (uA)
+     - 301, 69
+     - 607, 132
+     - 598, 130
+     - 308, 72
+
+Misses
+------
+
+- DC gain at the two hot crossings with low passives: 69.3 dB (ff_hot_3v0) and 77.9 dB (ss_hot_bcs)
+  in fast mode, against 85 dB, both with the input at 0.1 V and the output at 2.7 V, and 72.9 dB in
+  low-power mode at ff_hot_3v0. The beta multiplier's current follows 1/R and rises with
+  temperature, so at 125 C with rppd at bcs every current is about 45% above tt while the supply is
+  3.0 V. The cascodes and the bottom mirror then leave saturation. This case is not mended and is
+  listed in ``signoff/pending``.
+- The flatness with the follower end points reaches 1.508 and 1.417 at the same two crossings,
+  above the 1.3 of the project row, for the same reason. It is listed with the gain.
+- ff_cold_wcs in low-power mode: the cm bench's operating point failed at one level (transient
+  operating point, timestep too small), so neither its unity-gain frequency nor its phase margin
+  were measured. Listed.
+- Supply current: 607 uA and 132 uA at ff_hot_3v0. The specification states supply current at the
+  typical corner alone, so the 120 uA row is not a limit here. The figure is recorded for the
+  datasheet.
