@@ -144,7 +144,7 @@ both modes, held levels from 0.3 V to 3.0 V, gave the sign of T at 0.01 Hz for t
    * - 2 um long at a quarter of the width (higher overdrive)
      - negative at ff_cold with the NMOS pair conducting
    * - 0.6 um with an NMOS diode (8 um by 0.6 um) in its drain
-     - positive at every corner and level, 1.0e5 to 4.2e5
+     - positive at every corner and level, 8.5e4 to 4.3e5
 
 Lengthening only lowers the lateral field a little, while the diode takes about 1 V of
 ``gp - gn`` off ``xmn8``. The ratio ``iavl/ids`` at ff_cold fell from 5.4e-4 to 2.8e-7. The
@@ -156,8 +156,8 @@ positive loop gain in both modes.
 
 The iterative operating point was tried again without ``optran`` on the mended circuit at the four
 corners, both modes, held levels of 0.1, 1.5, 1.8 and 2.9 V and both true followers. It still fell
-back to the transient operating point in 21 of 48 cases, mostly across the takeover and in the
-follower at the top of the range, and gmin stepping failed outright in three at ss_hot. The
+back to the transient operating point in 15 of 48 cases, mostly across the takeover and in the
+follower at the top of the range, and in three more at ss_hot only source stepping converged. The
 near-zero conductance was therefore not the whole cause, and ``optran`` stays in both
 configurations.
 
@@ -166,8 +166,9 @@ Phase margin at ff_cold
 
 At ff_cold in fast mode the unity-gain frequency peaked at 28 MHz at the top of the takeover and the
 phase margin there fell to 48.6 deg. The bias itself tracks. ``gm R`` of the input stage, with R the
-reference resistor's value read from the operating point, lies between 9.5 and 10.2 at the ends of
-the input range at all four corners, so gm follows 1/R within 7%. The spread of the unity-gain
+reference resistor's value read from the operating point, lies between 9.5 and 10.2 with one pair
+conducting at all four corners (at ff_cold only the PMOS end was read), so gm follows 1/R within
+7%. The spread of the unity-gain
 frequency comes from rppd (13.5 kohm at ff_cold against 17.1 kohm at ss_hot), from cap_cmim
 (plus and minus 10%), from the takeover bulge, which is 20% at ff_cold against 9% at ss_hot because
 the NMOS pair is more strongly inverted when cold, and from the followers at the ends of the range.
@@ -188,7 +189,7 @@ limit. Hand-run variants, each at ff_cold in fast mode at the takeover peak:
    * - top sources 60 uA, wider mirror
      - 47.9 deg
    * - wider PMOS or NMOS cascodes, wider class-AB pair
-     - 48.0 to 49.8 deg
+     - 48.3 to 49.8 deg
    * - Miller capacitors 32 um instead of 30 um
      - 54.7 deg, but 11.1 MHz at ss_hot and a chain below its floor
    * - NMOS pair 1.5 and 2 times wider, tail mirror ratio lowered to match
@@ -201,7 +202,8 @@ limit. Hand-run variants, each at ff_cold in fast mode at the takeover peak:
 The bottom mirror, which half of either pair's signal passes, had its pole at 77 MHz at tt. At 2 um
 it moved to 182 MHz at ff_cold (``mirror_pole_mhz`` of the takeover bench), so the mirror is now 24
 um by 2 um. Its offset share grows with 1/L, and the offset bench at ss_hot gave a sigma of
-2.67 mV against 2.22 mV before.
+2.67 mV against 2.22 mV before. With the later changes below, the smallest phase margin in CI is
+51.6 deg at ff_cold on the extracted core, against the 55 deg aimed for on the schematic.
 
 
 Flatness with the follower end points
@@ -216,7 +218,8 @@ their class-AB replicas (12.3 MHz), NMOS cascodes twice as wide (11.1 against 11
 32 um capacitors), and a lower NMOS cascode bias (11.3 MHz, with 9 to 20 dB less loop gain at the bottom follower). The takeover peak
 was lowered instead. With 0.73 pF of the compensation on the NMOS-pair side (``cfp``) and 1.94 pF on
 the PMOS-pair side (``cfn``), the peak at ss_hot fell from 16.66 MHz to 16.30 MHz while the
-followers held, and the cm bench at ss_hot gave 1.293. The phase margin at the ff_cold peak fell by
+followers held, and the cm bench at ss_hot gave 1.293. In CI on the extracted core the row reads
+1.281 at ff_cold and 1.257 at ss_hot. The phase margin at the ff_cold peak fell by
 about 1.5 deg with that split.
 
 Device probes on the extracted core

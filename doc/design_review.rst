@@ -116,8 +116,8 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - high
      - An NMOS diode in the drains of ``xmn8`` and of its copy ``xmn7`` takes about 1 V of
        ``gp - gn`` (``doc/design_notes.rst``, "Loop gain of the wrong sign at DC in low-power
-       mode"). ``optran`` stays, because the iterative operating point still fails in 21 of 48
-       cases.
+       mode"). ``optran`` stays, because the iterative operating point still falls back to a
+       transient one in 15 of 48 cases.
      - The cm bench in both modes at every corner (including ff_cold at 3.6 V), whose phase-margin
        measurement refuses a loop gain without a positive real part at its lowest frequency, and the
        gain bench in both modes.

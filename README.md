@@ -32,31 +32,47 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 
 ## Results
 
-The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on a clean clone of commit 077072d (schematic, with estimated wire loads, no layout). Worst is over the four corners and both modes where the row has them. Rows that are not measured or missed are listed with their reasons in `signoff/pending`.
+The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
+a clean clone of commit 6c789dc with an empty HOME. Every row simulates the drawn core as extracted
+(wiring capacitance, fingers merged by `make extracted`) with the bias block as its schematic, which
+is why signoff itself labels the rows "on the schematic". Worst is over the four corners and both
+modes where the row has them. Rows that are not measured or missed are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.183 | MHz | ss_hot fast=1 | 12.183 | 22.322 | met on the schematic |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 |  | MHz |  |  |  | not measured |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1842 |  | ff_cold fast=1 | 1.1243 | 1.1842 | met on the schematic |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 |  | deg |  |  |  | not measured |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 89.23 | dB | ss_hot fast=1 | 89.23 | 103.2 | met on the schematic |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 49.19 | dB | ss_hot fast=1 | 49.19 | 53.49 | met on the schematic |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 49.26 | dB | ss_hot fast=1 | 49.26 | 53.62 | met on the schematic |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 29.27 | dB | ss_hot fast=1 | 29.27 | 33.59 | met on the schematic (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 29.17 | dB | ss_hot fast=1 | 29.17 | 33.52 | met on the schematic (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.2198 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.0598 | 2.2198 | met on the schematic |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 427.55 | uA | tt fast=1 | 427.55 | 427.55 | met on the schematic |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 95.88 | uA | tt fast=0 | 95.88 | 95.88 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0553 | mV | ss_hot fast=1 | 0.0002 | 0.0553 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0377 | mV | tt | 0.0377 | 0.0377 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0608 | mV | ss_hot | 0.0377 | 0.0608 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.944 | MHz | ss_hot fast=1 | 12.944 | 22.548 | met |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.9749 | MHz | ss_hot fast=0 | 2.9749 | 5.7667 | met |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1943 |  | ff_cold fast=1 | 1.1223 | 1.1943 | met |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 51.57 | deg | ff_cold fast=1 | 51.57 | 78.56 | met |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 85.93 | dB | ss_hot fast=1 | 85.93 | 101.84 | met |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 54.38 | dB | ss_hot fast=1 | 54.38 | 58.68 | met |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 46.15 | dB | ss_hot fast=1 | 46.15 | 50.51 | met |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 34.17 | dB | ss_hot fast=1 | 34.17 | 38.55 | met (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 26.22 | dB | ss_hot fast=1 | 26.22 | 30.57 | met (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.7043 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.2729 | 2.7043 | met |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 413.42 | uA | tt fast=1 | 413.42 | 413.42 | met |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 91.866 | uA | tt fast=0 | 91.866 | 91.866 | met |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.061 | mV | ss_hot fast=1 | 0.0009 | 0.061 | met |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0401 | mV | tt | 0.0401 | 0.0401 | met |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.069 | mV | ss_hot | 0.0401 | 0.069 | met |
 | largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 |  | dB |  |  |  | not measured |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 23.747 | nV/rtHz | ss_hot fast=1 | 14.221 | 23.747 | met on the schematic (stretch) |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.334 |  | ss_hot fast=1 | 1.1927 | 1.334 | missed on the schematic |
-| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 2.8319 | % | ff_cold fast=0 | 0.9502 | 2.8319 | missed on the schematic |
-| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1746 | V | ss_hot fast=1 | 0.1746 | 0.9251 | met on the schematic |
-| largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 26.47 | nV/rtHz | ss_hot fast=1 | 15.561 | 26.47 | met (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.2813 |  | ff_cold fast=1 | 1.1957 | 1.2813 | met |
+| largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed (stretch) |
+
+The steering rows of the input stage read single device currents and run on the schematic
+(`signoff/allrail_schematic.toml`, same CI run):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 2.8319 | % | ff_cold fast=0 | 0.9493 | 2.8319 | missed on the schematic |
+| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1744 | V | ss_hot fast=1 | 0.1744 | 0.925 | met on the schematic |
+
+Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
+sigma of 2.76 mV in low-power mode and 2.03 mV in fast mode, and `make crossing` is recorded in
+`doc/crossing_runs.rst`. The design history of these figures is in `doc/design_notes.rst` and the
+review's cases in `doc/design_review.rst`.
 
 ## Ports
 
@@ -120,7 +136,18 @@ on Metal2 to Metal5 beside lines wider than 0.39 um, over a parallel run above 1
 width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um).
 Its tests use small cases that `tests/cases/rules/make_cases.py` writes.
 
-CORE_TABLE
+| item | result |
+|---|---|
+| size | 133.7 um by 204.2 um (27,310 um2 in signoff's area figure) |
+| DRC, the kit's KLayout decks | no errors |
+| LVS, Magic and netgen | match, with the dummies dropped |
+| own check of LU.b and the wide-metal spacing (`make rules`) | no violations |
+| wiring capacitance (`allrail_core.wiring_fF`) | 1357 fF, couplings included |
+| unity-gain frequency, follower at VDD/2, fast mode | 16.15 MHz at ss_hot, 28.92 MHz at ff_cold |
+| planted fault `pair_drains_crossed` | caught by LVS |
+
+These are from `signoff run signoff/allrail_core.toml` in the same CI run, whose one row simulates
+the extracted core with the schematic bias at tt, ss_hot and ff_cold.
 
 The picture `doc/allrail_core_layout.png` is generated by `make layout-png`.
 
@@ -148,7 +175,8 @@ input range, and the output devices with 3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 077072d with an empty HOME took 863 s on this machine's 8
-cores, of which `signoff run` took about 14 minutes (spec 577 s, faults 271 s). The longest benches are cm (two AC
-runs for each of about 90 input levels) and offset (720 operating points). Every transient deck
-prints `rusage tranpoints` and stays under 3e4 points.
+A whole `.ci/run` on a clean clone of commit 6c789dc with an empty HOME took 766 s on this
+machine's 8 cores. `signoff run signoff/allrail.toml` took most of it (spec 499 s, faults 212 s),
+the drawn core's configuration about 40 s and the steering rows 14 s. The longest benches are cm
+(two AC runs for each of about 90 input levels) and offset (720 operating points). Every transient
+deck prints `rusage tranpoints` and stays under 3e4 points.
