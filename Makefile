@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
+CORE_SCHEMATIC := $(addprefix netlist/,allrail_core.spice allrail_input.spice allrail_summing.spice allrail_output.spice)
 
 # worst combination of each mode for the offset sigma in the 30-sample runs: ss_hot at VCM 0.1 V
 # in both modes
@@ -48,7 +49,8 @@ layout-png: layout
 # the extraction with its fingers merged, which the amplifier's configuration simulates
 extracted: layout
 	$(SIGNOFF_HERE) extract signoff/allrail_core.toml allrail_core
-	$(PY) layout/merge_fingers.py build/extracted/allrail_core.spice build/extracted/allrail_core.merged.spice
+	$(PY) layout/merge_fingers.py build/extracted/allrail_core.spice build/extracted/allrail_core.merged.spice \
+	  --top allrail_core --schematic $(CORE_SCHEMATIC)
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn core
 rules: layout

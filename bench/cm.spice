@@ -26,6 +26,8 @@ set wr_singlescale
 set wr_vecnames
 op
 set op_plot = $curplot
+let pole_mhz = @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[gm]/(2*pi*(@n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xxsum_xmn4.nsg13_hv_nmos[cgg]))/1e6
+echo "mirror_pole_mhz = $&pole_mhz"
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
 let vref_value = {$op_plot}.v(xdut.vref)

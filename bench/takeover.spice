@@ -1,5 +1,4 @@
 * takeover: steering of the tail between the pairs over the input common mode
-.include netlist/allrail_core.spice
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
@@ -42,22 +41,20 @@ set wr_singlescale
 set wr_vecnames
 op
 set op_plot = $curplot
-let pole_mhz = @n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[gm]/(2*pi*(@n.xdut.xcore.xsum.xmn3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xsum.xmn4.nsg13_hv_nmos[cgg]))/1e6
-echo "mirror_pole_mhz = $&pole_mhz"
 setplot const
 let top = {$op_plot}.v(vdd)
 destroy $op_plot
-save @n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids]
-+ @n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids]
-+ @n.xcore_p.xin.xmpt.nsg13_hv_pmos[vds] @n.xcore_p.xin.xmpt.nsg13_hv_pmos[vdss]
-+ @n.xcore_n.xin.xmnt.nsg13_hv_nmos[vds] @n.xcore_n.xin.xmnt.nsg13_hv_nmos[vdss]
+save @n.xdut.xcore.xxin_xmp1.nsg13_hv_pmos[ids] @n.xdut.xcore.xxin_xmp2.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xxin_xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xxin_xmn2.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xxin_xmpc.nsg13_hv_pmos[ids]
++ @n.xcore_p.xxin_xmpt.nsg13_hv_pmos[vds] @n.xcore_p.xxin_xmpt.nsg13_hv_pmos[vdss]
++ @n.xcore_n.xxin_xmnt.nsg13_hv_nmos[vds] @n.xcore_n.xxin_xmnt.nsg13_hv_nmos[vdss]
 dc vcm 0 $&top 0.005
-let pmos_pair = abs(@n.xdut.xcore.xin.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xin.xmp2.nsg13_hv_pmos[ids])
-let nmos_pair = abs(@n.xdut.xcore.xin.xmn1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xin.xmn2.nsg13_hv_nmos[ids])
-let steered = abs(@n.xdut.xcore.xin.xmpc.nsg13_hv_pmos[ids])
-let pmos_tail_margin = abs(@n.xcore_p.xin.xmpt.nsg13_hv_pmos[vds]) - abs(@n.xcore_p.xin.xmpt.nsg13_hv_pmos[vdss])
-let nmos_tail_margin = abs(@n.xcore_n.xin.xmnt.nsg13_hv_nmos[vds]) - abs(@n.xcore_n.xin.xmnt.nsg13_hv_nmos[vdss])
+let pmos_pair = abs(@n.xdut.xcore.xxin_xmp1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xxin_xmp2.nsg13_hv_pmos[ids])
+let nmos_pair = abs(@n.xdut.xcore.xxin_xmn1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcore.xxin_xmn2.nsg13_hv_nmos[ids])
+let steered = abs(@n.xdut.xcore.xxin_xmpc.nsg13_hv_pmos[ids])
+let pmos_tail_margin = abs(@n.xcore_p.xxin_xmpt.nsg13_hv_pmos[vds]) - abs(@n.xcore_p.xxin_xmpt.nsg13_hv_pmos[vdss])
+let nmos_tail_margin = abs(@n.xcore_n.xxin_xmnt.nsg13_hv_nmos[vds]) - abs(@n.xcore_n.xxin_xmnt.nsg13_hv_nmos[vdss])
 wrdata takeover_sweep.txt pmos_pair nmos_pair steered pmos_tail_margin nmos_tail_margin
 .endc
 .end

@@ -200,7 +200,8 @@ limit. Hand-run variants, each at ff_cold in fast mode at the takeover peak:
      - 57.5 deg, offset sigma 3.33 mV at ss_hot in low-power mode
 
 The bottom mirror, which half of either pair's signal passes, had its pole at 77 MHz at tt. At 2 um
-it moved to 182 MHz at ff_cold (``mirror_pole_mhz`` of the takeover bench), so the mirror is now 24
+it moved to 182 MHz at ff_cold (``mirror_pole_mhz`` printed from the schematic's operating point),
+so the mirror is now 24
 um by 2 um. Its offset share grows with 1/L, and the offset bench at ss_hot gave a sigma of
 2.67 mV against 2.22 mV before. With the later changes below, the smallest phase margin in CI is
 51.6 deg at ff_cold on the extracted core, against the 55 deg aimed for on the schematic.
@@ -225,11 +226,14 @@ about 1.5 deg with that split.
 Device probes on the extracted core
 -----------------------------------
 
-The extraction splits every multi-finger device into single fingers under new names, so a bench
-that reads ``@n.xdut.xcore.xsum.xmn3...`` stops on the extracted core. The cm bench no longer
-prints the mirror pole, and the takeover bench, which reads the currents of the pairs and of the
-comparison transistor, runs in ``signoff/allrail_schematic.toml`` on the schematic, where it also
-prints ``mirror_pole_mhz``.
+Magic's extraction splits every multi-finger device into single fingers under numbers, so a bench
+that reads ``@n.xdut.xcore.xsum.xmn3...`` stopped on the extracted core, and each run was about five
+times slower than on the schematic. ``layout/merge_fingers.py`` merges the fingers of each device
+and names it after the schematic device with the same nets (``xsum.xmn3`` becomes ``Xxsum_xmn3``),
+so the cm bench reads the mirror pole and the takeover bench reads the pair currents on the
+extracted core. A device whose nets match no schematic device, or a schematic device with no
+finger, stops the merge. ``signoff sim signoff/allrail.toml takeover --corner ff_cold`` on the
+merged netlist gave the same 2.83% and 0.68 V as on the schematic, since the bench is a DC sweep.
 
 Gain at ss_hot with the output high
 -----------------------------------

@@ -33,9 +33,10 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        10 MHz once the mirror doublet, the rppd temperature coefficient, the fall of gm/ID at
        125 C, the MIM perimeter and the output Cgd were counted.
      - high
-     - Tail raised to 35 uA, bottom mirror at gm/ID of about 6 with its pole near 77 MHz at tt
-       (``mirror_pole_mhz`` of the cm bench, schematic), compensation of 2.7 pF, chain recomputed
-       from the ss_hot gm/ID tables by ``allrail/size.py`` (11.8 MHz).
+     - Tail raised to 35 uA, bottom mirror at gm/ID of about 6, now 2 um long with its pole at
+       177 MHz at tt (``mirror_pole_mhz`` of the cm bench, extracted core; 77 MHz with the first
+       3 um mirror), compensation of 2.7 pF, chain recomputed from the ss_hot gm/ID tables by
+       ``allrail/size.py`` (11.8 MHz).
      - ``allrail/size.py`` prints the chain from the ss_hot tables and fails below 11.5 MHz. The
        cm bench steps by 20 mV across the takeover and over the top 0.3 V of the range at every
        corner and prints the mirror pole (``mirror_pole_mhz``) from the operating point.
@@ -155,8 +156,7 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - low
      - None yet. Resizing the replicas made an operating point fail at ff_cold before R12 was
        mended.
-     - The takeover bench on the schematic (``signoff/allrail_schematic.toml``), row
-       ``takeover_sum`` in ``signoff/pending``.
+     - The takeover bench on the extracted core, row ``takeover_sum`` in ``signoff/pending``.
    * - R17
      - The follower-slope check was written out three times, the cm deck repeated its pair of AC
        runs, and ``allrail/size.py`` carried gm/ID targets to four digits.
