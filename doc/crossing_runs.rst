@@ -41,8 +41,9 @@ specification's limits and judge them at every crossing, which CI does not.
 Results
 -------
 
-Every figure below is from one ``make crossing`` on the commit that adds this document (extracted
-core, schematic bias), which ended in SIGNOFF FAIL with 7 of 11 rows met.
+Every figure below is from one ``make crossing JOBS=8`` on commit e340fb5 (extracted core,
+schematic bias), which ended in SIGNOFF FAIL with 7 of 11 rows met. The circuit has not changed
+since.
 
 .. list-table::
    :header-rows: 1

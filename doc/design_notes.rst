@@ -2,10 +2,12 @@ Design notes
 ============
 
 Each note records a failure met while the transistor cuts were brought up, with its cause and
-the fix. Every figure is from the schematic unless a note names the extracted core. Unless a note says otherwise, it comes from
-``signoff sim signoff/allrail.toml BENCH`` of the bench the note names, at tt unless a corner is
-named. Notes that name the core with ideal bias currents, or a matrix of operating points, come from
-ngspice decks run by hand outside the project.
+the fix. Unless a note says otherwise, a figure comes from ``signoff sim signoff/allrail.toml
+BENCH`` of the bench the note names, at tt unless a corner is named, on the schematic core up to
+the note "Device probes on the extracted core" and on the extracted core from there on. Figures
+called hand-run come from ngspice decks run outside the project on the schematic netlists without
+wire loads, and so do the notes that name the core with ideal bias currents or a matrix of
+operating points. "The CI run" is the clean-clone run whose table is in the README.
 
 Bottom mirror in triode in the PMOS region
 ------------------------------------------
@@ -151,8 +153,10 @@ Lengthening only lowers the lateral field a little, while the diode takes about 
 floating current source's ``xmn7`` carries the same diode so that the two branches stay alike. At
 ss_cold and 3.0 V in fast mode the diode leaves ``xmn8`` 0.31 V, which is enough in weak inversion.
 With the diode, a hand-run deck gave 49.1 deg of phase margin at the ff_cold takeover peak,
-against 48.6 deg from the cm bench before, so its capacitance on ``gp`` costs no margin. The same decks at 3.6 V and tt, at ss_hot and at ff with 125 C and 3.0 V showed a
-positive loop gain in both modes.
+against 48.6 deg from the cm bench on the schematic before, so its capacitance on ``gp`` costs no
+margin. The same hand-run decks at 3.6 V and tt, at ss_hot and at ff with 125 C and 3.0 V showed
+a positive loop gain in both modes. In the CI run the cm bench measures the low-power loop, with a
+positive real part at its lowest frequency, at all four corners on the extracted core.
 
 The iterative operating point was tried again without ``optran`` on the mended circuit at the four
 corners, both modes, held levels of 0.1, 1.5, 1.8 and 2.9 V and both true followers. It still fell
@@ -164,9 +168,9 @@ configurations.
 Phase margin at ff_cold
 -----------------------
 
-At ff_cold in fast mode the unity-gain frequency peaked at 28 MHz at the top of the takeover and the
-phase margin there fell to 48.6 deg. The bias itself tracks. ``gm R`` of the input stage, with R the
-reference resistor's value read from the operating point, lies between 9.5 and 10.2 with one pair
+At ff_cold in fast mode the cm bench on the schematic (the first cut's CI run) found the unity-gain
+frequency peaking at 28 MHz at the top of the takeover and the phase margin there at 48.6 deg. The bias itself tracks. ``gm R`` of the input stage, with R the
+reference resistor's value read from a hand-run operating point, lies between 9.5 and 10.2 with one pair
 conducting at all four corners (at ff_cold only the PMOS end was read), so gm follows 1/R within
 7%. The spread of the unity-gain
 frequency comes from rppd (13.5 kohm at ff_cold against 17.1 kohm at ss_hot), from cap_cmim
@@ -200,11 +204,10 @@ limit. Hand-run variants, each at ff_cold in fast mode at the takeover peak:
      - 57.5 deg, offset sigma 3.33 mV at ss_hot in low-power mode
 
 The bottom mirror, which half of either pair's signal passes, had its pole at 77 MHz at tt. At 2 um
-it moved to 182 MHz at ff_cold (``mirror_pole_mhz`` printed from the schematic's operating point),
-so the mirror is now 24
-um by 2 um. Its offset share grows with 1/L, and the offset bench at ss_hot gave a sigma of
-2.67 mV against 2.22 mV before. With the later changes below, the smallest phase margin in CI is
-51.6 deg at ff_cold on the extracted core, against the 55 deg aimed for on the schematic.
+it moved to 182 MHz at ff_cold (``mirror_pole_mhz``, schematic), so the mirror is now 24 um by
+2 um. Its offset share grows with 1/L, and the offset bench at ss_hot (schematic) gave a sigma of
+2.67 mV against 2.22 mV before. With the later changes below, the smallest phase margin in the CI
+run is 51.6 deg at ff_cold on the extracted core, against the 55 deg aimed for on the schematic.
 
 
 Flatness with the follower end points
@@ -213,15 +216,15 @@ Flatness with the follower end points
 A true follower at VDD - 0.1 V runs its PMOS output device in triode with 0.1 V across it, and its
 drain conductance, about the current over that voltage, then loads the output as much as the NMOS
 device drives it. The unity-gain frequency there falls by 15% against the held level (12.6 MHz
-against 15.0 MHz at ss_hot), so the project row ``ugf_flatness_follower`` read 1.334 at ss_hot.
+against 15.0 MHz at ss_hot, cm bench, schematic), so the project row ``ugf_flatness_follower`` read 1.334 at ss_hot.
 Three hand-run attempts on the follower ends did not move it: output devices 1.5 times wider with
-their class-AB replicas (12.3 MHz), NMOS cascodes twice as wide (11.1 against 11.1 MHz with the
-32 um capacitors), and a lower NMOS cascode bias (11.3 MHz, with 9 to 20 dB less loop gain at the bottom follower). The takeover peak
-was lowered instead. With 0.73 pF of the compensation on the NMOS-pair side (``cfp``) and 1.94 pF on
+their class-AB replicas (12.3 MHz), NMOS cascodes twice as wide (11.1 MHz, unchanged, with the
+32 um capacitors of that trial), and a lower NMOS cascode bias (11.3 MHz, with 9 to 20 dB less
+loop gain at the bottom follower). The takeover peak was lowered instead. With 0.73 pF of the compensation on the NMOS-pair side (``cfp``) and 1.94 pF on
 the PMOS-pair side (``cfn``), the peak at ss_hot fell from 16.66 MHz to 16.30 MHz while the
-followers held, and the cm bench at ss_hot gave 1.293. In CI on the extracted core the row reads
-1.281 at ff_cold and 1.257 at ss_hot. The phase margin at the ff_cold peak fell by
-about 1.5 deg with that split.
+followers held (hand-run), and the cm bench at ss_hot on the schematic gave 1.293. In the CI run
+on the extracted core the row reads 1.281 at ff_cold and 1.257 at ss_hot. The phase margin at the
+ff_cold peak fell by about 1.5 deg with that split (hand-run).
 
 Device probes on the extracted core
 -----------------------------------
@@ -285,8 +288,8 @@ maximum step of 0.25 us instead of 0.5 us ran through at both corners, and the r
 Offset with the 2 um mirror
 ---------------------------
 
-The offset bench's sigma at ss_hot in low-power mode at VCM 0.1 V rose from 2.22 mV to 2.88 mV with
-the 2 um mirror (30 samples). A hand-run sensitivity deck, 1 mV in the gate of each device in turn
+The offset bench's sigma at ss_hot in low-power mode at VCM 0.1 V rose from 2.22 mV (the first
+cut's CI run, schematic) to 2.88 mV with the 2 um mirror (extracted core, 30 samples). A hand-run sensitivity deck, 1 mV in the gate of each device in turn
 at ss_hot in low-power mode with the follower at 0.1 V, gave the threshold part alone as 2.53 mV,
 of which the mirror is 2.36 mV (its sensitivity is 1.65, because in low-power mode it sits in
 moderate inversion while the pair is in weak inversion), the top sources 0.82 mV and the PMOS pair
@@ -297,3 +300,20 @@ phase margin at ff_cold, so the mirror stays 24 um.
 the worst combination of either mode in the 30-sample runs, on the extracted core. It gave a sigma
 (sample standard deviation) of 2.76 mV in low-power mode and 2.03 mV in fast mode, against the
 specification's 3 mV. The 30-sample figures at the same points were 2.70 mV and 2.04 mV.
+
+Planted fault on the extracted core
+-----------------------------------
+
+Once the amplifier's configuration simulated the merged extraction, the fault ``tail_mirror_ratio``
+patched the input block's netlist and rebuilt the layout, but the merged netlist was left from the
+clean build, so every run of the faulted copy stopped on a schematic that no longer matched it and
+the fault could not be caught. Its build is now ``make extracted``, which redraws, extracts and
+merges the faulted copy. ``signoff run signoff/allrail.toml --only faults`` then caught both faults.
+
+Crossing configuration with stretch rows only
+---------------------------------------------
+
+The first crossing configuration marked every row as a stretch row, so that it would gate nothing.
+signoff then found no binding row and stopped its logic, liberty, arcs and reference checks with an
+error. The rows are binding now. The configuration is outside CI, and its run is a record whose
+misses are listed.

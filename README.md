@@ -125,9 +125,10 @@ interleaved ABBA.
 
 `make extracted` runs `signoff extract` on the core and merges the single fingers that Magic writes
 into one device each (`layout/merge_fingers.py`), with their widths, junction areas and perimeters
-added and every wiring capacitor kept. The amplifier's configuration simulates that netlist. On the
-cm bench at ff_cold it ran in 3 minutes against 13 minutes for one device a finger, and its figures
-agreed within 0.2% and 0.15 deg.
+added, every wiring capacitor kept and the name of the schematic device with the same nets, so
+benches can still read a device's operating point. The amplifier's configuration simulates that
+netlist. `signoff sim signoff/allrail.toml cm --corner ff_cold` on it ran in 3 minutes against 13
+minutes for one device a finger, and its figures agreed within 0.2% and 0.15 deg.
 
 `make rules` measures two of the kit's rules on the built GDS with the project's own script
 (`layout/rules.py`): LU.b, every part of an N+ area outside a well within 20 um of a contacted
