@@ -32,7 +32,7 @@ xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=60u l=1.5u ng=8 $ matched to xmn5
 xcncas ib_ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
-xmn3 dp1 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ up to 50 uA at gm/id 6.5, short so its pole sits near 4 ugf at ff_cold
+xmn3 dp1 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ up to 70 uA at gm/id about 6, 2 um so its pole sits at six times the ugf at ff_cold
 xmn4 dp2 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ matched to xmn3
 
 * class-ab bias stacks
