@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
+RESULTS_BENCHES := cm gain psrr current noise buffer model
 CORE_SCHEMATIC := $(addprefix netlist/,allrail_core.spice allrail_input.spice allrail_summing.spice allrail_output.spice)
 
 # worst combination of each mode for the offset sigma in the 30-sample runs: ss_hot at VCM 0.1 V
@@ -17,7 +18,7 @@ MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
-.PHONY: all venv gmid size pytest layout layout-png extracted rules signoff test results mismatch crossing clean
+.PHONY: all venv gmid size pytest layout layout-png extracted rules signoff test results datasheet mismatch crossing clean
 
 all: test
 
@@ -70,9 +71,28 @@ signoff: venv layout extracted
 
 test: pytest size rules signoff
 
+# the main table at tt in both modes; the offset sigma needs mismatch samples and is left to
+# make mismatch and the datasheet's run
 results: venv extracted
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/allrail.toml buffer --corner tt
-	cat build/signoff/allrail.sim.buffer/spec/table.md
+	@rm -rf build/signoff/results; mkdir -p build/signoff/results; status=0; \
+	for bench in $(RESULTS_BENCHES); do \
+	  echo "== signoff sim signoff/allrail.toml $$bench --corner tt"; \
+	  $(SIGNOFF_HERE) sim signoff/allrail.toml $$bench --corner tt --out build/signoff/results/$$bench \
+	    > build/signoff/results/$$bench.log 2>&1 || status=1; \
+	  tail -n 2 build/signoff/results/$$bench.log; \
+	done; \
+	echo "== main table at tt, extracted core"; \
+	$(PY) -m allrail.datasheet table $(addprefix build/signoff/results/,$(RESULTS_BENCHES)) || status=1; \
+	exit $$status
+
+# every row at every corner, the 200-sample offset runs and the layout picture, then the tables and
+# curves of doc/datasheet.rst
+datasheet: venv extracted mismatch layout-png
+	@$(SIGNOFF_HERE) run signoff/allrail.toml --only spec -j $(JOBS) --out build/signoff/datasheet \
+	  > build/signoff_datasheet.log 2>&1; status=$$?; \
+	tail -n 1 build/signoff_datasheet.log; \
+	[ $$status -eq 0 ] || exit $$status; \
+	$(PY) -m allrail.datasheet write build/signoff/datasheet build/signoff/mismatch doc/datasheet
 
 # each mode in a run folder of its own. The sigma that signoff prints is the sample standard
 # deviation (n - 1).

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -159,6 +160,11 @@ def level_figures(folder, level, init_follower, init_open, avt):
     transistors = {rail: measure.rejection_db(data["frequency"].real, data[column], 1e5)
                    for rail, column in (("vdd", "supply_out"), ("vss", "ground_out"))}
     predicted = {rail: float(model.rejection_db(1e5, open_loop, supply[rail])) for rail in ("vdd", "vss")}
+
+    # the fitted parameters, for the datasheet's curves
+    fit = {"level_v": level, "open_loop": open_loop._asdict(), "noise": noise._asdict(),
+           "supply": {rail: gain._asdict() for rail, gain in supply.items()}}
+    (folder / "model_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
 
     figures = {
         "a0_db": 20 * math.log10(open_loop.a0),

@@ -317,3 +317,65 @@ The first crossing configuration marked every row as a stretch row, so that it w
 signoff then found no binding row and stopped its logic, liberty, arcs and reference checks with an
 error. The rows are binding now. The configuration is outside CI, and its run is a record whose
 misses are listed.
+
+Open loop for the model's supply gain
+-------------------------------------
+
+The model needs the transfers from VDD and VSS to the output with the loop open above DC, so the
+model bench closes the feedback through 1 GH and holds ``inn`` with 1 F. With the transient
+operating point of the other benches, that deck came out with the output at 3.30 V and ``inn`` at
+0.03 V, because the 4 us transient ends long before a loop with a corner of a few uHz settles, and
+its end state is taken as the operating point. The bench now runs the closed-loop follower first,
+writes every node voltage of its operating point as a ``.nodeset`` and solves the open-loop deck by
+plain iteration without the transient, which converges on the follower's point at once (output
+within 2 uV of the follower's at tt). The bench fails when the two outputs differ by more than
+1 mV.
+
+Second pole of the model
+------------------------
+
+The loop gain at tt, divided by its one-pole part, rises by about a third near 100 MHz while its
+phase falls by 150 deg, which is a complex pole pair rather than two real poles. The model's A(f)
+has a second pole and a zero only, so the fit gives the zero a negative frequency (right
+half-plane) between -70 and -85 MHz and the second pole between 85 and 125 MHz (model bench at tt).
+Up to twice the unity-gain frequency this reproduces the loop gain. On the cm bench's loop gains at
+tt with VCM at 0.1 V, 1.43 V and 2.18 V, the model's unity-gain frequency and phase margin agree
+with Tian's probe within 0.1 MHz and 0.2 deg.
+
+Cascode-gate capacitor on the wrong rail
+----------------------------------------
+
+The first candidate for the planted fault of the model returned the PMOS cascode-gate capacitor
+``xcpcas`` to VSS instead of VDD (model bench at tt, extracted core rebuilt). The transistors' 100
+kHz rejection hardly moved (59.8 dB against 59.7 dB at VDD/2), while the model's rose to 66.0 dB,
+6.2 dB off. The open loop's supply transfer took a shape that the model's single corner does not
+follow, and its fitted corner moved from 7.3 kHz to 15.7 kHz. The same happened with
+``xcncas`` on VDD (7.1 dB off). Such a circuit fails ``model_agreement`` rather than moving a
+figure of the model, so the fault was not planted. The planted fault returns the larger Miller
+capacitor to the output gate instead (``miller_to_gate``), which the model follows within 0.4 dB
+and which moves its phase margin from 60.7 deg to 42.6 deg and its peak ripple error from 6.8 mV to
+7.5 mV at tt.
+
+Supply ripple against the ADC's LSB
+-----------------------------------
+
+Under the ripple spectrum of the datasheet the model predicts a peak output error of 5.4 mV at
+ff_cold to 8.6 mV at ss_hot (model bench, worst of the three input levels), against the 0.8 mV of
+one LSB of a 12-bit conversion. At 1 MHz the loop gain is about 25 dB and falls as 1/f, while each
+harmonic's amplitude falls as 1/k, so every line from 1 MHz to 10 MHz adds about the same error,
+about 0.3 mV from VDD and 0.4 mV from VSS at tt. Open loop at VDD/2, VSS reaches the output with a
+gain of about 0.65 and VDD with about 0.22 above a few kHz. Three attempts were made, each on a copy of the
+extracted core and its schematic with the capacitors changed in both, model bench at tt:
+
+- a capacitor from each output gate to its own rail (``gp`` to VDD, ``gn`` to VSS), so that the
+  gate follows the rail of its source: 0.5 pF each gave 7.0 mV and a phase margin of 45.0 deg, and
+  2 pF each 7.6 mV and 19.7 deg;
+- the Miller split swapped (1.94 pF on ``cfp``, 0.73 pF on ``cfn``): the loop gain no longer had a
+  second pole in the left half-plane and the fit failed, so no figure was obtained;
+- both Miller capacitors at 0.7 of their area, which raises the unity-gain frequency to 26.7 MHz:
+  4.9 mV, with the phase margin down to 44.6 deg, below the 50 deg of the specification.
+
+The error scales about as the inverse of the unity-gain frequency, so 0.8 mV would need a follower
+near 160 MHz at tt, which is beyond the output stage with its 10 pF load (the architecture puts its
+pole near 70 MHz). The row ``ripple_error`` stays in
+``signoff/pending`` with its best figure, and the design is unchanged.

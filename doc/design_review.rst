@@ -61,7 +61,7 @@ Where a part is not built yet, the cover is named as pending and the fault stand
        gate-source rating, and no bench reports it.
      - medium
      - Every NMOS is at least 0.6 um long and every PMOS at least 0.5 um. The overstress is
-       stated in the README.
+       stated in the README and in the datasheet's section on device stress.
      - The stress bench at ff_cold and its stretch row ``device_stress``, which lists the largest
        VGS and VDS of each device.
    * - R6

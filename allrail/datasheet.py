@@ -1,0 +1,404 @@
+"""Tables and curves of the datasheet, made from the folders of sign-off runs."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from allrail import measure, model
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "allrail.toml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODES = {"1": "fast", "0": "low power"}
+MODEL_FIGURES = {
+    "a0_db": ("open-loop gain A0", "dB", "smallest"),
+    "ugf_mhz": ("unity-gain frequency", "MHz", "smallest"),
+    "pm_deg": ("phase margin", "deg", "smallest"),
+    "psrr_vdd_100k_db": ("supply rejection at 100 kHz", "dB", "smallest"),
+    "psrr_vss_100k_db": ("ground rejection at 100 kHz", "dB", "smallest"),
+    "psrr_vdd_1m_db": ("supply rejection at 1 MHz", "dB", "smallest"),
+    "psrr_vss_1m_db": ("ground rejection at 1 MHz", "dB", "smallest"),
+    "en_100k_nv": ("input noise at 100 kHz", "nV/rtHz", "largest"),
+    "offset_sigma_mv": ("offset sigma (Pelgrom)", "mV", "largest"),
+    "ripple_peak_mv": ("ripple error, peak", "mV", "largest"),
+    "ripple_rms_mv": ("ripple error, rms", "mV", "largest"),
+    "psrr_err_db": ("rejection error against the transistors", "dB", "largest"),
+}
+
+
+class DatasheetError(RuntimeError):
+    """A run folder that lacks what the datasheet needs."""
+
+
+# run folders
+
+def run_name(run):
+    """The commit that a run was made on, as git describes the project now."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "an unknown commit"
+    return f"{Path(run).name} at {commit}"
+
+
+def read_values(runs):
+    """The rows of every spec/values.csv under the runs."""
+    rows = []
+    for run in runs:
+        paths = sorted(Path(run).glob("**/spec/values.csv")) or sorted(Path(run).glob("values.csv"))
+        if not paths:
+            raise DatasheetError(f"{run} holds no values.csv")
+        for path in paths:
+            with path.open(newline="") as handle:
+                reader = csv.DictReader(handle)
+                if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                    raise DatasheetError(f"{path} is not a table of rows")
+                for record in reader:
+                    try:
+                        value = float(record["value"])
+                    except ValueError:
+                        raise DatasheetError(f"{path}: {record['row']} has no number: {record['value']!r}")
+                    rows.append({"row": record["row"], "where": record["where"], "value": value,
+                                 "unit": record["unit"]})
+    if not rows:
+        raise DatasheetError("the runs hold no figures")
+    return rows
+
+
+def read_limits(config=CONFIG):
+    """Each [[spec]] row of the configuration and the files it includes."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    limits = {}
+    for include in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        limits.update(read_limits(ROOT / include))
+    for spec in data.get("spec", []):
+        limits[spec["name"]] = spec
+    return limits
+
+
+def mode_of(where):
+    match = re.search(r"\bfast=(\d)", where)
+    return MODES.get(match.group(1), "") if match else ""
+
+
+def corner_of(where):
+    return where.split()[0] if where else ""
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}"
+    return ""
+
+
+def characteristics(rows, limits):
+    """One line per row and mode: least, typical (tt, worst of its combinations) and greatest."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["row"], mode_of(row["where"])), []).append(row)
+    lines = []
+    for (name, mode), entries in groups.items():
+        spec = limits.get(name)
+        if spec is None:
+            raise DatasheetError(f"the run has a row {name} that the configuration lacks")
+        values = [entry["value"] for entry in entries]
+        typical = [entry["value"] for entry in entries if corner_of(entry["where"]) == "tt"]
+        pick = "smallest" if "min" in spec else "largest"
+        lines.append({
+            "row": name, "mode": mode, "about": spec.get("about", ""), "unit": entries[0]["unit"],
+            "least": min(values), "typical": measure.worst_of(typical, pick) if typical else math.nan,
+            "greatest": max(values), "limit": limit_text(spec), "stretch": bool(spec.get("stretch")),
+            "corners": sorted({corner_of(entry["where"]) for entry in entries}),
+            "source": "model" if spec["figure"].startswith("model.") and name != "model_agreement"
+            else "extracted core",
+        })
+    return lines
+
+
+def model_figures(runs):
+    """The model bench's figures at each corner, read from its command logs."""
+    figures = {}
+    logs = [log for run in runs for log in sorted(Path(run).glob("**/spec/model/*/command.log"))]
+    for log in logs:
+        corner = log.parent.name
+        values = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        missing = set(MODEL_FIGURES) - set(values)
+        if missing:
+            raise DatasheetError(f"{log} lacks {', '.join(sorted(missing))}")
+        figures[corner] = values
+    if not figures:
+        raise DatasheetError("the runs hold no run of the model bench")
+    return figures
+
+
+def model_lines(figures):
+    lines = []
+    for name, (label, unit, pick) in MODEL_FIGURES.items():
+        values = [corner_values[name] for corner_values in figures.values()]
+        lines.append({"row": label, "unit": unit, "least": min(values), "greatest": max(values),
+                      "typical": figures["tt"][name] if "tt" in figures else math.nan,
+                      "corners": sorted(figures)})
+    return lines
+
+
+def number(value):
+    return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.4g}"
+
+
+def print_table(lines, models):
+    print(f"{'row':28} {'mode':10} {'least':>9} {'typical':>9} {'greatest':>9}  {'unit':8} limit")
+    for line in sorted(lines, key=lambda line: (line["row"], line["mode"])):
+        limit = line["limit"] + (" (stretch)" if line["stretch"] else "")
+        print(f"{line['row']:28} {line['mode']:10} {number(line['least']):>9} {number(line['typical']):>9} "
+              f"{number(line['greatest']):>9}  {line['unit']:8} {limit}")
+    if models:
+        print()
+        print(f"{'model, fast mode':40} {'least':>9} {'typical':>9} {'greatest':>9}  unit")
+        for line in model_lines(models):
+            print(f"{line['row']:40} {number(line['least']):>9} {number(line['typical']):>9} "
+                  f"{number(line['greatest']):>9}  {line['unit']}")
+
+
+# restructuredtext tables
+
+def list_table(title, header, body, widths):
+    text = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header] + body:
+        text.append("   * - " + (cells[0] or "\\ "))
+        text.extend("     - " + (cell or "\\ ") for cell in cells[1:])
+    return "\n".join(text) + "\n"
+
+
+def characteristics_rst(lines, models, run):
+    body = []
+    for line in sorted(lines, key=lambda line: (line["stretch"], line["row"], line["mode"])):
+        about = line["about"] + (" (stretch goal)" if line["stretch"] else "")
+        body.append([about, line["mode"], number(line["least"]), number(line["typical"]),
+                     number(line["greatest"]), line["unit"], line["limit"], line["source"]])
+    text = [f".. generated by python -m allrail.datasheet from the run {run}; do not edit", ""]
+    text.append(list_table("Electrical characteristics over tt, ss_hot, ss_cold and ff_cold",
+                           ["Parameter", "Mode", "Min", "Typ", "Max", "Unit", "Limit", "From"], body,
+                           [40, 9, 8, 8, 8, 8, 10, 10]))
+    body = [[line["row"], number(line["least"]), number(line["typical"]), number(line["greatest"]), line["unit"]]
+            for line in model_lines(models)]
+    text.append(list_table("Model figures, fast mode, worst of VCM 0.3 V, VDD/2 and VDD-0.3 V at each corner",
+                           ["Figure", "Min", "Typ", "Max", "Unit"], body, [50, 10, 10, 10, 10]))
+    return "\n".join(text)
+
+
+# curves
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    pyplot.rcParams.update({"font.size": 8, "figure.dpi": 100, "savefig.dpi": 100})
+    return pyplot
+
+
+def _save(figure, path, note):
+    figure.text(0.99, 0.005, note, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, metadata={"Software": "allrail.datasheet"})
+
+
+def _run_folder(run, bench, corner, suffix=""):
+    folder = Path(run) / "spec" / bench / f"{corner}{suffix}"
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing")
+    return folder
+
+
+def _loop(path):
+    data = measure.read_wrdata(path)
+    return data["frequency"].real, measure.tian_loop_gain(data["vv"], data["iv"], data["vi"], data["ii"])
+
+
+def plot_ugf(run, path, note):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(1, 2, figsize=(6.4, 2.8), sharex=True)
+    for axis, (flag, mode) in zip(axes, MODES.items()):
+        for corner in CORNERS:
+            folder = _run_folder(run, "cm", corner, f"_fast_{flag}")
+            points = []
+            for held in sorted(folder.glob("held_*.txt")):
+                freq, loop_gain = _loop(held)
+                level = measure.read_wrdata(held)["vcm_level"].real[0]
+                points.append((level, measure.ugf_and_phase_margin(freq, loop_gain)[0] / 1e6))
+            if not points:
+                raise DatasheetError(f"{folder} holds no loop-gain runs")
+            points.sort()
+            axis.plot(*zip(*points), label=corner)
+        axis.set_title(f"{mode} mode")
+        axis.set_xlabel("input common mode (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("unity-gain frequency (MHz)")
+    axes[1].legend()
+    _save(figure, path, note)
+
+
+def _model_fit(run, corner="tt", level=2):
+    folder = _run_folder(run, "model", corner) / f"level_{level}"
+    fit = json.loads((folder / "model_fit.json").read_text())
+    return folder, fit, model.OpenLoop(**fit["open_loop"])
+
+
+def plot_loop(run, path, note):
+    folder, fit, open_loop = _model_fit(run)
+    freq, loop_gain = _loop(folder / "follower" / "loop.txt")
+    fitted = model.open_loop_gain(freq, *open_loop)
+    pyplot = _pyplot()
+    figure, (magnitude, phase) = pyplot.subplots(2, 1, figsize=(5, 4), sharex=True)
+    magnitude.semilogx(freq, 20 * np.log10(np.abs(loop_gain)), label="transistors")
+    magnitude.semilogx(freq, 20 * np.log10(np.abs(fitted)), "--", label="model")
+    phase.semilogx(freq, np.degrees(np.unwrap(np.angle(loop_gain))), label="transistors")
+    phase.semilogx(freq, model.open_loop_phase_deg(freq, *open_loop[1:]), "--", label="model")
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylim(-200, 10)
+    magnitude.set_title(f"unity-gain loop, tt, fast mode, VCM {fit['level_v']:.2f} V")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    magnitude.legend()
+    _save(figure, path, note)
+
+
+def plot_rejection(run, path, note):
+    folder, fit, open_loop = _model_fit(run)
+    data = measure.read_wrdata(folder / "follower" / "rejection.txt")
+    freq = data["frequency"].real
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(5, 3))
+    for rail, column, label in (("vdd", "supply_out", "supply"), ("vss", "ground_out", "ground")):
+        supply = model.SupplyGain(**fit["supply"][rail])
+        line, = axis.semilogx(freq, -20 * np.log10(np.abs(data[column])), label=f"{label}, transistors")
+        axis.semilogx(freq, model.rejection_db(freq, open_loop, supply), "--", color=line.get_color(),
+                      label=f"{label}, model")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.set_title(f"follower rejection, tt, fast mode, VCM {fit['level_v']:.2f} V")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    _save(figure, path, note)
+
+
+def plot_noise(run, path, note):
+    folder, fit, _ = _model_fit(run)
+    data = measure.read_wrdata(folder / "follower" / "noise.txt")
+    freq = data["frequency"].real
+    noise = model.Noise(**fit["noise"])
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(5, 3))
+    axis.loglog(freq, data["input_noise"].real * 1e9, label=".noise, transistors")
+    axis.loglog(freq, model.noise_density(freq, *noise) * 1e9, "--",
+                label=f"model: {noise.white_v * 1e9:.1f} nV/rtHz, corner {noise.corner_hz / 1e3:.0f} kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title(f"input-referred noise, tt, fast mode, VCM {fit['level_v']:.2f} V")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    _save(figure, path, note)
+
+
+def offsets(mismatch, mode):
+    values = []
+    for log in sorted(Path(mismatch).glob(f"{mode}/spec/offset/*_sample_*/post.log")):
+        match = re.search(r"^vos_mv = (\S+)$", log.read_text(), re.M)
+        if not match:
+            raise DatasheetError(f"{log} has no offset")
+        values.append(float(match.group(1)))
+    if len(values) < 2:
+        raise DatasheetError(f"{mismatch}/{mode} holds fewer than two samples")
+    return np.array(values)
+
+
+def plot_offset(mismatch, path, note):
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(5, 3))
+    for mode, label in (("lowpower", "low power"), ("fast", "fast")):
+        values = offsets(mismatch, mode)
+        axis.hist(values, bins=25, alpha=0.6,
+                  label=f"{label}: {values.size} samples, sigma {np.std(values, ddof=1):.2f} mV")
+    axis.set_xlabel("input offset (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title("offset, ss_hot, VCM 0.1 V")
+    axis.legend()
+    _save(figure, path, note)
+
+
+def plot_staircase(run, path, note):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(2, 1, figsize=(5, 4), sharex=True)
+    for axis, (flag, mode) in zip(axes, MODES.items()):
+        folders = [folder for folder in (Path(run) / "spec" / "buffer").glob(f"tt*fast_{flag}*") if folder.is_dir()]
+        if not folders:
+            raise DatasheetError(f"{run} holds no buffer run at tt with fast={flag}")
+        data = measure.read_wrdata(sorted(folders)[0] / "buffer_wave.txt")
+        time = data["time"].real * 1e6
+        axis.plot(time, data["input"].real, label="input")
+        axis.plot(time, data["output"].real, "--", label="output")
+        axis.set_ylabel("V")
+        axis.set_title(f"starting in {mode} mode, tt", fontsize=8)
+        axis.grid(True, alpha=0.3)
+    axes[0].legend()
+    axes[1].set_xlabel("time (us)")
+    _save(figure, path, note)
+
+
+def write(run, mismatch, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    name = run_name(run)
+    note = f"signoff run {name}, extracted core"
+    lines = characteristics(read_values([run]), read_limits())
+    (out / "characteristics.rst").write_text(characteristics_rst(lines, model_figures([run]), name))
+    plot_ugf(run, out / "ugf_vs_vcm.png", note)
+    plot_loop(run, out / "loop_gain.png", note)
+    plot_rejection(run, out / "rejection.png", note)
+    plot_noise(run, out / "noise.png", note)
+    plot_staircase(run, out / "staircase.png", note)
+    plot_offset(mismatch, out / "offset.png", f"make mismatch {run_name(mismatch)}, extracted core")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m allrail.datasheet")
+    commands = parser.add_subparsers(dest="command", required=True)
+    table = commands.add_parser("table", help="print the main table of one or more runs")
+    table.add_argument("runs", nargs="+")
+    writer = commands.add_parser("write", help="write the tables and curves of the datasheet")
+    writer.add_argument("run")
+    writer.add_argument("mismatch")
+    writer.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "table":
+            print_table(characteristics(read_values(args.runs), read_limits()), model_figures(args.runs))
+        else:
+            write(args.run, args.mismatch, args.out)
+    except (DatasheetError, measure.MeasureError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
