@@ -88,10 +88,12 @@ results: venv extracted
 # every row at every corner, the 200-sample offset runs and the layout picture, then the tables and
 # curves of doc/datasheet.rst
 datasheet: venv extracted mismatch layout-png
-	@$(SIGNOFF_HERE) run signoff/allrail.toml --only spec -j $(JOBS) --out build/signoff/datasheet \
+	@commit=$$(git describe --always --dirty); \
+	$(SIGNOFF_HERE) run signoff/allrail.toml --only spec -j $(JOBS) --out build/signoff/datasheet \
 	  > build/signoff_datasheet.log 2>&1; status=$$?; \
 	tail -n 1 build/signoff_datasheet.log; \
 	[ $$status -eq 0 ] || exit $$status; \
+	echo "$$commit" > build/signoff/datasheet/commit.txt; \
 	$(PY) -m allrail.datasheet write build/signoff/datasheet build/signoff/mismatch doc/datasheet
 
 # each mode in a run folder of its own. The sigma that signoff prints is the sample standard
@@ -99,6 +101,7 @@ datasheet: venv extracted mismatch layout-png
 mismatch: extracted
 	$(foreach mode,$(MISMATCH_MODES),$(if $(MISMATCH_AT_$(mode)),,$(error no combination for mode $(mode))))
 	@rm -rf build/signoff/mismatch; mkdir -p build/signoff/mismatch; status=0; \
+	git describe --always --dirty > build/signoff/mismatch/commit.txt; \
 	$(foreach mode,$(MISMATCH_MODES),\
 	  echo "== offset, $(mode) mode, $(MISMATCH_SAMPLES) samples: $(MISMATCH_AT_$(mode))"; \
 	  $(SIGNOFF_HERE) sim signoff/allrail.toml offset $(MISMATCH_AT_$(mode)) --samples $(MISMATCH_SAMPLES) \

@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -41,13 +40,11 @@ class DatasheetError(RuntimeError):
 # run folders
 
 def run_name(run):
-    """The commit that a run was made on, as git describes the project now."""
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "an unknown commit"
-    return f"{Path(run).name} at {commit}"
+    """The run's folder and the commit that it was made on, which make wrote into commit.txt."""
+    path = Path(run) / "commit.txt"
+    if not path.is_file() or not path.read_text().strip():
+        raise DatasheetError(f"{path} is missing, so the run cannot be named")
+    return f"{Path(run).name} at {path.read_text().strip()}"
 
 
 def read_values(runs):
@@ -346,21 +343,23 @@ def plot_offset(mismatch, path, note):
 
 
 def plot_staircase(run, path, note):
+    data = measure.read_wrdata(_run_folder(run, "buffer", "tt") / "buffer_wave.txt")
+    time = data["time"].real * 1e6
+    error = (data["output"].real - data["input"].real) * 1e3
     pyplot = _pyplot()
-    figure, axes = pyplot.subplots(2, 1, figsize=(5, 4), sharex=True)
-    for axis, (flag, mode) in zip(axes, MODES.items()):
-        folders = [folder for folder in (Path(run) / "spec" / "buffer").glob(f"tt*fast_{flag}*") if folder.is_dir()]
-        if not folders:
-            raise DatasheetError(f"{run} holds no buffer run at tt with fast={flag}")
-        data = measure.read_wrdata(sorted(folders)[0] / "buffer_wave.txt")
-        time = data["time"].real * 1e6
-        axis.plot(time, data["input"].real, label="input")
-        axis.plot(time, data["output"].real, "--", label="output")
-        axis.set_ylabel("V")
-        axis.set_title(f"starting in {mode} mode, tt", fontsize=8)
+    figure, (wave, detail) = pyplot.subplots(2, 1, figsize=(5, 4), sharex=True)
+    wave.plot(time, data["input"].real, label="input")
+    wave.plot(time, data["output"].real, "--", label="output")
+    wave.set_ylabel("V")
+    wave.set_title("follower staircase, tt: up in fast mode, down in low power, then a step in fast mode")
+    wave.title.set_fontsize(7)
+    wave.legend()
+    detail.plot(time, error)
+    detail.set_ylim(-10, 10)
+    detail.set_ylabel("output - input (mV)")
+    detail.set_xlabel("time (us)")
+    for axis in (wave, detail):
         axis.grid(True, alpha=0.3)
-    axes[0].legend()
-    axes[1].set_xlabel("time (us)")
     _save(figure, path, note)
 
 

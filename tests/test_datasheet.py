@@ -120,3 +120,15 @@ def test_offsets(tmp_path):
         datasheet.offsets(tmp_path, "fast")
     with pytest.raises(DatasheetError):
         datasheet.offsets(tmp_path, "lowpower")
+
+
+# run names
+
+def test_run_name_needs_the_commit(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.run_name(tmp_path)
+    (tmp_path / "commit.txt").write_text("\n")
+    with pytest.raises(DatasheetError):
+        datasheet.run_name(tmp_path)
+    (tmp_path / "commit.txt").write_text("58e2b49\n")
+    assert datasheet.run_name(tmp_path) == f"{tmp_path.name} at 58e2b49"
