@@ -217,6 +217,14 @@ def _save(figure, path, note):
     figure.savefig(path, metadata={"Software": "allrail.datasheet"})
 
 
+def _frame(axis, title, xlabel, ylabel):
+    axis.set_title(title)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+
+
 def _run_folder(run, bench, corner, suffix=""):
     folder = Path(run) / "spec" / bench / f"{corner}{suffix}"
     if not folder.is_dir():
@@ -290,11 +298,8 @@ def plot_rejection(run, path, note):
         line, = axis.semilogx(freq, -20 * np.log10(np.abs(data[column])), label=f"{label}, transistors")
         axis.semilogx(freq, model.rejection_db(freq, open_loop, supply), "--", color=line.get_color(),
                       label=f"{label}, model")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("rejection (dB)")
-    axis.set_title(f"follower rejection, tt, fast mode, VCM {fit['level_v']:.2f} V")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    _frame(axis, f"follower rejection, tt, fast mode, VCM {fit['level_v']:.2f} V", "frequency (Hz)",
+           "rejection (dB)")
     _save(figure, path, note)
 
 
@@ -308,11 +313,8 @@ def plot_noise(run, path, note):
     axis.loglog(freq, data["input_noise"].real * 1e9, label=".noise, transistors")
     axis.loglog(freq, model.noise_density(freq, *noise) * 1e9, "--",
                 label=f"model: {noise.white_v * 1e9:.1f} nV/rtHz, corner {noise.corner_hz / 1e3:.0f} kHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title(f"input-referred noise, tt, fast mode, VCM {fit['level_v']:.2f} V")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    _frame(axis, f"input-referred noise, tt, fast mode, VCM {fit['level_v']:.2f} V", "frequency (Hz)",
+           "input noise (nV/rtHz)")
     _save(figure, path, note)
 
 
@@ -335,10 +337,8 @@ def plot_offset(mismatch, path, note):
         values = offsets(mismatch, mode)
         axis.hist(values, bins=25, alpha=0.6,
                   label=f"{label}: {values.size} samples, sigma {np.std(values, ddof=1):.2f} mV")
-    axis.set_xlabel("input offset (mV)")
-    axis.set_ylabel("samples")
-    axis.set_title("offset, ss_hot, VCM 0.1 V")
-    axis.legend()
+    _frame(axis, "offset, ss_hot, VCM 0.1 V", "input offset (mV)", "samples")
+    axis.legend(loc="upper left", fontsize=7)
     _save(figure, path, note)
 
 

@@ -23,7 +23,7 @@ VDS = 0.8
 VGS_START = 0.2
 VGS_STEP = 0.01
 LENGTHS_UM = {
-    "nmos": (0.6, 0.8, 1, 1.5, 2, 3, 4, 6),
+    "nmos": (0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8),
     "pmos": (0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6),
 }
 PARAMETERS = ("ids", "gm", "gds", "cgg", "vth")

@@ -54,6 +54,18 @@ The takeover bench found the two pairs' currents departing from the tail by 2.3%
 as the NMOS source node moved by more than 1 V over the range. A 4 um mirror brought the departure to
 1.2% and 2.0%.
 
+With the core extracted, the takeover bench's sum of the two pairs' currents still departed from
+the tail by 2.83% at ff_cold, 2.79% at ss_cold and 2.18% at tt in low-power mode, against the 2% of
+the specification: in low-power mode the 4 um mirror sits near weak inversion, where its output
+conductance still moves the ratio with the source node. The mirror was lengthened to 8 um at the
+same gm/ID (diode 32 um by 8 um, output 25.6 um by 8 um, four fingers each). On a copy of the
+project, the takeover bench at every corner then gave at most 1.46% (ff_cold, low-power mode), with
+the conduction margin at ss_hot unchanged at 0.174 V. ``signoff sim signoff/allrail.toml cm
+--corner ff_cold`` on the extracted core gave a follower flatness of 1.295 in fast mode (1.281
+before, limit 1.3) and a phase margin of 52.7 deg (51.6 before). The drawn core grew from 133.7 um
+to 165.9 um wide. The planted fault ``tail_mirror_ratio`` was redrawn at the new length; on a copy
+with it applied, the cm bench at tt gave a flatness of 1.76.
+
 Unity-gain chain at ss_hot
 --------------------------
 

@@ -15,8 +15,8 @@ xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ matched to xmp1
 xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ one pair device wide, so half the tail moves at vcm near vref
 
 * nmos tail mirror
-xmncd nc nc vss vss sg13_hv_nmos w=16u l=4u ng=2 $ takes the steered current, long so the ratio holds as ns moves
-xmnt ns nc vss vss sg13_hv_nmos w=12.8u l=4u ng=2 $ 0.8 ratio equalises the unity-gain frequency at the two rails
+xmncd nc nc vss vss sg13_hv_nmos w=32u l=8u ng=4 $ takes the steered current, 8 um so the ratio holds within 1.5% as ns moves over 1 V
+xmnt ns nc vss vss sg13_hv_nmos w=25.6u l=8u ng=4 $ 0.8 ratio equalises the unity-gain frequency at the two rails
 
 * nmos pair
 xmn1 dn1 inn ns vss sg13_hv_nmos w=204u l=1.5u ng=24 $ 14 uA near weak inversion, 300 um2 for offset
