@@ -104,6 +104,15 @@ to a 20 ns step over 4 us, which gave the same operating point as a 10 us run to
 corner in both modes, and no stall in a matrix of 32 cases (four corners, four input levels, both
 modes). The root cause of the failing iterative operating point is still open.
 
+After the NMOS tail mirror was lengthened to 8 um, the datasheet's run of every row found the cm
+bench's transient operating point stalled ('timestep too small') at two held levels in the
+takeover (1.18 V and 1.28 V) at ss_cold in low-power mode, so ``ugf_lowpower`` and
+``phase_margin`` had no value there. The same levels converged when run alone, and a ``reset``
+before each level only moved the stall to another level. The cm deck now sets ``optran`` to a
+10 ns step: on a copy of that run up to 1.31 V every level converged, with loop gains within 1e-6
+of the first run's at the levels that had converged before; 5 ns, and 20 ns with a 1 us supply
+ramp, converged as well, and 20 ns over 8 us stalled as before.
+
 Device names in the stress bench
 --------------------------------
 
