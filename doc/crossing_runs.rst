@@ -42,8 +42,11 @@ Results
 -------
 
 Every figure below is from one ``make crossing JOBS=8`` on commit e340fb5 (extracted core,
-schematic bias), which ended in SIGNOFF FAIL with 7 of 11 rows met. The circuit has not changed
-since.
+schematic bias), which ended in SIGNOFF FAIL with 7 of 11 rows met, except the two low-power
+figures at ff_cold_wcs marked below. Since that run the NMOS tail mirror was lengthened from 4 um to
+8 um (doc/design_notes.rst, Tail mirror ratio moving with the NMOS source node) and the cm deck's
+transient operating point was given a 10 ns step; ``make crossing`` has not been run again on that
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -77,12 +80,12 @@ since.
      - 3.66
      - 4.34
      - 4.43
-     - not measured
+     - 3.72 (a)
    * - smallest phase margin, fast and low-power mode (deg)
      - 63.4, 77.6
      - 50.3, 69.5
      - 55.0, 74.2
-     - 62.7, not measured
+     - 62.7, 77.7 (a)
    * - smallest DC gain, fast and low-power mode (dB)
      - 97.1, 101.1
      - 69.3, 72.9
@@ -115,9 +118,13 @@ Misses
   listed in ``signoff/pending``.
 - The flatness with the follower end points reaches 1.508 and 1.417 at the same two crossings,
   above the 1.3 of the project row, for the same reason. It is listed with the gain.
-- ff_cold_wcs in low-power mode: the cm bench's operating point failed at one level (transient
-  operating point, timestep too small), so neither its unity-gain frequency nor its phase margin
-  were measured. Listed.
+- ff_cold_wcs in low-power mode: in the ``make crossing`` run the cm bench's operating point failed
+  at one level (transient operating point, timestep too small), so neither its unity-gain frequency
+  nor its phase margin were measured. (a) With the 8 um tail mirror and the cm deck's 10 ns step,
+  ``signoff sim signoff/crossing/allrail_crossing.toml cm --corner ff_cold_wcs`` on commit
+  382b116 (extracted core, schematic bias) converged at every level and gave 3.72 MHz and 77.7 deg
+  in low-power mode, both met; in fast mode the same run gave 15.80 MHz, a flatness of 1.170 (1.231
+  with the follower end points) and 63.9 deg.
 - Supply current: 607 uA and 132 uA at ff_hot_3v0. The specification states supply current at the
   typical corner alone, so the 120 uA row is not a limit here. The figure is recorded for the
   datasheet.

@@ -137,7 +137,7 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - gm follows 1/R within 7% at every corner, and the spread comes from rppd, cap_cmim, the
        takeover bulge and the follower ends. The bottom mirror's pole limited the margin, so the
        mirror is now 2 um long (``doc/design_notes.rst``, "Phase margin at ff_cold"). The smallest
-       margin is 51.6 deg at ff_cold on the extracted core, short of the 55 deg aimed for on the
+       margin is 52.7 deg at ff_cold on the extracted core (run datasheet at 382b116), short of the 55 deg aimed for on the
        schematic. The 20 mV step still overshoots by 26% and 27% at ff_cold (9% and 11% at tt, VCM
        1.65 V) in a hand-run transient of the schematic, because the step crosses the takeover
        peak; no row holds the overshoot.
@@ -154,9 +154,13 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - The ``vref`` replicas run at an earlier cut's densities, about 17% denser than the pairs, and
        ``takeover_sum`` reads 2.8% in low-power mode at the cold corners.
      - low
-     - None yet. Resizing the replicas made an operating point fail at ff_cold before R12 was
-       mended.
-     - The takeover bench on the extracted core, row ``takeover_sum`` in ``signoff/pending``.
+     - The replicas are unchanged (resizing them made an operating point fail at ff_cold before
+       R12 was mended). The NMOS tail mirror was lengthened from 4 um to 8 um, whose ratio had moved
+       with the NMOS source node, and ``takeover_sum`` now reads at most 1.46% (ff_cold, low-power
+       mode, run datasheet at 382b116) (``doc/design_notes.rst``, "Tail mirror ratio moving with the
+       NMOS source node").
+     - The takeover bench on the extracted core at every corner in both modes, row
+       ``takeover_sum``.
    * - R17
      - The follower-slope check was written out three times, the cm deck repeated its pair of AC
        runs, and ``allrail/size.py`` carried gm/ID targets to four digits.

@@ -64,7 +64,7 @@ reasons in `signoff/pending`.
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed (stretch) |
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
-sigma of 2.76 mV in low-power mode and 2.03 mV in fast mode, and `make crossing` is recorded in
+sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116), and `make crossing` is recorded in
 `doc/crossing_runs.rst`. The design history of these figures is in `doc/design_notes.rst` and the
 review's cases in `doc/design_review.rst`.
 
