@@ -83,6 +83,7 @@ results: venv extracted
 	done; \
 	echo "== main table at tt, extracted core"; \
 	$(PY) -m allrail.datasheet table $(addprefix build/signoff/results/,$(RESULTS_BENCHES)) || status=1; \
+	[ $$status -eq 0 ] || echo "make results: a bench missed a row at tt or did not run; see build/signoff/results/*.log"; \
 	exit $$status
 
 # every row at every corner, the 200-sample offset runs and the layout picture, then the tables and

@@ -104,7 +104,7 @@ The first two commands do all the set-up on a fresh machine and run the work. Th
 longer runs outside CI whose results are recorded in the docs.
 
 ```
-make results    # simulates the amplifier at tt in both modes and prints the datasheet's main table
+make results    # simulates the amplifier at tt in both modes and prints the datasheet's main table; exits 1 while a row is missed at tt (ripple_error)
 make test       # builds the gm/ID tables and the core layout, runs the Python tests, the size and rule checks and signoff on every configuration
 make datasheet  # outside CI: every row at every corner, make mismatch and the layout picture, then the tables and curves of the datasheet
 make mismatch   # outside CI: the offset bench with 200 mismatch samples at the worst combination of each mode
