@@ -400,3 +400,14 @@ The error scales about as the inverse of the unity-gain frequency, so 0.8 mV wou
 near 160 MHz at tt, which is beyond the output stage with its 10 pF load (the architecture puts its
 pole near 70 MHz). The row ``ripple_error`` stays in
 ``signoff/pending`` with its best figure, and the design is unchanged.
+
+Fault builds at once and the kit's temporary module
+---------------------------------------------------
+
+The first clean-clone CI run with two faults that rebuild the core (``tail_mirror_ratio`` and
+``miller_to_gate``, each ``make extracted``) failed the faults check: the sign-off run built both at
+once, and the kit's PCell library, as it loads, writes a preprocessed module under the temporary
+folder with a fixed name (``via_stack_code_pre.py``) and deletes it, so one build deleted the
+other's file and stopped with FileNotFoundError. The layout script now loads the kit's library
+with a temporary folder of its own. Three builds started at once then gave the same polygons and
+labels as a build alone.

@@ -155,12 +155,20 @@ class Kit:
     def __init__(self, library):
         root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
         sys.path[:0] = [str(root), str(root / "pycell4klayout-api" / "source" / "python")]
-        import pya
-        import sg13g2_pycell_lib  # noqa: F401
+        self.folder = tempfile.TemporaryDirectory()
+        # the kit's library writes and then deletes a preprocessed module under the temporary
+        # folder as it loads, under a fixed name, so two builds at once (the fault builds of the
+        # sign-off run) remove each other's file; it loads here with a folder of its own
+        shared_tempdir = tempfile.tempdir
+        tempfile.tempdir = self.folder.name
+        try:
+            import pya
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared_tempdir
         self.pya = pya
         self.library = library
         self.cells = {}
-        self.folder = tempfile.TemporaryDirectory()
 
     def cell(self, pcell, name, **params):
         if name in self.cells:
