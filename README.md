@@ -33,35 +33,37 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit 3a9ff17. Every row simulates the drawn core as extracted (wiring
+a clean clone of commit d83acba. Every row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias block as its schematic,
 which is why signoff itself labels the rows "on the schematic". Worst is over the four corners and
-both modes where the row has them. Rows that are not measured or missed are listed with their
-reasons in `signoff/pending`.
+both modes where the row has them. The ripple row is the behavioural model's prediction, fitted at
+each corner to the extracted core by the model bench. Rows that are not measured or missed are
+listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.944 | MHz | ss_hot fast=1 | 12.944 | 22.548 | met |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.9749 | MHz | ss_hot fast=0 | 2.9749 | 5.7667 | met |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1943 |  | ff_cold fast=1 | 1.1223 | 1.1943 | met |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 51.57 | deg | ff_cold fast=1 | 51.57 | 78.56 | met |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 85.93 | dB | ss_hot fast=1 | 85.93 | 101.84 | met |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 54.38 | dB | ss_hot fast=1 | 54.38 | 58.68 | met |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 46.15 | dB | ss_hot fast=1 | 46.15 | 50.51 | met |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 34.17 | dB | ss_hot fast=1 | 34.17 | 38.55 | met (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 26.22 | dB | ss_hot fast=1 | 26.22 | 30.57 | met (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.7043 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.2729 | 2.7043 | met |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 413.42 | uA | tt fast=1 | 413.42 | 413.42 | met |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 91.866 | uA | tt fast=0 | 91.866 | 91.866 | met |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.061 | mV | ss_hot fast=1 | 0.0009 | 0.061 | met |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0401 | mV | tt | 0.0401 | 0.0401 | met |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.069 | mV | ss_hot | 0.0401 | 0.069 | met |
-| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 |  | dB |  |  |  | not measured |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 26.47 | nV/rtHz | ss_hot fast=1 | 15.561 | 26.47 | met (stretch) |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.2813 |  | ff_cold fast=1 | 1.1957 | 1.2813 | met |
-| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 2.8319 | % | ff_cold fast=0 | 0.9493 | 2.8319 | missed |
-| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1744 | V | ss_hot fast=1 | 0.1744 | 0.925 | met |
-| largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed (stretch) |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.902 | MHz | ss_hot fast=1 | 12.902 | 22.55 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.9463 | MHz | ss_hot fast=0 | 2.9463 | 5.6448 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.2069 |  | ff_cold fast=1 | 1.1234 | 1.2069 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 52.66 | deg | ff_cold fast=1 | 52.66 | 78.64 | met on the schematic |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 85.93 | dB | ss_hot fast=1 | 85.93 | 101.84 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 54.35 | dB | ss_hot fast=1 | 54.35 | 58.67 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 46.16 | dB | ss_hot fast=1 | 46.16 | 50.53 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 34.13 | dB | ss_hot fast=1 | 34.13 | 38.54 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 26.24 | dB | ss_hot fast=1 | 26.24 | 30.58 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.5843 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.2867 | 2.5843 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 412.87 | uA | tt fast=1 | 412.87 | 412.87 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 91.649 | uA | tt fast=0 | 91.649 | 91.649 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0611 | mV | ss_hot fast=1 | 0.0016 | 0.0611 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0364 | mV | tt | 0.0364 | 0.0364 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.069 | mV | ss_hot | 0.0364 | 0.069 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.4537 | dB | ff_cold | 0.2795 | 0.4537 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 26.471 | nV/rtHz | ss_hot fast=1 | 15.574 | 26.471 | met on the schematic (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.295 |  | ff_cold fast=1 | 1.2023 | 1.295 | met on the schematic |
+| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.4581 | % | ff_cold fast=0 | 0.493 | 1.4581 | met on the schematic |
+| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1744 | V | ss_hot fast=1 | 0.1744 | 0.925 | met on the schematic |
+| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.577 | mV | ss_hot | 5.353 | 8.577 | missed on the schematic |
+| largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
 sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116), and `make crossing` is recorded in
@@ -189,8 +191,10 @@ input range, and the output devices with 3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 3a9ff17 took 726 s on this machine's 8 cores.
-`signoff run signoff/allrail.toml` took most of it (spec 488 s, faults 194 s) and the drawn core's
-configuration about 40 s. The longest benches are cm (two AC runs for each of about 90 input
+A whole `.ci/run` on a clean clone of commit d83acba, with an empty HOME, took 2382 s on this
+machine's 8 cores. `signoff run signoff/allrail.toml` took most of it (spec 1017 s, faults 1274 s)
+and the drawn core's configuration about 70 s. The faults check rebuilds the core for
+`tail_mirror_ratio` and `miller_to_gate` and reruns the benches of the rows they fail at every
+corner. The longest benches are cm (two AC runs for each of about 90 input
 levels) and offset (720 operating points). Every transient deck prints `rusage tranpoints` and stays
 under 3e4 points.
