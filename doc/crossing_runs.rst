@@ -116,6 +116,28 @@ Misses
   temperature, so at 125 C with rppd at bcs every current is about 45% above tt while the supply is
   3.0 V. The cascodes and the bottom mirror then leave saturation. This case is not mended and is
   listed in ``signoff/pending``.
+
+  At commit d83acba, ``signoff sim signoff/crossing/allrail_crossing.toml gain --corner
+  ff_hot_3v0`` still gave 69.3 dB and 72.9 dB. An operating point of that run's deck at the worst
+  level (input 0.1 V, output 2.7 V, fast mode) shows the NMOS cascode on the ``gn`` side (``xmn6``)
+  at 0.128 V drain-source against 0.241 V of saturation, the PMOS cascode ``xmp5`` at 0.198 V
+  against 0.239 V, and the bottom mirror at 0.55 V against 0.37 V. Four attempts, each on a copy of
+  the project with the core drawn and extracted again, gain bench at ff_hot_3v0 (fast, low-power
+  mode):
+
+  - the NMOS cascode-bias diode ``xmncb`` twice as wide (0.6 um), which lowers the cascode gate and
+    the mirror's drains: 79.7 dB, 89.4 dB;
+  - the same with the bottom mirror 1.5 times wider (36 um, six fingers), which lowers its
+    saturation voltage: 83.2 dB, 89.8 dB; at the locked corners this copy gave 92.0 dB at ss_cold and
+    89.1 dB at ss_hot (85.9 dB in the design), but the wider mirror lowers the mirror pole that sets
+    the phase margin at ff_cold, which was not run;
+  - the PMOS output device and its class-AB replica 1.5 times wider: 70.9 dB, 73.0 dB;
+  - ``xmncb`` at 1 um with the wider mirror: 76.3 dB, 90.9 dB, as the mirror then leaves
+    saturation.
+
+  The best, 83.2 dB, is still below 85 dB, and none of these was adopted: each moves the locked
+  corners, whose whole run (cm for the phase margin, then CI and the datasheet) did not fit in the
+  session.
 - The flatness with the follower end points reaches 1.508 and 1.417 at the same two crossings,
   above the 1.3 of the project row, for the same reason. It is listed with the gain.
 - ff_cold_wcs in low-power mode: in the ``make crossing`` run the cm bench's operating point failed
