@@ -217,12 +217,12 @@ def _save(figure, path, note):
     figure.savefig(path, metadata={"Software": "allrail.datasheet"})
 
 
-def _frame(axis, title, xlabel, ylabel):
+def _frame(axis, title, xlabel, ylabel, **legend):
     axis.set_title(title)
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    axis.legend(**legend)
 
 
 def _run_folder(run, bench, corner, suffix=""):
@@ -337,8 +337,7 @@ def plot_offset(mismatch, path, note):
         values = offsets(mismatch, mode)
         axis.hist(values, bins=25, alpha=0.6,
                   label=f"{label}: {values.size} samples, sigma {np.std(values, ddof=1):.2f} mV")
-    _frame(axis, "offset, ss_hot, VCM 0.1 V", "input offset (mV)", "samples")
-    axis.legend(loc="upper left", fontsize=7)
+    _frame(axis, "offset, ss_hot, VCM 0.1 V", "input offset (mV)", "samples", loc="upper left", fontsize=7)
     _save(figure, path, note)
 
 

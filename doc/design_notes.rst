@@ -59,12 +59,13 @@ the tail by 2.83% at ff_cold, 2.79% at ss_cold and 2.18% at tt in low-power mode
 the specification: in low-power mode the 4 um mirror sits near weak inversion, where its output
 conductance still moves the ratio with the source node. The mirror was lengthened to 8 um at the
 same gm/ID (diode 32 um by 8 um, output 25.6 um by 8 um, four fingers each). On a copy of the
-project, the takeover bench at every corner then gave at most 1.46% (ff_cold, low-power mode), with
+project, the takeover bench on the extracted core at every corner then gave at most 1.46% (ff_cold, low-power mode), with
 the conduction margin at ss_hot unchanged at 0.174 V. ``signoff sim signoff/allrail.toml cm
---corner ff_cold`` on the extracted core gave a follower flatness of 1.295 in fast mode (1.281
+--corner ff_cold`` on the extracted core of d5c6a0e gave a follower flatness of 1.295 in fast mode (1.281
 before, limit 1.3) and a phase margin of 52.7 deg (51.6 before). The drawn core grew from 133.7 um
 to 165.9 um wide. The planted fault ``tail_mirror_ratio`` was redrawn at the new length; on a copy
-with it applied, the cm bench at tt gave a flatness of 1.76.
+with it applied, the cm bench at tt gave a flatness of 1.76 (extracted core). The run datasheet at
+382b116 (extracted core) gave the same 1.46% and 1.295 as the worst over the four corners.
 
 Unity-gain chain at ss_hot
 --------------------------
@@ -381,7 +382,8 @@ Supply ripple against the ADC's LSB
 -----------------------------------
 
 Under the ripple spectrum of the datasheet the model predicts a peak output error of 5.4 mV at
-ff_cold to 8.6 mV at ss_hot (model bench, worst of the three input levels), against the 0.8 mV of
+ff_cold to 8.6 mV at ss_hot (model bench fitted to the extracted core, worst of the three input
+levels; the same in the run datasheet at 382b116), against the 0.8 mV of
 one LSB of a 12-bit conversion. At 1 MHz the loop gain is about 25 dB and falls as 1/f, while each
 harmonic's amplitude falls as 1/k, so every line from 1 MHz to 10 MHz adds about the same error,
 about 0.3 mV from VDD and 0.4 mV from VSS at tt. Open loop at VDD/2, VSS reaches the output with a
