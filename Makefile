@@ -1,7 +1,7 @@
 PYTHON_BASE ?= python3.11
 VENV := build/venv
 PY := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
