@@ -58,10 +58,22 @@ while input_index < 3
     let ii = i(vprobe)
     let input_level = 0*vi + level_in
     let output_level = 0*vi + level_out
+
+    * output gates and the summing stacks' saturation margins at this level's operating point
+    let gn_dc = 0*vi + @n.xdut.xcore.xxout_xmno.nsg13_hv_nmos[vgs]
+    let gp_dc = 0*vi + vdd_value - @n.xdut.xcore.xxout_xmpo.nsg13_hv_pmos[vgs]
+    let xmn3 = 0*vi + @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[vds] - @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[vdss]
+    let xmn4 = 0*vi + @n.xdut.xcore.xxsum_xmn4.nsg13_hv_nmos[vds] - @n.xdut.xcore.xxsum_xmn4.nsg13_hv_nmos[vdss]
+    let xmn5 = 0*vi + @n.xdut.xcore.xxsum_xmn5.nsg13_hv_nmos[vds] - @n.xdut.xcore.xxsum_xmn5.nsg13_hv_nmos[vdss]
+    let xmn6 = 0*vi + @n.xdut.xcore.xxsum_xmn6.nsg13_hv_nmos[vds] - @n.xdut.xcore.xxsum_xmn6.nsg13_hv_nmos[vdss]
+    let xmp3 = 0*vi + @n.xdut.xcore.xxsum_xmp3.nsg13_hv_pmos[vds] - @n.xdut.xcore.xxsum_xmp3.nsg13_hv_pmos[vdss]
+    let xmp4 = 0*vi + @n.xdut.xcore.xxsum_xmp4.nsg13_hv_pmos[vds] - @n.xdut.xcore.xxsum_xmp4.nsg13_hv_pmos[vdss]
+    let xmp5 = 0*vi + @n.xdut.xcore.xxsum_xmp5.nsg13_hv_pmos[vds] - @n.xdut.xcore.xxsum_xmp5.nsg13_hv_pmos[vdss]
+    let xmp6 = 0*vi + @n.xdut.xcore.xxsum_xmp6.nsg13_hv_pmos[vds] - @n.xdut.xcore.xxsum_xmp6.nsg13_hv_pmos[vdss]
     setplot const
     let count = count + 1
     setplot $current_run
-    wrdata gain_{$&count}.txt vv iv vi ii input_level output_level
+    wrdata gain_{$&count}.txt vv iv vi ii input_level output_level gn_dc gp_dc xmn3 xmn4 xmn5 xmn6 xmp3 xmp4 xmp5 xmp6
     setplot const
     destroy $voltage_run
     destroy $current_run
