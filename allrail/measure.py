@@ -396,3 +396,30 @@ def mean_over(time, value, start, stop):
     levels = np.interp(points, time, value)
     area = np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2)
     return float(area / (stop - start))
+
+
+def step_overshoot_pct(time, value, step_time, settled_from):
+    """Overshoot of a step response in percent of the step.
+
+    The level before the step is the mean over the tenth of the run that ends at
+    step_time, and the final level the mean from settled_from to the end. The
+    overshoot is the largest excursion beyond the final level, in the step's own
+    direction, after step_time; a response that never passes its final level
+    gives 0. A step of less than 1 mV raises.
+    """
+    time = _times(time, strict=True)
+    value = _vector(value, "value")
+    _same_length(time, value)
+    step_time = _number(step_time, "step_time")
+    settled_from = _number(settled_from, "settled_from")
+    if not time[0] < step_time < settled_from < time[-1]:
+        raise MeasureError("the step and the settled window must lie inside the run, in that order")
+
+    before = mean_over(time, value, step_time - (step_time - time[0]) / 10, step_time)
+    final = mean_over(time, value, settled_from, time[-1])
+    step = final - before
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the step is {step * 1e3:.3f} mV, too small to judge an overshoot")
+    after = value[time > step_time]
+    excursion = (after - final) / step
+    return 100 * max(float(excursion.max()), 0.0)

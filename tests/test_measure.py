@@ -17,6 +17,7 @@ from allrail.measure import (
     read_wrdata,
     rejection_db,
     spot_density,
+    step_overshoot_pct,
     tian_loop_gain,
     ugf_and_phase_margin,
     worst_of,
@@ -504,3 +505,49 @@ def test_ngspice_file_and_probe_sign(tmp_path):
     np.testing.assert_allclose(loop_gain, true_loop_gain(freq), rtol=1e-4)
     wrong = tian_loop_gain(data["v(o1)"], -data["i(vp1)"], data["v(o2)"], -data["i(vp2)"])
     assert np.max(np.abs(wrong / true_loop_gain(freq) - 1)) > 0.1
+
+
+# step overshoot
+
+def second_order_step(zeta, omega=2 * math.pi * 1e6, step=0.02, start=1e-6, stop=20e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    shifted = np.clip(time - start, 0, None)
+    omega_d = omega * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    response = 1 - np.exp(-zeta * omega * shifted) * np.sin(omega_d * shifted + phase) / math.sqrt(1 - zeta ** 2)
+    return time, 1.0 + step * np.where(time > start, response, 0.0)
+
+
+def test_step_overshoot_matches_second_order_formula():
+    for zeta in (0.3, 0.6):
+        expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+        time, value = second_order_step(zeta)
+        assert step_overshoot_pct(time, value, 1e-6, 15e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_step_overshoot_of_a_falling_step():
+    time, value = second_order_step(0.45)
+    falling = 2.0 - value
+    expected = 100 * math.exp(-0.45 * math.pi / math.sqrt(1 - 0.45 ** 2))
+    assert step_overshoot_pct(time, falling, 1e-6, 15e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_step_overshoot_zero_without_ringing():
+    time = np.linspace(0, 20e-6, 2001)
+    value = 1.0 + 0.02 * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 1e-6), 0.0)
+    assert step_overshoot_pct(time, value, 1e-6, 15e-6) == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_overshoot_refuses_no_step_and_bad_windows():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        step_overshoot_pct(time, np.ones_like(time), 1e-6, 15e-6)
+    time, value = second_order_step(0.5)
+    with pytest.raises(MeasureError):
+        step_overshoot_pct(time, value, 15e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        step_overshoot_pct(time, value[:-1], 1e-6, 15e-6)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        step_overshoot_pct(time, garbled, 1e-6, 15e-6)

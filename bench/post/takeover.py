@@ -51,6 +51,7 @@ def main():
     print(f"tail mirror ratio {ratio:.4f}, largest departure at {level[inside][np.argmax(departure)]:.3f} V")
 
     print(f"margin_min_v = {margin:.4f}")
+    print(f"mirror_ratio = {ratio:.4f}")
     print(f"sum_error_pct = {error:.4f}")
 
 

@@ -1,0 +1,49 @@
+* step: follower overshoot on a 20 mV input step at levels across the takeover
+.include netlist/allrail.spice
+.param fast=1 cm_position=0.5
+
+* supply and mode pin, driven at vih or vil
+vsup vdd 0 {vdd}
+vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+rfast fastsrc fast 1k
+
+* amplifier and load
+xdut vdd 0 inp inn out fast allrail
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+* follower driven through 1 kohm, the step has a 1 ns edge
+vin src 0 pwl(0 1 1 1)
+rinp src inp 1k
+rinn out inn 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+set op_plot = $curplot
+setplot const
+let vref_value = {$op_plot}.v(xdut.vref)
+let fast_mode = {$op_plot}.v(fast) gt {$op_plot}.v(vdd)/2
+destroy $op_plot
+
+* low-power mode settles about five times slower
+let tstep = 2n + 6n*(1 - fast_mode)
+let tstop = 3u + 9u*(1 - fast_mode)
+save v(out) v(src)
+
+* twelve levels from vref - 0.3 V to vref + 0.25 V, around the unity-gain frequency's peak
+let count = 0
+while count < 12
+  let level = vref_value - 0.3 + 0.05*count
+  let high = level + 0.02
+  alter @vin[pwl] = [ 0 $&level 0.5u $&level 0.501u $&high ]
+  tran $&tstep $&tstop 0 $&tstep
+  rusage tranpoints
+  let count = count + 1
+  wrdata step_{$&count}.txt v(out) v(src)
+  destroy all
+end
+.endc
+.end
