@@ -2,17 +2,25 @@
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
+* trtol=1 makes the truncation-error control shorten the step ahead of the bias's start-up jump on
+* slow ramps. A step across the jump leaves Newton unconverged, and ngspice retries from the failed
+* iterate, so the run stops.
+.option trtol=1
+
 * supply, mode pin tied through 1 kohm to the supply or to ground
-vsup vdd 0 pwl(0 0 1u {vdd})
+* the flat corners 0.2 us before the dip's edges make the simulator enter each edge with a step of
+* a few ns, because the first step after a corner is a tenth of the step before it
+vsup vdd 0 pwl(0 0 1u {vdd} 49.8u {vdd} 50u {vdd} 51u 1.0 70.8u 1.0 71u 1.0 72u {vdd})
 efast fastsrc2 0 vdd 0 {fast}
 rfast fastsrc2 fast 1k
 
 * inputs from dividers on the supply, 1 kohm source resistance each
+* 50 mV on the low follower's input at 140 us for the slope check after the dip
 rlow_top vdd low 4k
 rlow_bottom low 0 1.3333k
 rhigh_top vdd high 1.3333k
 rhigh_bottom high 0 4k
-vstep low lowin pwl(0 0 1 0)
+vstep low lowin pwl(0 0 140u 0 141u 0.05)
 
 * two followers with their loads
 xlow vdd 0 lowin outlow outlow_fb fast allrail
@@ -36,38 +44,39 @@ let top = {$op_plot}.v(top)
 destroy $op_plot
 save v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 
-* ramp of 1 us, tmax of a two-thousandth of the run because the kit's models stall on start-up with longer steps
-tran 10n 40u 0 20n
+* ramp of 1 us, settled at 40 us, then the dip to 1.0 V from that powered state
+* the dip shares the run because an operating point at full supply fails its gmin and source
+* stepping, and the transient operating point after them took 4 to 6 s of cpu
+tran 10n 160u 0 1u
 rusage tranpoints
+rusage time
 wrdata startup_1.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
+alter @vstep[pwl] = [ 0 0 1 0 ]
 
 * ramp of 100 us
 alter @vsup[pwl] = [ 0 0 100e-6 $&top ]
-tran 50n 150u 0 75n
+tran 50n 150u 0 1u
 rusage tranpoints
+rusage time
 wrdata startup_2.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
-* ramp of 3 ms, tmax 0.25 us because 0.5 us stopped on a too small step near 1 V on the extracted core
+* ramp of 3 ms
 alter @vsup[pwl] = [ 0 0 3e-3 $&top ]
-tran 0.25u 3.05m 0 0.25u
+tran 0.25u 3.05m 0 5u
 rusage tranpoints
+rusage time
 wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * ramp that stalls at 1.4 V for 200 us
+* tmax 0.25 us because the jump can fall inside the 10 us ramp, where it comes too fast for the
+* truncation-error control, and 0.5 us stopped there at ff_cold in fast mode
 alter @vsup[pwl] = [ 0 0 10e-6 1.4 210e-6 1.4 220e-6 $&top ]
-tran 100n 260u 0 130n
+tran 100n 260u 0 0.25u
 rusage tranpoints
+rusage time
 wrdata startup_4.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
-destroy all
-
-* dip to 1.0 V from a powered state, then 50 mV on the low follower's input for the slope check
-alter @vsup[pwl] = [ 0 $&top 10e-6 $&top 11e-6 1.0 31e-6 1.0 32e-6 $&top ]
-alter @vstep[pwl] = [ 0 0 100e-6 0 101e-6 0.05 ]
-tran 20n 120u 0 60n
-rusage tranpoints
-wrdata startup_5.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 .endc
 .end
