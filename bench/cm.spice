@@ -22,10 +22,6 @@ vshift sh fb dc 0
 rinn sh inn 1k
 
 .control
-* the configuration's transient operating point at a 20 ns step stalled ('timestep too small') at
-* two held levels in the takeover at ss_cold in low-power mode; at 10 ns every level converges, to
-* the same loop gains within 1e-6 elsewhere (doc/design_notes.rst, Operating point of the closed loop)
-optran 1 1 1 10n 4u 0
 set wr_singlescale
 set wr_vecnames
 op
