@@ -24,6 +24,18 @@ rinn sh inn 1k
 .control
 set wr_singlescale
 set wr_vecnames
+
+* ngspice starts every analysis from zero, and from zero its iterative operating point fails on
+* this loop and falls back to gmin or source stepping or the transient operating point at nearly
+* every level. The levels therefore run on a copy of this deck without its control section (the
+* only .sp file in the run folder), reloaded with the solution of a recent level as .nodeset, from
+* which the direct iteration converges.
+shell sed -n "/^\.control/,/^\.endc/!w cm_circuit.spice" "$inputdir"/*.sp
+echo "* cm level" > cm_level.spice
+echo ".include cm_circuit.spice" >> cm_level.spice
+echo ".include cm_nodeset.spice" >> cm_level.spice
+echo ".end" >> cm_level.spice
+
 op
 set op_plot = $curplot
 let pole_mhz = @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[gm]/(2*pi*(@n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xxsum_xmn4.nsg13_hv_nmos[cgg]))/1e6
@@ -43,6 +55,7 @@ let top = vdd_value - 0.1 + 1e-6
 let held = 1
 let level = 0.1
 let count = 0
+let since_reload = 2
 while level < top
   alter vcm dc = level
   if held
@@ -74,6 +87,21 @@ while level < top
   setplot const
   destroy $voltage_run
   destroy $current_run
+
+  * reload after every third level: each reload takes longer than the one before, and a .nodeset
+  * six levels old led the iteration astray at ss_cold. From a .nodeset one level old the iteration
+  * stopped within reltol=1e-4 of it, up to 0.4% off in unity-gain frequency, hence 1e-5.
+  let since_reload = since_reload + 1
+  if since_reload >= 3
+    op
+    wrnodev cm_solution.txt
+    destroy $curplot
+    shell sed -n "s/^\.ic /.nodeset /w cm_nodeset.spice" cm_solution.txt
+    remcirc
+    source cm_level.spice
+    option reltol=1e-5
+    let since_reload = 0
+  end
 
   * next level
   if held
