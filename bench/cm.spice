@@ -76,13 +76,19 @@ while level < top
   let vi = v(out)
   let ii = i(vprobe)
   let vcm_level = 0*vi + level
+  let out_dc = 0*vi + @n.xdut.xcore.xxout_xmno.nsg13_hv_nmos[vds]
+  if held
+    let out_target = 0*vi + vdd_value/2
+  else
+    let out_target = 0*vi + level
+  end
   setplot const
   let count = count + 1
   setplot $current_run
   if held
-    wrdata held_{$&count}.txt vv iv vi ii vcm_level
+    wrdata held_{$&count}.txt vv iv vi ii vcm_level out_dc out_target
   else
-    wrdata follower_{$&count}.txt vv iv vi ii vcm_level
+    wrdata follower_{$&count}.txt vv iv vi ii vcm_level out_dc out_target
   end
   setplot const
   destroy $voltage_run

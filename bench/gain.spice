@@ -60,6 +60,7 @@ while input_index < 3
     let output_level = 0*vi + level_out
 
     * output gates and the summing stacks' saturation margins at this level's operating point
+    let out_dc = 0*vi + @n.xdut.xcore.xxout_xmno.nsg13_hv_nmos[vds]
     let gn_dc = 0*vi + @n.xdut.xcore.xxout_xmno.nsg13_hv_nmos[vgs]
     let gp_dc = 0*vi + vdd_value - @n.xdut.xcore.xxout_xmpo.nsg13_hv_pmos[vgs]
     let xmn3 = 0*vi + @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[vds] - @n.xdut.xcore.xxsum_xmn3.nsg13_hv_nmos[vdss]
@@ -73,7 +74,7 @@ while input_index < 3
     setplot const
     let count = count + 1
     setplot $current_run
-    wrdata gain_{$&count}.txt vv iv vi ii input_level output_level gn_dc gp_dc xmn3 xmn4 xmn5 xmn6 xmp3 xmp4 xmp5 xmp6
+    wrdata gain_{$&count}.txt vv iv vi ii input_level output_level out_dc gn_dc gp_dc xmn3 xmn4 xmn5 xmn6 xmp3 xmp4 xmp5 xmp6
     setplot const
     destroy $voltage_run
     destroy $current_run

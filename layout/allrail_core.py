@@ -464,14 +464,14 @@ def floorplan(devices):
         Row("nmos", nmos_pair_lower),
         Row("nmos", nmos_pair_upper),
         Row("nmos", [single(d["xin.xmncd"]), single(d["xin.xmnt"]), interdigitated(d["xsum.xmn3"], d["xsum.xmn4"])]),
-        Row("nmos", [single(d["xsum.xmncb"]), single(d["xsum.xmn5"]), single(d["xsum.xmn6"])]),
+        Row("nmos", [single(d["xsum.xmnmd"]), single(d["xsum.xmnmr"]), single(d["xsum.xmncr"]), single(d["xsum.xmn5"]), single(d["xsum.xmn6"])]),
         Row("nmos", [single(d["xout.xmno"]), single(d["xsum.xmn8d"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
                      single(d["xsum.xmn7d"]), single(d["xsum.xmn10"]), single(d["xsum.xmn9"])]),
     ]
     pmos = [
         Row("pmos", [single(d["xout.xmpo"]), single(d["xsum.xmp8"]), single(d["xsum.xmp7"]),
                      single(d["xsum.xmp10"]), single(d["xsum.xmp9"])]),
-        Row("pmos", [single(d["xsum.xmpcb"]), single(d["xsum.xmp5"]), single(d["xsum.xmp6"])]),
+        Row("pmos", [single(d["xsum.xmpnf"]), single(d["xsum.xmpmr"]), single(d["xsum.xmpcr"]), single(d["xsum.xmp5"]), single(d["xsum.xmp6"])]),
         Row("pmos", [single(d["xsum.xmptd"]), interdigitated(d["xsum.xmp3"], d["xsum.xmp4"])]),
         Row("pmos", [single(d["xin.xmptd"]), single(d["xin.xmpt"]), single(d["xin.xmpc"])]),
         Row("pmos", pmos_pair_lower),

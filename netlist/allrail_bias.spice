@@ -60,12 +60,10 @@ xmouc ib_top ncasc top_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a
 xmof top_fast nbias vss vss sg13_hv_nmos w=15u l=3u ng=5 $ five units
 xmofc ib_top ncasc_fast top_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascodes
 
-* the cascode lines scale by two, not six, because the cascode-bias diodes must follow the
-* cascodes' gate voltage, which moves by less than the current
 xmqu pcas_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmquc ib_pcas ncasc pcas_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmqf pcas_fast nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ one switched unit
-xmqfc ib_pcas ncasc_fast pcas_fast vss sg13_hv_nmos w=8u l=1u ng=1 $ its cascode
+xmqf pcas_fast nbias vss vss sg13_hv_nmos w=15u l=3u ng=5 $ five units, the cascode replicas scale with the branches
+xmqfc ib_pcas ncasc_fast pcas_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascodes
 
 xmau abp_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmauc ib_abp ncasc abp_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
@@ -75,8 +73,8 @@ xmafc ib_abp ncasc_fast abp_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascode
 * source lines
 xmnu ncas_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmnuc ib_ncas pcasc ncas_unit vdd sg13_hv_pmos w=10u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmnf ncas_fast pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ one switched unit
-xmnfc ib_ncas pcasc_fast ncas_fast vdd sg13_hv_pmos w=10u l=1u ng=1 $ its cascode
+xmnf ncas_fast pbias vdd vdd sg13_hv_pmos w=40u l=3u ng=5 $ five units, the cascode replicas scale with the branches
+xmnfc ib_ncas pcasc_fast ncas_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five cascodes
 
 xmbu abn_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmbuc ib_abn pcasc abn_unit vdd sg13_hv_pmos w=10u l=1u ng=1 $ wide cascode for a small saturation voltage

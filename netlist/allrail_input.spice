@@ -3,7 +3,7 @@
 
 * pmos tail, 1:4 from the tail line
 xmptd ib_tail ib_tail vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ line diode, long for tail output resistance
-xmpt ps ib_tail vdd vdd sg13_hv_pmos w=37.2u l=2u ng=4 $ 35 uA tail, vsd,sat near 0.2 V sets the top of the pmos range
+xmpt ps ib_tail vdd vdd sg13_hv_pmos w=38u l=2u ng=4 $ 36 uA tail, vsd,sat near 0.2 V sets the top of the pmos range
 
 * pmos pair, wells at vdd
 * the well stays at vdd so that the body effect lifts vsg near the bottom rail and leaves the
@@ -16,7 +16,7 @@ xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ one pair device wide, so ha
 
 * nmos tail mirror
 xmncd nc nc vss vss sg13_hv_nmos w=32u l=8u ng=4 $ takes the steered current, 8 um so the ratio holds within 1.5% as ns moves over 1 V
-xmnt ns nc vss vss sg13_hv_nmos w=25.6u l=8u ng=4 $ 0.8 ratio equalises the unity-gain frequency at the two rails
+xmnt ns nc vss vss sg13_hv_nmos w=25.2u l=8u ng=4 $ 0.79 ratio equalises the unity-gain frequency at the two ends of the range
 
 * nmos pair
 xmn1 dn1 inn ns vss sg13_hv_nmos w=204u l=1.5u ng=24 $ 14 uA near weak inversion, 300 um2 for offset

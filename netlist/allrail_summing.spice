@@ -7,14 +7,17 @@ xmp3 dn1 ib_top vdd vdd sg13_hv_pmos w=90u l=1.5u ng=10 $ 45 uA at gm/id 8, well
 xmp4 dn2 ib_top vdd vdd sg13_hv_pmos w=90u l=1.5u ng=10 $ matched to xmp3
 
 * pmos cascodes
-xmpcb ib_pcas ib_pcas vdd vdd sg13_hv_pmos w=1u l=2u ng=1 $ weak diode on 2.5 uA puts dn1 and dn2 about 0.35 V below vdd
-xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=80u l=1u ng=10 $ 1 um for gain at 125 C, wide to keep its node pole high
-xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=80u l=1u ng=10 $ matched to xmp5
-xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate, whose diode is 80 kohm, against the miller current
+* the cascode gate comes from a replica of a top source and its cascode in series on a sixth of their
+* current, so the top sources' margin follows current and threshold over corners and modes
+xmpmr pcas_rep ib_top vdd vdd sg13_hv_pmos w=16.5u l=1.5u ng=2 $ 1.1 times the top line diode at the same current, just inside triode
+xmpcr ib_pcas ib_pcas pcas_rep vdd sg13_hv_pmos w=5u l=1u ng=1 $ four times the cascodes' density, lifts the top sources about 0.1 V above saturation
+xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=120u l=1u ng=15 $ 1 um for gain at 125 C, wide for a small saturation voltage at ff_hot
+xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=120u l=1u ng=15 $ matched to xmp5
+xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * floating current source
 xmp7 bl ib_abp al vdd sg13_hv_pmos w=20u l=0.5u ng=2 $ copy of xmp8
-xmn7 al_drop ib_abn bl vss sg13_hv_nmos w=8u l=0.6u ng=1 $ copy of xmn8
+xmn7 al_drop ib_abn bl vss sg13_hv_nmos w=4u l=0.6u ng=1 $ half of xmn8, because the wide short mirror holds bl below gn
 xmn7d al al al_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ copy of xmn8d
 
 * floating class-ab control
@@ -26,14 +29,18 @@ xmn8 gp_drop ib_abn gn vss sg13_hv_nmos w=8u l=0.6u ng=1 $ half the branch curre
 xmn8d gp gp gp_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ drain diode, leaves xmn8 0.3 V at ss_cold and 3.0 V
 
 * nmos cascodes
-xmncb ib_ncas ib_ncas vss vss sg13_hv_nmos w=0.3u l=3u ng=1 $ weak diode on 2.5 uA puts dp1 and dp2 about 0.4 V above vss
-xmn5 bl ib_ncas dp1 vss sg13_hv_nmos w=60u l=1.5u ng=8 $ 1.5 um for gain at 125 C above the 2 um mirror
-xmn6 gn ib_ncas dp2 vss sg13_hv_nmos w=60u l=1.5u ng=8 $ matched to xmn5
-xcncas ib_ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
+* the same arrangement: a mirror replica and a cascode replica in series on a copy of the top line
+xmnmd ib_ncas ib_ncas vss vss sg13_hv_nmos w=4.3u l=2u ng=1 $ mirror replica diode on the cascode line, near the mirror's gate at its largest current
+xmpnf ncas ib_top vdd vdd sg13_hv_pmos w=15u l=1.5u ng=2 $ copy of the top line, a sixth of a top source
+xmncr ncas ncas ncas_rep vss sg13_hv_nmos w=3.3u l=1.5u ng=1 $ six times the cascodes' density, lifts the mirror about 0.1 V above saturation
+xmnmr ncas_rep ib_ncas vss vss sg13_hv_nmos w=4.95u l=2u ng=1 $ 1.15 times the replica diode, just inside triode
+xmn5 bl ncas dp1 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ 1.5 um for gain at 125 C, wide for a small saturation voltage at ff_hot
+xmn6 gn ncas dp2 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ matched to xmn5
+xcncas ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
-xmn3 dp1 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ up to 70 uA at gm/id about 6, 2 um so its pole sits at six times the ugf at ff_cold
-xmn4 dp2 bl vss vss sg13_hv_nmos w=24u l=2u ng=4 $ matched to xmn3
+xmn3 dp1 bl vss vss sg13_hv_nmos w=36u l=1.5u ng=6 $ up to 90 uA at ff_hot, wide and short for a small saturation voltage, pole near 230 MHz at ff_cold
+xmn4 dp2 bl vss vss sg13_hv_nmos w=36u l=1.5u ng=6 $ matched to xmn3
 
 * class-ab bias stacks
 xmp9 abp1 abp1 vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 $ output pmos replica, sets the quiescent current
