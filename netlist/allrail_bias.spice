@@ -50,10 +50,10 @@ xmsno ncasc_fast fast_bar vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum clam
 xmspo pcasc_fast fast_buf vdd vdd sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum clamp for low-power mode
 
 * sink lines
-xmtu tail_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
-xmtuc ib_tail ncasc tail_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmtf tail_fast nbias vss vss sg13_hv_nmos w=15u l=3u ng=5 $ five units
-xmtfc ib_tail ncasc_fast tail_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascodes
+xmtu tail_unit nbias vss vss sg13_hv_nmos w=3.6u l=3u ng=1 $ 1.2 units, so the low-power tail is a fifth of the fast one for the offset at ss_hot
+xmtuc ib_tail ncasc tail_unit vss sg13_hv_nmos w=9.6u l=1u ng=1 $ wide cascode for a small saturation voltage, scaled with xmtu
+xmtf tail_fast nbias vss vss sg13_hv_nmos w=14.4u l=3u ng=5 $ 4.8 units, the fast tail unchanged
+xmtfc ib_tail ncasc_fast tail_fast vss sg13_hv_nmos w=38.4u l=1u ng=5 $ their cascodes
 
 xmou top_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmouc ib_top ncasc top_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
