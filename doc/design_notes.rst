@@ -109,10 +109,34 @@ After the NMOS tail mirror was lengthened to 8 um, the datasheet's run of every 
 bench's transient operating point stalled ('timestep too small') at two held levels in the
 takeover (1.18 V and 1.28 V) at ss_cold in low-power mode, so ``ugf_lowpower`` and
 ``phase_margin`` had no value there. The same levels converged when run alone, and a ``reset``
-before each level only moved the stall to another level. The cm deck now sets ``optran`` to a
-10 ns step: on a copy of that run up to 1.31 V every level converged, with loop gains within 1e-6
-of the first run's at the levels that had converged before; 5 ns, and 20 ns with a 1 us supply
-ramp, converged as well, and 20 ns over 8 us stalled as before.
+before each level only moved the stall to another level. A 10 ns step set in the cm deck got past
+it, but the same step in the configuration stalled the takeover bench at ss_cold in both modes, so
+the configuration keeps 20 ns, and the cm deck no longer needs its own step (below).
+
+With the summing stacks biased from replicas, the gain bench at ss_cold in low-power mode read
+20.9 dB at one level (input 1.5 V, output 2.7 V). The transient operating point had stopped after
+4 us with the output at 2.41 V, still settling, and ngspice took that state as the operating point.
+A hand run of the same deck over 20 us reached 2.700 V and the gain was 96 dB. The configuration's
+``optran`` now runs for 20 us, and the gain and cm benches read the output's DC level from the
+output device and refuse a level more than 20 mV from its target.
+
+Operating points of the cm sweep
+--------------------------------
+
+ngspice starts every analysis from zero, and from zero its direct iteration fails on this loop, so
+every ``ac`` of the cm deck went through gmin or source stepping or the transient operating point,
+155 s for one mode at tt. The deck now writes its circuit without the control section, and after
+every third level reloads it with the solved node voltages as ``.nodeset``, from which the direct
+iteration converges in about 0.03 s. Each reload parses the kit's libraries (about 0.4 s, longer
+with every reload), which is why it happens every third level and not at each, and a ``.nodeset``
+six levels old led the iteration astray at ss_cold. Starting that close to the solution, the
+iteration stopped early at reltol 1e-4 and put the unity-gain frequency up to 0.42% off, so the
+reloaded circuit iterates to 1e-5. Against a reference at 1e-6 the deck is within 0.07% at every
+level at tt and ss_cold in both modes, where the old deck was up to 0.76% off at ss_cold between
+1.30 V and 1.46 V on transient operating points that had not settled. Every figure at the five
+corners stayed within 0.08% and 0.01 deg of the old deck, and one corner with both modes takes
+about 25 s of wall time instead of 140 s to 230 s (``signoff sim signoff/allrail.toml cm``,
+extracted core of 303be7b).
 
 Device names in the stress bench
 --------------------------------
@@ -299,13 +323,33 @@ The floating current source balances only while the mirror's gate ``bl`` sits ne
 NMOS's gate ``gn``, which a narrower output device breaks. The NMOS cascodes are now 60 um by 1.5 um,
 and the gain at ss_hot keeps under 1 dB above its 85 dB limit.
 
-Start-up ramp on the extracted core
------------------------------------
+Start-up jump on the slow ramps
+-------------------------------
 
-On the extracted core the 3 ms ramp of the startup bench stopped in low-power mode at ff_cold and at
-ss_cold with a timestep too small near a supply of 1 V, while the schematic core ran through. A
-maximum step of 0.25 us instead of 0.5 us ran through at both corners, and the run stays near
-12,000 points.
+On a slow supply ramp the bias does not come up gradually. When the supply reaches its start level
+(on the 3 ms ramp 0.89 V at tt, 1.04 V at ff_cold and 1.25 V at ss_cold) the beta multiplier takes
+over from the injector within about 0.5 us, ``start`` falls from the supply to about 1 mV and
+``nbias`` rises from 0.05 V to 0.7 V. At a maximum step of 0.5 us on the extracted core the 3 ms
+ramp entered that jump with a long step and stopped ('timestep too small') in low-power mode at
+ff_cold (865.7 us) and ss_cold (1.245 ms). A logging wrapper around the kit's OSDI models showed
+Newton oscillating for 100 iterations in the bias, then the models returning NaN. ngspice retries a
+shortened step from the last failed iterate of these devices instead of the accepted point, so every
+shorter step failed as well. The schematic core ran through only because its wiring let the default
+truncation control (trtol 7) shorten the step about 1.8 us before the jump, and it stopped the same
+way at 1 us and 2 us. The jump is the normal regenerative start of a beta multiplier, so the bias is
+unchanged.
+
+The startup deck sets ``trtol=1``, with which the control shortens the step ahead of the jump, and
+the 100 us and 3 ms ramps run at maximum steps of 1 us and 5 us (80 of 80 runs over five corners,
+both modes and four ramp delays reached the end, against 9 of 20 at 5 us with trtol 7). The stalled
+ramp crosses the start level within its 10 us ramp, too fast for the control to see, and keeps
+0.25 us. The dip now follows the 1 us ramp in the same run with flat supply corners 0.2 us before
+its edges, because its own operating point at full supply failed gmin and source stepping and cost
+4 to 6 s. The figure is unchanged at all five corners in both modes, and one corner takes 15 s to
+25 s of wall time instead of 42 s to 59 s (``signoff sim signoff/allrail.toml startup``, extracted
+core of 303be7b and d2daa20). With ``startup_pullup_gate`` applied the row still gives no figure at
+tt, ss_cold and ff_cold in both modes. At ss_hot and ff_hot the bias starts without the pull-up,
+before and after the change.
 
 Offset with the 2 um mirror
 ---------------------------
@@ -413,3 +457,112 @@ folder with a fixed name (``via_stack_code_pre.py``) and deletes it, so one buil
 other's file and stopped with FileNotFoundError. The layout script now loads the kit's library
 with a temporary folder of its own. Three builds started at once then gave the same polygons and
 labels as a build alone.
+
+Headroom under the output gates at ff_hot
+-----------------------------------------
+
+At ff_hot (3.0 V, 125 C, rppd and cap_cmim at bcs) the gain bench gave 69.3 dB in fast mode and
+72.9 dB in low-power mode (extracted core of 303be7b). With the output at 2.7 V the output NMOS
+carries its class-AB minimum and ``gn`` sits at 0.673 V. The margins that the gain bench now prints
+(VDS less the model's saturation voltage ``vdss``) showed where it went: the NMOS cascode ``xmn6`` at
+-0.113 V and the PMOS cascode ``xmp5`` at -0.041 V, while the bottom mirror kept 0.18 V and the top
+sources 0.13 V. The cascode gates came from weak diodes on a line that scaled by two with the
+mode, whose voltage does not follow the stacks over temperature. The same run gave the bottom
+mirror only 0.05 V at ss_cold and the cascodes 0.45 V, so the stacks had room in total and a
+better split was the larger part of the repair.
+
+Each cascode gate now comes from a replica of its stack in series, on a current that scales by six
+with the mode like the branches. On the NMOS side a copy of the top line (``xmpnf``, a sixth of a
+top source) feeds a cascode replica ``xmncr`` over a mirror replica ``xmnmr``, whose gate sits on a
+diode ``xmnmd`` on the cascode line. ``xmnmr`` is 1.15 times that diode, so it sits just inside
+triode and its drain follows the mirror's saturation voltage, and ``xmncr`` runs at six times the
+cascodes' density, which adds the margin. The PMOS side is the same with the top line diode as the
+replica's gate. A self-cascode replica (mirror replica with its gate on the cascode gate) was tried
+first and tracked poorly: halving its width moved the mirror's margin by 0.19 V at ff_hot in fast
+mode but by 0.075 V at ss_cold.
+
+The stacks then needed about 0.05 V more between ``gn`` and VSS at ff_hot, which came from lower
+saturation voltages: the bottom mirror 36 um by 1.5 um (was 24 um by 2 um), the NMOS cascodes
+120 um by 1.5 um (60 um) and the PMOS cascodes 120 um by 1 um (80 um). The shorter, wider mirror has
+its pole at 227 MHz at ff_cold instead of 183 MHz, and the Miller capacitors were rebalanced to
+0.62 pF and 2.15 pF for the phase margin at the takeover peak. Runs of the gain bench at every
+corner (``signoff sim signoff/allrail.toml gain``, extracted core of 1a70cad):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode
+     - Low-power mode
+     - Smallest margin, fast mode
+   * - tt
+     - 96.8 dB
+     - 96.9 dB
+     - 0.070 V (top sources)
+   * - ss_hot
+     - 92.8 dB
+     - 94.4 dB
+     - 0.086 V (top sources)
+   * - ss_cold
+     - 98.3 dB
+     - 95.9 dB
+     - 0.055 V (top sources)
+   * - ff_cold
+     - 97.9 dB
+     - 98.4 dB
+     - 0.062 V (top sources)
+   * - ff_hot
+     - 88.3 dB
+     - 93.3 dB
+     - 0.038 V (PMOS cascode, output at 0.3 V)
+
+Changes tried on the way, each run on the extracted core (gain and cm benches at the named corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - class-AB NMOS ``xmn8``, its copy and replica two and three times wider, for a higher floor of
+       ``gn``
+     - 14 mV more floor at twice the width, but with the replica bias a gm hole in the NMOS region
+       at ss_hot (12.2 MHz at 1.66 V against 15.4 MHz) and the follower flatness 1.39; taken back
+   * - class-AB PMOS ``xmp8`` two and three times wider
+     - ``gp`` 8 mV lower at ff_hot from two to three times; taken back, since the follower end at
+       0.1 V came out 1.6% lower at ff_cold
+   * - output quiescent current 25% higher
+     - 1.3 deg more phase margin at ff_cold, but the NMOS-region unity-gain frequency fell 3% at
+       ss_hot and the follower flatness reached 1.31 at ff_cold and 1.33 at ss_hot; taken back
+   * - both input pairs 1.5 times wider with 10% more compensation, to flatten the takeover bulge
+     - flatness 1.146 at ff_cold, but 3 deg less phase margin from the larger folding nodes; taken back
+   * - Miller split at 2.67 pF in total
+     - with 25% more quiescent current, 0.60 and 2.08 pF gave 53.3 deg at ff_cold and 0.90 and
+       1.78 pF 52.3 deg; without it, 0.50 and 2.17 pF gave 52.7 deg. 0.62 and 2.15 pF (2.78 pF)
+       gave 54.0 deg with a flatness of 1.298, 0.61 and 2.12 pF 53.2 deg and 1.3005
+   * - tail 2% higher with the NMOS tail ratio at 0.79
+     - the follower end at 0.1 V 1.5% higher at ff_cold, flatness 1.294 there
+
+The compensation grew from 2.67 pF to 2.78 pF, so ``allrail/size.py``'s chain at ss_hot reads
+11.65 MHz against its 11.5 MHz floor; the cm bench gave 12.65 MHz there.
+
+Floating current source against a wide mirror
+---------------------------------------------
+
+With the 36 um by 1.5 um mirror the cm bench at ss_hot in low-power mode found a gm hole at the end
+of the takeover, 2.04 MHz at 1.58 V against 3.0 MHz beside it. Over 60 mV of input the PMOS
+cascode ``xmp5`` went from 0.34 V to 1.05 V above saturation, so the node ``al`` fell by 0.7 V: the
+floating current source wanted more current than its branch carried. Its NMOS ``xmn7`` copies the
+class-AB NMOS with its source on the mirror's gate ``bl``, and the wider, shorter mirror holds
+``bl`` lower than before against ``gn``, which in weak inversion doubles what ``xmn7``
+draws (an estimate of nUT ln 2, not a measured figure). ``xmn7`` is now half of ``xmn8`` (4 um),
+and the same deck on a copy with that change gave a smooth curve with 2.84 MHz as its smallest.
+
+Offset with the wide mirror
+---------------------------
+
+The wide mirror raised the offset sigma at ss_hot in low-power mode at VCM 0.1 V to 3.03 mV (30
+samples, extracted core of 1a70cad), above the specification's 3 mV; the mirror dominates there
+(Offset with the 2 um mirror). The tail line now keeps 1.2 line units in low-power mode instead of
+one, so the low-power tail is a fifth of the fast one and the PMOS pair's gm grows against the
+mirror's. The same 30 samples gave 2.67 mV, and 2.58 mV at ff_hot (extracted core of f29882d). The
+low-power supply current grows by about 1 uA.

@@ -5,7 +5,9 @@ The plan of Allrail was reviewed against the specification before design work be
 concrete cases through it at the worst corners. Each fault below was shown with its failing case.
 The table gives the fix taken into the design and the test or run that covers the fault now.
 Where a part is not built yet, the cover is named as pending and the fault stands in
-``signoff/pending``.
+``signoff/pending``. The plan beyond the specification (a fifth corner, a chopped mode with its
+logic, the whole macro drawn) had a review of its own, whose faults are the B rows. B2 to B5 concern
+the chopped mode and the power-down, which are not built yet, and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,18 +139,20 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - gm follows 1/R within 7% at every corner, and the spread comes from rppd, cap_cmim, the
        takeover bulge and the follower ends. The bottom mirror's pole limited the margin, so the
        mirror is now 2 um long (``doc/design_notes.rst``, "Phase margin at ff_cold"). The smallest
-       margin is 52.7 deg at ff_cold on the extracted core (run datasheet at 382b116), short of the 55 deg aimed for on the
-       schematic. The 20 mV step still overshoots by 26% and 27% at ff_cold (9% and 11% at tt, VCM
-       1.65 V) in a hand-run transient of the schematic, because the step crosses the takeover
-       peak; no row holds the overshoot.
-     - The cm bench at every corner in both modes, on the extracted core (row ``phase_margin``).
+       margin is 53.9 deg at ff_cold on the extracted core (``signoff sim signoff/allrail.toml cm``
+       at 1a70cad), short of the 55 deg aimed for. The step bench's 20 mV step at twelve levels
+       across the takeover overshoots by at most 23.5% at ff_cold and 16.5% at ff_hot in fast mode
+       (under 1% in low-power mode, extracted core of 1a70cad), against the 20% aimed for.
+     - The cm bench at every corner in both modes, on the extracted core (row ``phase_margin``), and
+       the step bench (stretch row ``step_overshoot``).
    * - R15
      - The project row ``ugf_flatness_follower`` read 1.334 at ss_hot, because the true follower at
        VDD - 0.1 V falls to 12.2 MHz while the held sweep peaks at 16.3 MHz.
      - medium
-     - Three attempts on the follower ends did not move it. The compensation is split 0.73 pF to
-       1.94 pF between the NMOS-pair and PMOS-pair sides, which lowers the takeover peak
-       (``doc/design_notes.rst``, "Flatness with the follower end points").
+     - Three attempts on the follower ends did not move it. The compensation is split 0.62 pF to
+       2.15 pF between the NMOS-pair and PMOS-pair sides, which lowers the takeover peak
+       (``doc/design_notes.rst``, "Flatness with the follower end points"). At ss_hot it now reads
+       1.259; at ff_hot it reads 1.378 and stands in ``signoff/pending``.
      - Project row ``ugf_flatness_follower`` on the cm bench at every corner.
    * - R16
      - The ``vref`` replicas run at an earlier cut's densities, about 17% denser than the pairs, and
@@ -168,3 +172,17 @@ Where a part is not built yet, the cover is named as pending and the fault stand
      - One ``measure.follower_check`` used by the current, offset and startup benches, one loop in
        the cm deck, round targets in the device table (two significant digits or halves).
      - ``tests/test_measure.py`` and the size check in ``make test``.
+   * - B1
+     - ff_hot (ff, 3.0 V, 125 C, passives at bcs), fast mode, input 0.1 V, output 2.7 V: ``gn`` at
+       0.678 V against the bottom mirror's 0.37 V and the NMOS cascode's 0.241 V of saturation and
+       0.1 V of margin, so the cascode leaves saturation and the open-loop gain falls to 69.3 dB.
+     - high
+     - The cascode gates come from replicas of mirror (or top source) and cascode in series on
+       currents that scale with the branches, so the split of each stack's headroom follows
+       current and threshold, and the mirror and cascodes are wider for lower saturation voltages
+       (``doc/design_notes.rst``, "Headroom under the output gates at ff_hot"). At ff_hot the gain
+       is 88.3 dB and 93.3 dB, with the stacks 0.26 V (NMOS) and 0.13 V (PMOS) above saturation in
+       total at the worst level.
+     - The gain bench at every corner in both modes (row ``dc_gain``), which prints ``gn``, ``gp``
+       and each stack device's VDS less its saturation voltage at its worst level, and the crossing
+       runs at the skewed hot corners (``doc/crossing_runs.rst``).
