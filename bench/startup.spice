@@ -71,10 +71,11 @@ wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
 * ramp that stalls at 1.4 V for 200 us
-* tmax 0.25 us because the jump can fall inside the 10 us ramp, where it comes too fast for the
-* truncation-error control, and 0.5 us stopped there at ff_cold in fast mode
+* tmax 0.1 us because the jump can fall inside the 10 us ramp, where it comes too fast for the
+* truncation-error control; 0.5 us stopped there at ff_cold and 0.25 us at fs and -40 C, both in
+* fast mode
 alter @vsup[pwl] = [ 0 0 10e-6 1.4 210e-6 1.4 220e-6 $&top ]
-tran 100n 260u 0 0.25u
+tran 100n 260u 0 0.1u
 rusage tranpoints
 rusage time
 wrdata startup_4.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
