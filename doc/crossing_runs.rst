@@ -105,13 +105,12 @@ which CI runs.
 Results
 -------
 
-Every figure in this section and the two that follow is from one ``make crossing JOBS=2`` on
-commit 0cf2565 (extracted core with merged fingers, schematic bias), except the operating points
-run by hand, which say so. It ended in SIGNOFF FAIL with 11 of 13 rows
-met, and its spec check took 2650 s on two cores. The run precedes the repair of the summing circuit
-for the DC gain at 125 C and 3.0 V, and its figures will be renewed by a rerun on the repaired
-circuit. The flatness with the follower end points is a row of the amplifier's configuration alone
-and is printed here by the cm bench.
+Every figure below is from one ``make crossing JOBS=4`` on commit f29882d, after the summing circuit
+was rebiased for ff_hot (extracted core with merged fingers, schematic bias), except the start-up
+errors. That run's startup bench stopped at fs_cold_3v0 and fs_cold_3v6 in fast mode (below), and
+the start-up errors come from ``signoff sim signoff/crossing/allrail_crossing.toml startup`` at every
+crossing with the startup deck of 7bc68c0 on the same circuit. The run ended in SIGNOFF FAIL on the
+follower flatness, on the low-power supply current, which is a record here, and on that stop.
 
 .. list-table:: Fast mode
    :header-rows: 1
@@ -119,7 +118,7 @@ and is printed here by the cm bench.
    * - Crossing
      - Smallest UGF (MHz, at least 10)
      - Flatness, held sweep (at most 1.3)
-     - Flatness with the follower end points
+     - Flatness with the follower end points (at most 1.3)
      - Smallest phase margin (deg, at least 50)
      - Smallest DC gain (dB, at least 85)
      - VDD and VSS rejection at 100 kHz (dB, at least 35)
@@ -127,97 +126,97 @@ and is printed here by the cm bench.
      - Start-up error (mV, at most 5)
      - Supply current (uA)
    * - ss_cold_3v6
-     - 15.32
-     - 1.172
-     - 1.236
-     - 64.6
-     - 97.1
-     - 55.2, 47.0
-     - 35.1, 27.1
-     - 0.033
-     - 300
+     - 15.00
+     - 1.162
+     - 1.230
+     - 65.7
+     - 98.5
+     - 56.4, 46.3
+     - 36.8, 26.2
+     - 0.010
+     - 315
    * - ss_hot_bcs
-     - 16.93
-     - 1.154
-     - 1.435
-     - 56.0
-     - 77.9
-     - 57.5, 49.4
-     - 37.2, 29.4
-     - 0.103
-     - 597
+     - 17.49
+     - 1.149
+     - 1.369
+     - 59.0
+     - 91.4
+     - 58.7, 48.6
+     - 38.3, 28.7
+     - 0.023
+     - 624
    * - ff_cold_wcs
-     - 15.80
-     - 1.170
-     - 1.231
-     - 63.9
-     - 96.6
-     - 55.5, 47.3
-     - 35.4, 27.4
-     - 0.039
-     - 308
+     - 15.49
+     - 1.160
+     - 1.226
+     - 65.1
+     - 98.0
+     - 56.6, 46.6
+     - 37.1, 26.4
+     - 0.014
+     - 322
    * - sf_hot_3v0
-     - 16.76
-     - 1.141
-     - 1.464
-     - 54.6
-     - 76.1
-     - 57.5, 49.6
-     - 37.3, 29.6
-     - 0.138
-     - 603
+     - 17.62
+     - 1.138
+     - 1.381
+     - 58.4
+     - 90.4
+     - 58.8, 48.9
+     - 38.4, 28.9
+     - 0.029
+     - 630
    * - fs_hot_3v0
-     - 16.00
-     - 1.161
-     - 1.506
-     - 53.5
-     - 71.1
-     - 57.5, 49.3
-     - 37.4, 29.4
-     - 0.200
-     - 601
+     - 17.57
+     - 1.155
+     - 1.373
+     - 58.7
+     - 89.9
+     - 58.8, 48.7
+     - 38.5, 28.7
+     - 0.032
+     - 628
    * - sf_cold_3v0
-     - 22.19
-     - 1.174
-     - 1.251
-     - 53.4
-     - 98.0
-     - 58.4, 50.3
-     - 38.3, 30.4
-     - 0.037
-     - 357
+     - 21.72
+     - 1.167
+     - 1.250
+     - 54.5
+     - 98.4
+     - 59.7, 49.6
+     - 39.5, 29.6
+     - 0.015
+     - 375
    * - fs_cold_3v0
-     - 21.70
-     - 1.193
-     - 1.270
-     - 53.6
-     - 97.3
-     - 58.3, 50.1
-     - 38.1, 30.2
-     - 0.041
-     - 356
+     - 21.24
+     - 1.186
+     - 1.268
+     - 54.8
+     - 97.8
+     - 59.5, 49.4
+     - 39.4, 29.4
+     - 0.018
+     - 373
    * - sf_cold_3v6
-     - 22.47
-     - 1.199
+     - 21.99
+     - 1.191
      - 1.289
-     - 53.0
-     - 98.0
-     - 58.6, 50.5
-     - 38.5, 30.6
-     - 0.036
-     - 388
+     - 54.2
+     - 98.5
+     - 59.9, 49.8
+     - 39.9, 29.8
+     - 0.014
+     - 406
    * - fs_cold_3v6
-     - 21.98
-     - 1.218
-     - 1.308
-     - 53.2
-     - 97.4
-     - 58.5, 50.3
-     - 38.3, 30.4
-     - 0.040
-     - 386
+     - 21.50
+     - 1.211
+     - 1.307
+     - 54.5
+     - 97.9
+     - 59.7, 49.6
+     - 39.6, 29.6
+     - 0.017
+     - 404
 
-.. list-table:: Low-power mode, and the staircase in both modes
+.. list-table:: Low-power mode, and the staircase with its mode change
    :header-rows: 1
 
    * - Crossing
@@ -226,140 +225,112 @@ and is printed here by the cm bench.
      - Smallest DC gain (dB, at least 85)
      - Start-up error (mV, at most 5)
      - Supply current (uA)
-     - Staircase error, up in fast mode and down in low power (mV, at most 5)
+     - Staircase error (mV, at most 5)
    * - ss_cold_3v6
-     - 3.64
-     - 77.9
-     - 101.1
-     - 0.002
-     - 68.9
-     - 0.038
-   * - ss_hot_bcs
-     - 4.39
-     - 74.4
-     - 88.3
+     - 4.17
+     - 76.6
+     - 98.5
      - 0.006
-     - 129.6
-     - 0.117
+     - 73
+     - 0.64
+   * - ss_hot_bcs
+     - 4.80
+     - 72.2
+     - 95.1
+     - 0.009
+     - 138
+     - 1.11
    * - ff_cold_wcs
-     - 3.72
-     - 77.7
-     - 101.1
-     - 0.003
-     - 71.5
-     - 0.045
+     - 4.28
+     - 76.5
+     - 98.7
+     - 0.004
+     - 76
+     - 0.66
    * - sf_hot_3v0
-     - 4.39
-     - 73.3
-     - 84.2
-     - 0.010
-     - 130.5
-     - 0.162
+     - 4.90
+     - 72.9
+     - 94.9
+     - 0.007
+     - 139
+     - 1.11
    * - fs_hot_3v0
-     - 4.33
-     - 71.9
-     - 76.3
-     - 0.021
-     - 130.3
-     - 0.232
+     - 5.03
+     - 73.3
+     - 94.4
+     - 0.006
+     - 139
+     - 0.99
    * - sf_cold_3v0
-     - 5.36
-     - 73.4
-     - 101.0
-     - 0.003
-     - 80.0
-     - 0.041
+     - 6.17
+     - 71.4
+     - 97.8
+     - 0.004
+     - 85
+     - 0.67
    * - fs_cold_3v0
-     - 5.37
-     - 73.7
-     - 100.5
-     - 0.003
-     - 79.8
-     - 0.044
-   * - sf_cold_3v6
-     - 5.59
-     - 73.5
-     - 102.4
+     - 6.19
+     - 71.8
+     - 97.3
      - 0.002
-     - 88.6
-     - 0.041
+     - 85
+     - 0.66
+   * - sf_cold_3v6
+     - 6.40
+     - 71.6
+     - 99.4
+     - 0.004
+     - 94
+     - 0.62
    * - fs_cold_3v6
-     - 5.59
-     - 73.9
-     - 101.9
+     - 6.42
+     - 72.1
+     - 98.9
      - 0.003
-     - 88.7
-     - 0.044
+     - 94
+     - 0.62
 
 Convergence
 -----------
 
-Every bench converged at every crossing. Each operating point that ngspice's iterative method missed
-was reached by its transient fallback (signoff notes this for cm, gain, psrr and startup), and every
-transient ran to its stop time. The cm bench at ff_cold_wcs in low-power mode, whose operating point
-failed at one level in the run on commit e340fb5, converged at every level.
-
-A fallback that ends before the loop settles would shift the operating point without an error. A
-copy of the gain deck of fs_hot_3v0 was therefore run by hand at its worst level in each mode with
-the transient operating point held for 40 us instead of 4 us, and every printed node voltage agreed
-to all seven digits (output at 2.6996 V in fast mode and 1.8999 V in low-power mode, against 2.7 V
-and 1.9 V).
+Every bench converged at every crossing except the startup bench at fs_cold_3v0 and fs_cold_3v6 in
+fast mode. There its ramp that stalls at 1.4 V stopped ('timestep too small') at 8.04 us, at a supply
+of 1.13 V, where the bias's start-up jump falls inside the 10 us ramp. The deck ran that event at a
+maximum step of 0.25 us. The same event alone, from that run's deck, stopped again at 0.25 us and ran
+through at 0.1 us, or at 0.25 us with reltol 1e-5. The deck now takes 0.1 us for that event (design
+notes, Start-up jump on the slow ramps), and the rerun above converged at every crossing in both
+modes. Each operating point that ngspice's iterative method missed was reached by its transient
+fallback, and the gain and cm benches refuse an operating point whose output is more than 20 mV from
+its target.
 
 Misses
 ------
 
-DC gain at the three hot crossings with low passives. The smallest gain is 71.1 dB at fs_hot_3v0,
-76.1 dB at sf_hot_3v0 and 77.9 dB at ss_hot_bcs in fast mode (input 0.1 V, output 2.7 V), and 76.3
-dB at fs_hot_3v0 and 84.2 dB at sf_hot_3v0 in low-power mode (input 0.1 V, output 1.9 V). At
-fs_hot_3v0 with the input at 0.1 V the gain stays below 85 dB at every output level in fast mode. An
-operating point at those levels, from copies of that run's gain decks and cells run by hand in
-ngspice (extracted core, schematic bias), shows the NMOS cascode on the ``gn`` side (``xmn6``) out
-of saturation in both modes, while the bottom mirror (``xmn4``) has more drain voltage than it
-needs:
+The flatness with the follower end points reaches 1.369 to 1.381 at the three hot crossings with low
+passives and 1.307 at fs_cold_3v6, against 1.3. As at the locked ff_hot (1.378), the true followers
+at 0.1 V and VDD - 0.1 V lose about 17% of the held sweep's unity-gain frequency at 125 C and 3.0 V,
+while the takeover peak adds about 13%. The row is listed in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
+Supply current in low-power mode reaches 137.9 to 138.9 uA at the three hot crossings with low
+passives, above the 120 uA that the specification states at the typical corner alone. Every bias line
+follows 1/R and rises with temperature. The figures are records for the datasheet, as is 631 uA in
+fast mode.
 
-   * - Crossing and mode
-     - ``gn`` (V)
-     - ``xmn6`` VDS against VDSAT (V)
-     - ``xmn4`` VDS against VDSAT (V)
-   * - fs_hot_3v0, fast
-     - 0.700
-     - 0.142 against 0.239
-     - 0.558 against 0.370
-   * - fs_hot_3v0, low power
-     - 0.550
-     - 0.083 against 0.163
-     - 0.467 against 0.210
-   * - sf_hot_3v0, fast
-     - 0.757
-     - 0.176 against 0.237
-     - 0.581 against 0.377
-   * - sf_hot_3v0, low power
-     - 0.605
-     - 0.121 against 0.161
-     - 0.484 against 0.212
+The DC gain, which fell to 71.1 dB at fs_hot_3v0 before the repair, is now at least 89.9 dB at every
+crossing (fs_hot_3v0, fast mode). The phase margin is closest to its limit at the skewed cold
+corners (54.2 to 54.8 deg in fast mode). The staircase error is largest at the hot crossings
+(0.99 to 1.11 mV).
 
-The cascode gate ``ib_ncas`` comes from the fixed diode ``xmncb``, which leaves the mirror's drain
-0.19 to 0.27 V above its saturation voltage. In every case ``gn`` exceeds the sum of the two
-saturation voltages, by 0.09 V at fs_hot_3v0 in fast mode and by 0.14 to 0.23 V elsewhere. The
-proposed mend is to bias the NMOS cascode from a replica stack (mirror and cascode in series
-carrying a copy of the branch current), so that the mirror's drain follows its own saturation
-voltage. Note that 0.09 V at fs_hot_3v0 is short of the 0.1 V margin of the headroom budget, so that
-crossing also needs a higher floor of ``gn`` or lower saturation voltages in the stack. This case
-stays listed in ``signoff/pending``.
+Before the repair
+-----------------
 
-Supply current in low-power mode reaches 129.6 to 130.5 uA at the three hot crossings, above the 120
-uA that the specification states at the typical corner alone. The figures are records for the
-datasheet, as is 603 uA in fast mode.
-
-The flatness with the follower end points, which has a row only in the amplifier's configuration,
-reaches 1.435 to 1.506 at the three hot crossings and 1.308 at fs_cold_3v6, against 1.3. The hot
-cases come with the gain loss above. The cause at fs_cold_3v6 was not analysed.
-
-The phase margin is met everywhere, and is closest to its limit at the skewed cold corners (53.0 to
-53.6 deg in fast mode), where low cap_cmim puts the unity-gain frequency at 21.7 to 29.0 MHz.
+A first ``make crossing JOBS=2`` on commit 0cf2565, before the summing circuit was rebiased, gave a
+DC gain of 71.1 dB at fs_hot_3v0, 76.1 dB at sf_hot_3v0 and 77.9 dB at ss_hot_bcs in fast mode
+(input 0.1 V, output 2.7 V), and 76.3 dB and 84.2 dB at fs_hot_3v0 and sf_hot_3v0 in low-power mode.
+Hand runs of its gain decks at the worst levels showed the NMOS cascode ``xmn6`` out of saturation
+(0.142 V against 0.239 V at fs_hot_3v0 in fast mode) with the bottom mirror 0.19 V to 0.27 V above
+its own saturation voltage, as at the locked ff_hot. Every bench converged at every crossing in that
+run, and the flatness with the follower end points reached 1.435 to 1.506 at the hot crossings.
 
 Earlier attempts at ff_hot_3v0
 ------------------------------

@@ -566,3 +566,16 @@ samples, extracted core of 1a70cad), above the specification's 3 mV; the mirror 
 one, so the low-power tail is a fifth of the fast one and the PMOS pair's gm grows against the
 mirror's. The same 30 samples gave 2.67 mV, and 2.58 mV at ff_hot (extracted core of f29882d). The
 low-power supply current grows by about 1 uA.
+
+Cascode gates after a mode change
+---------------------------------
+
+The CI run of 7bc68c0 gave a staircase error of 1.04 mV at tt and 1.73 mV at ss_hot, against 0.04 mV
+and 0.07 mV before the cascodes were biased from replicas. Every window read under 0.05 mV but the
+first after the change from fast to low-power mode at VDD - 0.1 V. A copy of that run's deck at tt
+with the cascode gates saved showed ``ncas`` falling from 1.09 V to 0.83 V and ``ib_pcas`` rising from
+2.15 V to 2.44 V with a time constant of about 1.5 us, against tens of nanoseconds for the diodes
+before. The replica of the mirror sits just inside triode, so its drain resistance is high and the
+node, 1 pF plus the two cascodes' gate capacitance, discharges slowly on the low-power current. While
+it moves, its displacement current through the cascodes' gate capacitance unbalances the two
+folding nodes, which reads as a millivolt at the output until the gates settle.

@@ -35,37 +35,45 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit d83acba. Every row simulates the drawn core as extracted (wiring
+a clean clone of commit 7bc68c0. Every row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias block as its schematic,
-which is why signoff itself labels the rows "on the schematic". Worst is over the four corners and
+which is why signoff itself labels the rows "on the schematic". Worst is over the five corners and
 both modes where the row has them. The ripple row is the behavioural model's prediction, fitted at
 each corner to the extracted core by the model bench. Rows that are not measured or missed are
 listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.902 | MHz | ss_hot fast=1 | 12.902 | 22.55 | met on the schematic |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.9463 | MHz | ss_hot fast=0 | 2.9463 | 5.6448 | met on the schematic |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.2069 |  | ff_cold fast=1 | 1.1234 | 1.2069 | met on the schematic |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 52.66 | deg | ff_cold fast=1 | 52.66 | 78.64 | met on the schematic |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 85.93 | dB | ss_hot fast=1 | 85.93 | 101.84 | met on the schematic |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 54.35 | dB | ss_hot fast=1 | 54.35 | 58.67 | met on the schematic |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 46.16 | dB | ss_hot fast=1 | 46.16 | 50.53 | met on the schematic |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 34.13 | dB | ss_hot fast=1 | 34.13 | 38.54 | met on the schematic (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 26.24 | dB | ss_hot fast=1 | 26.24 | 30.58 | met on the schematic (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.5843 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.2867 | 2.5843 | met on the schematic |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 412.87 | uA | tt fast=1 | 412.87 | 412.87 | met on the schematic |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 91.649 | uA | tt fast=0 | 91.649 | 91.649 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0611 | mV | ss_hot fast=1 | 0.0016 | 0.0611 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0364 | mV | tt | 0.0364 | 0.0364 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.069 | mV | ss_hot | 0.0364 | 0.069 | met on the schematic |
-| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.4537 | dB | ff_cold | 0.2795 | 0.4537 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 26.471 | nV/rtHz | ss_hot fast=1 | 15.574 | 26.471 | met on the schematic (stretch) |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.295 |  | ff_cold fast=1 | 1.2023 | 1.295 | met on the schematic |
-| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.4581 | % | ff_cold fast=0 | 0.493 | 1.4581 | met on the schematic |
-| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1744 | V | ss_hot fast=1 | 0.1744 | 0.925 | met on the schematic |
-| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.577 | mV | ss_hot | 5.353 | 8.577 | missed on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.654 | MHz | ss_hot fast=1 | 12.654 | 22.07 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.7993 | MHz | ss_hot fast=0 | 2.7993 | 6.4837 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1996 |  | ff_cold fast=1 | 1.1177 | 1.1996 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 53.91 | deg | ff_cold fast=1 | 53.91 | 76.4 | met on the schematic |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 88.28 | dB | ff_hot fast=1 | 88.28 | 99.13 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 55.52 | dB | ss_hot fast=1 | 55.52 | 59.87 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 45.44 | dB | ss_hot fast=1 | 45.44 | 49.83 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.46 | dB | ss_hot fast=1 | 35.46 | 39.91 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.42 | dB | ss_hot fast=1 | 25.42 | 29.78 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.6652 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.7334 | 2.6652 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 431.88 | uA | tt fast=1 | 431.88 | 431.88 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.611 | uA | tt fast=0 | 97.611 | 97.611 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0415 | mV | ff_hot fast=1 | 0.0024 | 0.0415 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 1.0422 | mV | tt | 1.0422 | 1.0422 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 1.7296 | mV | ss_hot | 0.6162 | 1.7296 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.6955 | dB | ff_cold | 0.4142 | 0.6955 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 29.028 | nV/rtHz | ss_hot fast=1 | 17.048 | 29.028 | met on the schematic (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.3784 |  | ff_hot fast=1 | 1.1971 | 1.3784 | missed on the schematic |
+| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.3747 | % | ff_cold fast=0 | 0.4527 | 1.3747 | met on the schematic |
+| nmos tail mirror ratio where the nmos pair has the whole tail, both modes | at least 0.76, at most 0.84 | 0.785 |  | ss_hot fast=1 | 0.785 | 0.7956 | met on the schematic |
+| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.172 | V | ss_hot fast=1 | 0.172 | 0.9076 | met on the schematic |
+| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 52.53 | deg | ff_cold | 52.53 | 68.26 | met on the schematic |
+| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.333 | mV | ss_hot | 5.199 | 8.333 | missed on the schematic |
+| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 23.54 | % | ff_cold fast=1 | 0.35 | 23.54 | missed on the schematic (stretch) |
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
+
+The follower flatness misses at ff_hot alone, where both true followers lose about 17% of the held
+sweep's unity-gain frequency. The staircase error of about 1 mV comes from the first window after
+the change from fast to low-power mode, while the replica-biased cascode gates settle (design notes,
+"Cascode gates after a mode change").
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
 sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116), and `make crossing` is recorded in
@@ -196,10 +204,11 @@ input range, and the output devices with 3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit d83acba, with an empty HOME, took 2382 s on this
-machine's 8 cores. `signoff run signoff/allrail.toml` took most of it (spec 1017 s, faults 1274 s)
-and the drawn core's configuration about 70 s. The faults check rebuilds the core for
-`tail_mirror_ratio` and `miller_to_gate` and reruns the benches of the rows they fail at every
-corner. The longest benches are cm (two AC runs for each of about 90 input
-levels) and offset (720 operating points). Every transient deck prints `rusage tranpoints` and stays
-under 3e4 points.
+A whole `.ci/run` on a clean clone of commit 7bc68c0, with an empty HOME, took 555 s on this
+machine's 8 cores: `signoff run signoff/allrail.toml` took most of it (spec 441 s, faults 80 s) and
+the drawn core's configuration about 20 s. The cm deck solves each level from a `.nodeset` of a recent
+one instead of ngspice's stepping from zero (about 25 s a corner instead of 140 s to 230 s), the
+startup deck runs its slow ramps at longer steps, and each planted fault fails a short bench
+(`tail_mirror_ratio` the takeover bench's mirror ratio, `miller_to_gate` the model's phase margin,
+`startup_pullup_gate` the startup bench). The longest part is the offset bench's 900 operating points.
+Every transient deck prints `rusage tranpoints` and stays under 3e4 points.
