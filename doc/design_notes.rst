@@ -579,3 +579,12 @@ before. The replica of the mirror sits just inside triode, so its drain resistan
 node, 1 pF plus the two cascodes' gate capacitance, discharges slowly on the low-power current. While
 it moves, its displacement current through the cascodes' gate capacitance unbalances the two
 folding nodes, which reads as a millivolt at the output until the gates settle.
+
+The mirror replica ``xmnmr`` and the top source replica ``xmpmr`` are now 1.5 times their diodes
+instead of 1.15 and 1.1 times, deeper in triode with a lower drain resistance, and the cascode
+replicas are narrower to keep the margin (``xmncr`` 2 um, ``xmpcr`` 3.2 um). On copies of the
+project, ratios of 2 and 1.5 both brought that window under 0.002 mV, and the buffer bench gave
+0.021 mV at tt, 0.027 mV at ff_cold and 0.049 mV at ff_hot (``signoff sim signoff/allrail.toml buffer``,
+extracted core). The margins in low-power mode are thinner than before (0.006 V to 0.03 V for the top
+sources and the mirror at tt, ss_cold and ff_hot), the gain there 92.4 dB to 94.9 dB, and at ff_hot
+in fast mode the gain is 88.2 dB.

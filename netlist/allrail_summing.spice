@@ -9,8 +9,8 @@ xmp4 dn2 ib_top vdd vdd sg13_hv_pmos w=90u l=1.5u ng=10 $ matched to xmp3
 * pmos cascodes
 * the cascode gate comes from a replica of a top source and its cascode in series on a sixth of their
 * current, so the top sources' margin follows current and threshold over corners and modes
-xmpmr pcas_rep ib_top vdd vdd sg13_hv_pmos w=16.5u l=1.5u ng=2 $ 1.1 times the top line diode at the same current, just inside triode
-xmpcr ib_pcas ib_pcas pcas_rep vdd sg13_hv_pmos w=5u l=1u ng=1 $ four times the cascodes' density, lifts the top sources about 0.1 V above saturation
+xmpmr pcas_rep ib_top vdd vdd sg13_hv_pmos w=22.5u l=1.5u ng=3 $ 1.5 times the top line diode at the same current, inside triode so the gate settles fast
+xmpcr ib_pcas ib_pcas pcas_rep vdd sg13_hv_pmos w=3.2u l=1u ng=1 $ six times the cascodes' density, lifts the top sources above saturation
 xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=120u l=1u ng=15 $ 1 um for gain at 125 C, wide for a small saturation voltage at ff_hot
 xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=120u l=1u ng=15 $ matched to xmp5
 xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
@@ -32,8 +32,8 @@ xmn8d gp gp gp_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ drain diode, leaves xmn8
 * the same arrangement: a mirror replica and a cascode replica in series on a copy of the top line
 xmnmd ib_ncas ib_ncas vss vss sg13_hv_nmos w=4.3u l=2u ng=1 $ mirror replica diode on the cascode line, near the mirror's gate at its largest current
 xmpnf ncas ib_top vdd vdd sg13_hv_pmos w=15u l=1.5u ng=2 $ copy of the top line, a sixth of a top source
-xmncr ncas ncas ncas_rep vss sg13_hv_nmos w=3.3u l=1.5u ng=1 $ six times the cascodes' density, lifts the mirror about 0.1 V above saturation
-xmnmr ncas_rep ib_ncas vss vss sg13_hv_nmos w=4.95u l=2u ng=1 $ 1.15 times the replica diode, just inside triode
+xmncr ncas ncas ncas_rep vss sg13_hv_nmos w=2u l=1.5u ng=1 $ ten times the cascodes' density, lifts the mirror above saturation
+xmnmr ncas_rep ib_ncas vss vss sg13_hv_nmos w=6.45u l=2u ng=1 $ 1.5 times the replica diode, inside triode so the gate settles fast
 xmn5 bl ncas dp1 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ 1.5 um for gain at 125 C, wide for a small saturation voltage at ff_hot
 xmn6 gn ncas dp2 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ matched to xmn5
 xcncas ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
