@@ -474,9 +474,10 @@ better split was the larger part of the repair.
 Each cascode gate now comes from a replica of its stack in series, on a current that scales by six
 with the mode like the branches. On the NMOS side a copy of the top line (``xmpnf``, a sixth of a
 top source) feeds a cascode replica ``xmncr`` over a mirror replica ``xmnmr``, whose gate sits on a
-diode ``xmnmd`` on the cascode line. ``xmnmr`` is 1.15 times that diode, so it sits just inside
-triode and its drain follows the mirror's saturation voltage, and ``xmncr`` runs at six times the
-cascodes' density, which adds the margin. The PMOS side is the same with the top line diode as the
+diode ``xmnmd`` on the cascode line. ``xmnmr`` is wider than that diode, so it sits inside triode
+and its drain follows the mirror's saturation voltage, and ``xmncr`` runs at several times the
+cascodes' density, which adds the margin (1.15 times and six times in the runs of this note, 1.5 and
+ten times since, see Cascode gates after a mode change). The PMOS side is the same with the top line diode as the
 replica's gate. A self-cascode replica (mirror replica with its gate on the cascode gate) was tried
 first and tracked poorly: halving its width moved the mirror's margin by 0.19 V at ff_hot in fast
 mode but by 0.075 V at ss_cold.
