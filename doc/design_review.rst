@@ -139,10 +139,10 @@ the chopped mode and the power-down, which are not built yet, and stand in ``sig
      - gm follows 1/R within 7% at every corner, and the spread comes from rppd, cap_cmim, the
        takeover bulge and the follower ends. The bottom mirror's pole limited the margin, so the
        mirror is now 2 um long (``doc/design_notes.rst``, "Phase margin at ff_cold"). The smallest
-       margin is 53.9 deg at ff_cold on the extracted core (``signoff sim signoff/allrail.toml cm``
-       at 1a70cad), short of the 55 deg aimed for. The step bench's 20 mV step at twelve levels
-       across the takeover overshoots by at most 23.5% at ff_cold and 16.5% at ff_hot in fast mode
-       (under 1% in low-power mode, extracted core of 1a70cad), against the 20% aimed for.
+       margin is 53.8 deg at ff_cold on the extracted core (CI run of ccb6247), short of the 55 deg
+       aimed for. The step bench's 20 mV step at twelve levels across the takeover overshoots by at
+       most 23.7% at ff_cold in fast mode (under 1% in low-power mode, same run; 16.5% at ff_hot on
+       the extracted core of 1a70cad), against the 20% aimed for.
      - The cm bench at every corner in both modes, on the extracted core (row ``phase_margin``), and
        the step bench (stretch row ``step_overshoot``).
    * - R15
@@ -151,8 +151,8 @@ the chopped mode and the power-down, which are not built yet, and stand in ``sig
      - medium
      - Three attempts on the follower ends did not move it. The compensation is split 0.62 pF to
        2.15 pF between the NMOS-pair and PMOS-pair sides, which lowers the takeover peak
-       (``doc/design_notes.rst``, "Flatness with the follower end points"). At ss_hot it now reads
-       1.259; at ff_hot it reads 1.378 and stands in ``signoff/pending``.
+       (``doc/design_notes.rst``, "Flatness with the follower end points"). It is met at four corners
+       and reads 1.377 at ff_hot, where it stands in ``signoff/pending`` (CI run of ccb6247).
      - Project row ``ugf_flatness_follower`` on the cm bench at every corner.
    * - R16
      - The ``vref`` replicas run at an earlier cut's densities, about 17% denser than the pairs, and
@@ -181,8 +181,8 @@ the chopped mode and the power-down, which are not built yet, and stand in ``sig
        currents that scale with the branches, so the split of each stack's headroom follows
        current and threshold, and the mirror and cascodes are wider for lower saturation voltages
        (``doc/design_notes.rst``, "Headroom under the output gates at ff_hot"). At ff_hot the gain
-       is 88.3 dB and 93.3 dB, with the stacks 0.26 V (NMOS) and 0.13 V (PMOS) above saturation in
-       total at the worst level.
+       is 88.2 dB in fast mode and 92.4 dB in low-power mode, with the stacks 0.26 V (NMOS) and
+       0.13 V (PMOS) above saturation in total at the worst level (CI run of ccb6247).
      - The gain bench at every corner in both modes (row ``dc_gain``), which prints ``gn``, ``gp``
        and each stack device's VDS less its saturation voltage at its worst level, and the crossing
        runs at the skewed hot corners (``doc/crossing_runs.rst``).

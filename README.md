@@ -35,7 +35,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit 7bc68c0. Every row simulates the drawn core as extracted (wiring
+a clean clone of commit ccb6247. Every row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias block as its schematic,
 which is why signoff itself labels the rows "on the schematic". Worst is over the five corners and
 both modes where the row has them. The ripple row is the behavioural model's prediction, fitted at
@@ -44,36 +44,34 @@ listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.654 | MHz | ss_hot fast=1 | 12.654 | 22.07 | met on the schematic |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.7993 | MHz | ss_hot fast=0 | 2.7993 | 6.4837 | met on the schematic |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1996 |  | ff_cold fast=1 | 1.1177 | 1.1996 | met on the schematic |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 53.91 | deg | ff_cold fast=1 | 53.91 | 76.4 | met on the schematic |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 88.28 | dB | ff_hot fast=1 | 88.28 | 99.13 | met on the schematic |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 55.52 | dB | ss_hot fast=1 | 55.52 | 59.87 | met on the schematic |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 45.44 | dB | ss_hot fast=1 | 45.44 | 49.83 | met on the schematic |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.46 | dB | ss_hot fast=1 | 35.46 | 39.91 | met on the schematic (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.42 | dB | ss_hot fast=1 | 25.42 | 29.78 | met on the schematic (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.6652 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.7334 | 2.6652 | met on the schematic |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 431.88 | uA | tt fast=1 | 431.88 | 431.88 | met on the schematic |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.611 | uA | tt fast=0 | 97.611 | 97.611 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0415 | mV | ff_hot fast=1 | 0.0024 | 0.0415 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 1.0422 | mV | tt | 1.0422 | 1.0422 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 1.7296 | mV | ss_hot | 0.6162 | 1.7296 | met on the schematic |
-| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.6955 | dB | ff_cold | 0.4142 | 0.6955 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 29.028 | nV/rtHz | ss_hot fast=1 | 17.048 | 29.028 | met on the schematic (stretch) |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.3784 |  | ff_hot fast=1 | 1.1971 | 1.3784 | missed on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.663 | MHz | ss_hot fast=1 | 12.663 | 22.095 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.707 | MHz | ss_hot fast=0 | 2.707 | 6.4708 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.2001 |  | ff_cold fast=1 | 1.1175 | 1.2001 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 53.77 | deg | ff_cold fast=1 | 53.77 | 76.32 | met on the schematic |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 88.2 | dB | ff_hot fast=1 | 88.2 | 96.71 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 55.59 | dB | ss_hot fast=1 | 55.59 | 59.98 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 45.42 | dB | ss_hot fast=1 | 45.42 | 49.79 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.13 | dB | ss_hot fast=1 | 35.13 | 39.7 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.56 | dB | ss_hot fast=1 | 25.56 | 29.88 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.603 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.6107 | 2.603 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 431.96 | uA | tt fast=1 | 431.96 | 431.96 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.704 | uA | tt fast=0 | 97.704 | 97.704 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0419 | mV | ff_hot fast=1 | 0.0034 | 0.0419 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0208 | mV | tt | 0.0208 | 0.0208 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0493 | mV | ff_hot | 0.0195 | 0.0493 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.1576 | dB | ff_hot | 0.1109 | 0.1576 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 28.939 | nV/rtHz | ss_hot fast=1 | 16.973 | 28.939 | met on the schematic (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.377 |  | ff_hot fast=1 | 1.1977 | 1.377 | missed on the schematic |
 | largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.3747 | % | ff_cold fast=0 | 0.4527 | 1.3747 | met on the schematic |
 | nmos tail mirror ratio where the nmos pair has the whole tail, both modes | at least 0.76, at most 0.84 | 0.785 |  | ss_hot fast=1 | 0.785 | 0.7956 | met on the schematic |
 | smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.172 | V | ss_hot fast=1 | 0.172 | 0.9076 | met on the schematic |
-| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 52.53 | deg | ff_cold | 52.53 | 68.26 | met on the schematic |
-| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.333 | mV | ss_hot | 5.199 | 8.333 | missed on the schematic |
-| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 23.54 | % | ff_cold fast=1 | 0.35 | 23.54 | missed on the schematic (stretch) |
+| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 52.34 | deg | ff_cold | 52.34 | 68.25 | met on the schematic |
+| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.418 | mV | ss_hot | 5.27 | 8.418 | missed on the schematic |
+| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 23.73 | % | ff_cold fast=1 | 0.37 | 23.73 | missed on the schematic (stretch) |
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
 
 The follower flatness misses at ff_hot alone, where both true followers lose about 17% of the held
-sweep's unity-gain frequency. The staircase error of about 1 mV comes from the first window after
-the change from fast to low-power mode, while the replica-biased cascode gates settle (design notes,
-"Cascode gates after a mode change").
+sweep's unity-gain frequency. The step overshoot is a stretch row against the 20% aimed for.
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
 sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116), and `make crossing` is recorded in
@@ -167,12 +165,12 @@ Its tests use small cases that `tests/cases/rules/make_cases.py` writes.
 
 | item | result |
 |---|---|
-| size | 174.6 um by 208.8 um (36,465 um2 in signoff's area figure) |
+| size | 174.6 um by 208.6 um (36,422 um2 in signoff's area figure) |
 | DRC, the kit's KLayout decks | no errors |
 | LVS, Magic and netgen | match, with the dummies dropped |
 | own check of LU.b and the wide-metal spacing (`make rules`) | no violations |
-| wiring capacitance (`allrail_core.wiring_fF`) | 1623 fF, couplings included |
-| unity-gain frequency, follower at VDD/2, fast mode | 15.85 MHz at ss_hot, 28.56 MHz at ff_cold |
+| wiring capacitance (`allrail_core.wiring_fF`) | 1626 fF, couplings included |
+| unity-gain frequency, follower at VDD/2, fast mode | 15.87 MHz at ss_hot, 28.60 MHz at ff_cold |
 | planted fault `pair_drains_crossed` | caught by LVS |
 
 These are from `signoff run signoff/allrail_core.toml` in the same CI run, whose one row simulates
@@ -204,8 +202,8 @@ input range, and the output devices with 3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 7bc68c0, with an empty HOME, took 555 s on this
-machine's 8 cores: `signoff run signoff/allrail.toml` took most of it (spec 441 s, faults 80 s) and
+A whole `.ci/run` on a clean clone of commit ccb6247, with an empty HOME, took 505 s on this
+machine's 8 cores: `signoff run signoff/allrail.toml` took most of it (spec 384 s, faults 86 s) and
 the drawn core's configuration about 20 s. The cm deck solves each level from a `.nodeset` of a recent
 one instead of ngspice's stepping from zero (about 25 s a corner instead of 140 s to 230 s), the
 startup deck runs its slow ramps at longer steps, and each planted fault fails a short bench
