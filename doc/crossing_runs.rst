@@ -105,12 +105,9 @@ which CI runs.
 Results
 -------
 
-Every figure below is from one ``make crossing JOBS=4`` on commit f29882d, after the summing circuit
-was rebiased for ff_hot (extracted core with merged fingers, schematic bias), except the start-up
-errors. That run's startup bench stopped at fs_cold_3v0 and fs_cold_3v6 in fast mode (below), and
-the start-up errors come from ``signoff sim signoff/crossing/allrail_crossing.toml startup`` at every
-crossing with the startup deck of 7bc68c0 on the same circuit. The run ended in SIGNOFF FAIL on the
-follower flatness, on the low-power supply current, which is a record here, and on that stop.
+Every figure below is from one ``make crossing JOBS=8`` on commit ccb6247 (extracted core with
+merged fingers, schematic bias), after the summing circuit was rebiased for ff_hot. It ended in
+SIGNOFF FAIL on the follower flatness and on the low-power supply current, which is a record here.
 
 .. list-table:: Fast mode
    :header-rows: 1
@@ -126,94 +123,94 @@ follower flatness, on the low-power supply current, which is a record here, and 
      - Start-up error (mV, at most 5)
      - Supply current (uA)
    * - ss_cold_3v6
-     - 15.00
-     - 1.162
-     - 1.230
-     - 65.7
-     - 98.5
-     - 56.4, 46.3
-     - 36.8, 26.2
-     - 0.010
+     - 15.01
+     - 1.163
+     - 1.231
+     - 65.6
+     - 96.8
+     - 56.5, 46.3
+     - 36.2, 26.4
+     - 0.012
      - 315
    * - ss_hot_bcs
-     - 17.49
-     - 1.149
-     - 1.369
+     - 17.52
+     - 1.148
+     - 1.368
      - 59.0
-     - 91.4
+     - 91.1
      - 58.7, 48.6
-     - 38.3, 28.7
-     - 0.023
-     - 624
+     - 38.3, 28.8
+     - 0.024
+     - 625
    * - ff_cold_wcs
-     - 15.49
-     - 1.160
+     - 15.50
+     - 1.161
      - 1.226
-     - 65.1
-     - 98.0
-     - 56.6, 46.6
-     - 37.1, 26.4
-     - 0.014
+     - 65.0
+     - 96.4
+     - 56.8, 46.6
+     - 36.5, 26.6
+     - 0.017
      - 322
    * - sf_hot_3v0
-     - 17.62
-     - 1.138
-     - 1.381
-     - 58.4
-     - 90.4
+     - 17.65
+     - 1.137
+     - 1.380
+     - 58.3
+     - 90.2
      - 58.8, 48.9
-     - 38.4, 28.9
+     - 38.4, 29.0
      - 0.029
-     - 630
+     - 631
    * - fs_hot_3v0
-     - 17.57
+     - 17.60
      - 1.155
-     - 1.373
-     - 58.7
-     - 89.9
-     - 58.8, 48.7
-     - 38.5, 28.7
+     - 1.372
+     - 58.6
+     - 89.7
+     - 58.9, 48.6
+     - 38.5, 28.8
      - 0.032
      - 628
    * - sf_cold_3v0
-     - 21.72
+     - 21.75
      - 1.167
      - 1.250
-     - 54.5
-     - 98.4
-     - 59.7, 49.6
-     - 39.5, 29.6
-     - 0.015
+     - 54.3
+     - 97.0
+     - 59.8, 49.5
+     - 39.4, 29.7
+     - 0.018
      - 375
    * - fs_cold_3v0
-     - 21.24
-     - 1.186
+     - 21.27
+     - 1.187
      - 1.268
-     - 54.8
-     - 97.8
-     - 59.5, 49.4
-     - 39.4, 29.4
-     - 0.018
+     - 54.7
+     - 96.5
+     - 59.6, 49.3
+     - 39.2, 29.5
+     - 0.021
      - 373
    * - sf_cold_3v6
-     - 21.99
-     - 1.191
+     - 22.01
+     - 1.192
      - 1.289
-     - 54.2
-     - 98.5
-     - 59.9, 49.8
-     - 39.9, 29.8
-     - 0.014
+     - 54.0
+     - 97.1
+     - 60.0, 49.8
+     - 39.6, 29.9
+     - 0.017
      - 406
    * - fs_cold_3v6
-     - 21.50
-     - 1.211
+     - 21.52
+     - 1.212
      - 1.307
-     - 54.5
-     - 97.9
-     - 59.7, 49.6
-     - 39.6, 29.6
-     - 0.017
+     - 54.4
+     - 96.5
+     - 59.8, 49.6
+     - 39.5, 29.6
+     - 0.020
      - 404
 
 .. list-table:: Low-power mode, and the staircase with its mode change
@@ -227,99 +224,98 @@ follower flatness, on the low-power supply current, which is a record here, and 
      - Supply current (uA)
      - Staircase error (mV, at most 5)
    * - ss_cold_3v6
-     - 4.17
-     - 76.6
-     - 98.5
-     - 0.006
-     - 73
-     - 0.64
-   * - ss_hot_bcs
-     - 4.80
-     - 72.2
-     - 95.1
-     - 0.009
-     - 138
-     - 1.11
-   * - ff_cold_wcs
-     - 4.28
+     - 4.16
      - 76.5
-     - 98.7
-     - 0.004
+     - 94.5
+     - 0.010
+     - 73
+     - 0.022
+   * - ss_hot_bcs
+     - 4.76
+     - 72.0
+     - 93.4
+     - 0.010
+     - 138
+     - 0.028
+   * - ff_cold_wcs
+     - 4.26
+     - 76.4
+     - 94.8
+     - 0.006
      - 76
-     - 0.66
+     - 0.024
    * - sf_hot_3v0
-     - 4.90
-     - 72.9
-     - 94.9
+     - 4.87
+     - 72.8
+     - 93.2
+     - 0.009
+     - 139
+     - 0.035
+   * - fs_hot_3v0
+     - 5.01
+     - 73.2
+     - 92.8
      - 0.007
      - 139
-     - 1.11
-   * - fs_hot_3v0
-     - 5.03
-     - 73.3
-     - 94.4
-     - 0.006
-     - 139
-     - 0.99
+     - 0.036
    * - sf_cold_3v0
-     - 6.17
-     - 71.4
-     - 97.8
-     - 0.004
+     - 6.16
+     - 71.3
+     - 94.4
+     - 0.005
      - 85
-     - 0.67
+     - 0.022
    * - fs_cold_3v0
-     - 6.19
-     - 71.8
-     - 97.3
-     - 0.002
+     - 6.18
+     - 71.7
+     - 94.0
+     - 0.003
      - 85
-     - 0.66
+     - 0.027
    * - sf_cold_3v6
-     - 6.40
-     - 71.6
-     - 99.4
+     - 6.39
+     - 71.5
+     - 95.8
+     - 0.006
+     - 95
+     - 0.022
+   * - fs_cold_3v6
+     - 6.41
+     - 72.0
+     - 95.5
      - 0.004
      - 94
-     - 0.62
-   * - fs_cold_3v6
-     - 6.42
-     - 72.1
-     - 98.9
-     - 0.003
-     - 94
-     - 0.62
+     - 0.025
 
 Convergence
 -----------
 
-Every bench converged at every crossing except the startup bench at fs_cold_3v0 and fs_cold_3v6 in
-fast mode. There its ramp that stalls at 1.4 V stopped ('timestep too small') at 8.04 us, at a supply
-of 1.13 V, where the bias's start-up jump falls inside the 10 us ramp. The deck ran that event at a
-maximum step of 0.25 us. The same event alone, from that run's deck, stopped again at 0.25 us and ran
-through at 0.1 us, or at 0.25 us with reltol 1e-5. The deck now takes 0.1 us for that event (design
-notes, Start-up jump on the slow ramps), and the rerun above converged at every crossing in both
-modes. Each operating point that ngspice's iterative method missed was reached by its transient
+Every bench converged at every crossing in both modes. An earlier run of the repaired circuit (``make
+crossing JOBS=4`` on f29882d) stopped in the startup bench at fs_cold_3v0 and fs_cold_3v6 in fast
+mode: its ramp that stalls at 1.4 V stopped ('timestep too small') at 8.04 us, at a supply of
+1.13 V, where the bias's start-up jump falls inside the 10 us ramp, at a maximum step of 0.25 us.
+That event alone, from the run's deck, stopped again at 0.25 us and ran through at 0.1 us, or at
+0.25 us with reltol 1e-5, so the deck now takes 0.1 us for it (design notes, Start-up jump on the
+slow ramps). Each operating point that ngspice's iterative method missed was reached by its transient
 fallback, and the gain and cm benches refuse an operating point whose output is more than 20 mV from
 its target.
 
 Misses
 ------
 
-The flatness with the follower end points reaches 1.369 to 1.381 at the three hot crossings with low
-passives and 1.307 at fs_cold_3v6, against 1.3. As at the locked ff_hot (1.378), the true followers
+The flatness with the follower end points reaches 1.368 to 1.380 at the three hot crossings with low
+passives and 1.307 at fs_cold_3v6, against 1.3. As at the locked ff_hot (1.377), the true followers
 at 0.1 V and VDD - 0.1 V lose about 17% of the held sweep's unity-gain frequency at 125 C and 3.0 V,
 while the takeover peak adds about 13%. The row is listed in ``signoff/pending``.
 
-Supply current in low-power mode reaches 137.9 to 138.9 uA at the three hot crossings with low
-passives, above the 120 uA that the specification states at the typical corner alone. Every bias line
-follows 1/R and rises with temperature. The figures are records for the datasheet, as is 631 uA in
-fast mode.
+Supply current in low-power mode reaches 138 to 139 uA at the three hot crossings with low passives,
+above the 120 uA that the specification states at the typical corner alone. Every bias line follows
+1/R and rises with temperature. The figures are records for the datasheet, as is 631 uA in fast
+mode.
 
-The DC gain, which fell to 71.1 dB at fs_hot_3v0 before the repair, is now at least 89.9 dB at every
+The DC gain, which fell to 71.1 dB at fs_hot_3v0 before the repair, is now at least 89.7 dB at every
 crossing (fs_hot_3v0, fast mode). The phase margin is closest to its limit at the skewed cold
-corners (54.2 to 54.8 deg in fast mode). The staircase error is largest at the hot crossings
-(0.99 to 1.11 mV).
+corners (54.0 to 54.7 deg in fast mode).
 
 Before the repair
 -----------------
