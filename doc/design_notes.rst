@@ -342,8 +342,10 @@ unchanged.
 The startup deck sets ``trtol=1``, with which the control shortens the step ahead of the jump, and
 the 100 us and 3 ms ramps run at maximum steps of 1 us and 5 us (80 of 80 runs over five corners,
 both modes and four ramp delays reached the end, against 9 of 20 at 5 us with trtol 7). The stalled
-ramp crosses the start level within its 10 us ramp, too fast for the control to see, and keeps
-0.25 us. The dip now follows the 1 us ramp in the same run with flat supply corners 0.2 us before
+ramp crosses the start level within its 10 us ramp, too fast for the control to see. It first
+kept 0.25 us, which stopped at 8.04 us (supply 1.13 V) at fs_cold_3v0 and fs_cold_3v6 in fast mode
+in ``make crossing`` on f29882d; the same event alone ran through at 0.1 us, so it now runs at 0.1 us
+(about 3,900 points), and ``make crossing`` on ccb6247 converged at every crossing. The dip now follows the 1 us ramp in the same run with flat supply corners 0.2 us before
 its edges, because its own operating point at full supply failed gmin and source stepping and cost
 4 to 6 s. The figure is unchanged at all five corners in both modes, and one corner takes 15 s to
 25 s of wall time instead of 42 s to 59 s (``signoff sim signoff/allrail.toml startup``, extracted
@@ -517,7 +519,8 @@ corner (``signoff sim signoff/allrail.toml gain``, extracted core of 1a70cad):
      - 93.3 dB
      - 0.038 V (PMOS cascode, output at 0.3 V)
 
-Changes tried on the way, each run on the extracted core (gain and cm benches at the named corner):
+Changes tried on the way, each on a copy of the project between 303be7b and 1a70cad, with ``signoff
+sim`` of the gain and cm benches at the named corner on its extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -544,19 +547,24 @@ Changes tried on the way, each run on the extracted core (gain and cm benches at
      - the follower end at 0.1 V 1.5% higher at ff_cold, flatness 1.294 there
 
 The compensation grew from 2.67 pF to 2.78 pF, so ``allrail/size.py``'s chain at ss_hot reads
-11.65 MHz against its 11.5 MHz floor; the cm bench gave 12.65 MHz there.
+11.65 MHz against its 11.5 MHz floor; the cm bench gave 12.66 MHz there in the CI run of ccb6247
+(extracted core).
 
 Floating current source against a wide mirror
 ---------------------------------------------
 
 With the 36 um by 1.5 um mirror the cm bench at ss_hot in low-power mode found a gm hole at the end
-of the takeover, 2.04 MHz at 1.58 V against 3.0 MHz beside it. Over 60 mV of input the PMOS
-cascode ``xmp5`` went from 0.34 V to 1.05 V above saturation, so the node ``al`` fell by 0.7 V: the
+of the takeover, 2.04 MHz at 1.58 V against 3.0 MHz beside it (``signoff sim signoff/allrail.toml
+cm`` on the circuit of 1a70cad with ``xmn7`` still at 8 um, extracted core). A copy of the cm deck
+with 16 held levels around ``vref`` that also prints each stack device's margin showed the PMOS
+cascode ``xmp5`` going from 0.34 V to 1.05 V above saturation over 60 mV of input, so the node ``al`` fell by 0.7 V: the
 floating current source wanted more current than its branch carried. Its NMOS ``xmn7`` copies the
 class-AB NMOS with its source on the mirror's gate ``bl``, and the wider, shorter mirror holds
 ``bl`` lower than before against ``gn``, which in weak inversion doubles what ``xmn7``
 draws (an estimate of nUT ln 2, not a measured figure). ``xmn7`` is now half of ``xmn8`` (4 um),
-and the same deck on a copy with that change gave a smooth curve with 2.84 MHz as its smallest.
+and that deck on a copy with the change gave a smooth curve with 2.84 MHz as its smallest (extracted
+core). The CI run of ccb6247 gives 2.71 MHz as the smallest low-power unity-gain frequency, at
+ss_hot.
 
 Offset with the wide mirror
 ---------------------------
