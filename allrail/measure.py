@@ -423,3 +423,16 @@ def step_overshoot_pct(time, value, step_time, settled_from):
     after = value[time > step_time]
     excursion = (after - final) / step
     return 100 * max(float(excursion.max()), 0.0)
+
+
+# a closed loop holds its output within its offset of the target; farther means an unsettled
+# operating point, such as a transient operating point that stopped too early
+SETTLED_V = 0.02
+
+
+def check_settled(output, target, tolerance=SETTLED_V):
+    """Raise when a loop's DC output lies more than tolerance volts from its target."""
+    output = _number(output, "output")
+    target = _number(target, "target")
+    if abs(output - target) > tolerance:
+        raise MeasureError(f"the operating point left the output at {output:.4f} V, not {target:.3f} V")

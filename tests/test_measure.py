@@ -7,6 +7,7 @@ import pytest
 
 from allrail.measure import (
     MeasureError,
+    check_settled,
     dc_gain_db,
     flatness_ratio,
     follower_check,
@@ -551,3 +552,20 @@ def test_step_overshoot_refuses_no_step_and_bad_windows():
     garbled[100] = np.nan
     with pytest.raises(MeasureError):
         step_overshoot_pct(time, garbled, 1e-6, 15e-6)
+
+
+# settled operating point
+
+def test_check_settled_passes_inside_and_refuses_outside_in_both_directions():
+    check_settled(1.65, 1.65)
+    check_settled(1.669, 1.65)
+    check_settled(1.631, 1.65)
+    for output in (1.6711, 1.6289, 2.41):
+        with pytest.raises(MeasureError):
+            check_settled(output, 1.65)
+
+
+def test_check_settled_refuses_garbled_input():
+    for output in (float("nan"), "garbled", None):
+        with pytest.raises(MeasureError):
+            check_settled(output, 1.65)

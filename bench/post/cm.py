@@ -7,15 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from allrail import measure
 
 
-# the loop holds the output within its offset of its target; farther means an unsettled operating point
-SETTLED_V = 0.02
-
-
 def loop_figures(path):
     data = measure.read_wrdata(path)
-    output, target = data["out_dc"].real[0], data["out_target"].real[0]
-    if abs(output - target) > SETTLED_V:
-        raise SystemExit(f"cm: at {path.name} the operating point left the output at {output:.4f} V, not {target:.3f} V")
+    try:
+        measure.check_settled(data["out_dc"].real[0], data["out_target"].real[0])
+    except measure.MeasureError as error:
+        raise SystemExit(f"cm: {path.name}: {error}") from None
     loop_gain = measure.tian_loop_gain(data["vv"], data["iv"], data["vi"], data["ii"])
     ugf, margin = measure.ugf_and_phase_margin(data["frequency"].real, loop_gain)
     return data["vcm_level"].real[0], ugf, margin

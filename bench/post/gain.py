@@ -6,9 +6,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from allrail import measure
 
-# the loop holds the output within its offset of the level shift; farther means an unsettled operating point
-SETTLED_V = 0.02
-
 # bottom mirror, nmos cascodes, top sources, pmos cascodes
 STACK = ("xmn3", "xmn4", "xmn5", "xmn6", "xmp3", "xmp4", "xmp5", "xmp6")
 
@@ -24,9 +21,10 @@ def main():
     for path in paths:
         data = measure.read_wrdata(path)
         loop_gain = measure.tian_loop_gain(data["vv"], data["iv"], data["vi"], data["ii"])
-        target, output = data["output_level"].real[0], data["out_dc"].real[0]
-        if abs(output - target) > SETTLED_V:
-            raise SystemExit(f"gain: the operating point left the output at {output:.4f} V, not {target:.3f} V")
+        try:
+            measure.check_settled(data["out_dc"].real[0], data["output_level"].real[0])
+        except measure.MeasureError as error:
+            raise SystemExit(f"gain: {path.name}: {error}") from None
         gain = measure.dc_gain_db(data["frequency"].real, loop_gain)
         gains.append(gain)
         levels.append(data)
