@@ -1,5 +1,5 @@
 * allrail folded-cascode summing circuit with floating class-ab control
-.subckt allrail_summing vdd vss dn1 dn2 dp1 dp2 gp gn ib_top ib_pcas ib_ncas ib_abp ib_abn
+.subckt allrail_summing vdd vss dn1 dn2 dp1 dp2 sn1 sn2 sp1 sp2 gp gn ib_top ib_pcas ib_ncas ib_abp ib_abn
 
 * top current sources, 1:6 from the top line
 xmptd ib_top ib_top vdd vdd sg13_hv_pmos w=15u l=1.5u ng=2 $ line diode
@@ -11,8 +11,8 @@ xmp4 dn2 ib_top vdd vdd sg13_hv_pmos w=90u l=1.5u ng=10 $ matched to xmp3
 * current, so the top sources' margin follows current and threshold over corners and modes
 xmpmr pcas_rep ib_top vdd vdd sg13_hv_pmos w=22.5u l=1.5u ng=3 $ 1.5 times the top line diode at the same current, inside triode so the gate settles fast
 xmpcr ib_pcas ib_pcas pcas_rep vdd sg13_hv_pmos w=3.2u l=1u ng=1 $ six times the cascodes' density, lifts the top sources above saturation
-xmp5 al ib_pcas dn1 vdd sg13_hv_pmos w=120u l=1u ng=15 $ 1 um for gain at 125 C, wide for a small saturation voltage at ff_hot
-xmp6 gp ib_pcas dn2 vdd sg13_hv_pmos w=120u l=1u ng=15 $ matched to xmp5
+xmp5 al ib_pcas sn1 vdd sg13_hv_pmos w=120u l=1u ng=15 $ 1 um for gain at 125 C, wide for a small saturation voltage at ff_hot
+xmp6 gp ib_pcas sn2 vdd sg13_hv_pmos w=120u l=1u ng=15 $ matched to xmp5
 xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * floating current source
@@ -34,8 +34,8 @@ xmnmd ib_ncas ib_ncas vss vss sg13_hv_nmos w=4.3u l=2u ng=1 $ mirror replica dio
 xmpnf ncas ib_top vdd vdd sg13_hv_pmos w=15u l=1.5u ng=2 $ copy of the top line, a sixth of a top source
 xmncr ncas ncas ncas_rep vss sg13_hv_nmos w=2u l=1.5u ng=1 $ ten times the cascodes' density, lifts the mirror above saturation
 xmnmr ncas_rep ib_ncas vss vss sg13_hv_nmos w=6.45u l=2u ng=1 $ 1.5 times the replica diode, inside triode so the gate settles fast
-xmn5 bl ncas dp1 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ 1.5 um for gain at 125 C, wide for a small saturation voltage at ff_hot
-xmn6 gn ncas dp2 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ matched to xmn5
+xmn5 bl ncas sp1 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ 1.5 um for gain at 125 C, wide for a small saturation voltage at ff_hot
+xmn6 gn ncas sp2 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ matched to xmn5
 xcncas ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
