@@ -9,7 +9,8 @@ export PDK := ihp-sg13g2
 SIGNOFF_HERE := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 JOBS ?= 2
 RESULTS_BENCHES := cm gain psrr current noise buffer model
-CORE_SCHEMATIC := $(addprefix netlist/,allrail_core.spice allrail_input.spice allrail_summing.spice allrail_output.spice)
+CORE_SCHEMATIC := $(addprefix netlist/,allrail_core.spice allrail_input.spice allrail_chop_sum.spice allrail_summing.spice \
+  allrail_output.spice)
 
 # worst combination of each mode for the offset sigma in the 30-sample runs: ss_hot at VCM 0.1 V
 # in both modes

@@ -6,9 +6,9 @@ vsup vdd 0 {vdd}
 vfast fastsrc 0 {0.7*vdd}
 rfast fastsrc fast 1k
 
-* bias, core and load
+* bias, core with its summing chopper held straight, and load
 xbias vdd 0 fast ib_tail ib_top ib_pcas ib_ncas ib_abp ib_abn vref allrail_bias
-xcore vdd 0 inp inn out vref ib_tail ib_top ib_pcas ib_ncas ib_abp ib_abn allrail_core
+xcore vdd 0 inp inn out vref ib_tail ib_top ib_pcas ib_ncas ib_abp ib_abn vdd 0 0 vdd allrail_core
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}

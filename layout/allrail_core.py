@@ -456,15 +456,22 @@ def draw_trunks(drawing, ports, top):
 
 
 def floorplan(devices):
-    # rows from the bottom: nmos pair, nmos mirrors, nmos cascodes, output stage, then pmos up to its pair
+    # rows from the bottom: nmos pair, nmos mirrors, nmos cascodes and switches, output stage, then pmos up to its pair
     d = devices
     nmos_pair_lower, nmos_pair_upper = quad(d["xin.xmn1"], d["xin.xmn2"])
     pmos_pair_lower, pmos_pair_upper = quad(d["xin.xmp1"], d["xin.xmp2"])
+
+    # chopper switches alternate straight and crossed, so the pair on one folding node is a
+    # shifted copy of the pair on the other
+    def chopper(kind):
+        return [single(d[f"xch.xm{kind}{phase}{side}"]) for side in "12" for phase in "sc"]
+
     nmos = [
         Row("nmos", nmos_pair_lower),
         Row("nmos", nmos_pair_upper),
         Row("nmos", [single(d["xin.xmncd"]), single(d["xin.xmnt"]), interdigitated(d["xsum.xmn3"], d["xsum.xmn4"])]),
-        Row("nmos", [single(d["xsum.xmnmd"]), single(d["xsum.xmnmr"]), single(d["xsum.xmncr"]), single(d["xsum.xmn5"]), single(d["xsum.xmn6"])]),
+        Row("nmos", [single(d["xsum.xmnmd"]), single(d["xsum.xmnmr"]), single(d["xsum.xmncr"]), single(d["xsum.xmn5"]),
+                     single(d["xsum.xmn6"]), *chopper("n")]),
         Row("nmos", [single(d["xout.xmno"]), single(d["xsum.xmn8d"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
                      single(d["xsum.xmn7d"]), single(d["xsum.xmn10"]), single(d["xsum.xmn9"])]),
     ]
@@ -472,7 +479,7 @@ def floorplan(devices):
         Row("pmos", [single(d["xout.xmpo"]), single(d["xsum.xmp8"]), single(d["xsum.xmp7"]),
                      single(d["xsum.xmp10"]), single(d["xsum.xmp9"])]),
         Row("pmos", [single(d["xsum.xmpnf"]), single(d["xsum.xmpmr"]), single(d["xsum.xmpcr"]), single(d["xsum.xmp5"]), single(d["xsum.xmp6"])]),
-        Row("pmos", [single(d["xsum.xmptd"]), interdigitated(d["xsum.xmp3"], d["xsum.xmp4"])]),
+        Row("pmos", [single(d["xsum.xmptd"]), interdigitated(d["xsum.xmp3"], d["xsum.xmp4"]), *chopper("p")]),
         Row("pmos", [single(d["xin.xmptd"]), single(d["xin.xmpt"]), single(d["xin.xmpc"])]),
         Row("pmos", pmos_pair_lower),
         Row("pmos", pmos_pair_upper),
