@@ -72,7 +72,19 @@ def test_project_floorplan_draws_every_device():
     ports, devices = core.read_devices()
     nmos, pmos, capacitors = core.floorplan(devices)
     core.check_drawn(devices, nmos + pmos, capacitors)
-    assert len(ports) == 12
+    assert len(ports) == 16
+
+
+def test_chopper_switches_alternate_in_one_row():
+    ports, devices = core.read_devices()
+    nmos, pmos, capacitors = core.floorplan(devices)
+    for kind, rows in (("n", nmos), ("p", pmos)):
+        names = [f"xch.xm{kind}{name}" for name in ("s1", "c1", "s2", "c2")]
+        row = next(row for row in rows if any(names[0] in transistor.counts for transistor in row.transistors))
+        first = next(index for index, transistor in enumerate(row.transistors) if names[0] in transistor.counts)
+        switches = row.transistors[first:first + 4]
+        assert [list(transistor.counts) for transistor in switches] == [[name] for name in names]
+        assert len({(transistor.finger, transistor.length, transistor.fingers) for transistor in switches}) == 1
 
 
 def test_check_drawn_finds_a_missing_half():
