@@ -2,15 +2,20 @@
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 .param low=0.1 stair={(vdd - 0.2)/7}
-.param mode_up={0.3*vdd + 0.4*vdd*fast} mode_down={0.3*vdd + 0.4*vdd*(1 - fast)}
+.param mode_up={vdd_logic*fast} mode_down={vdd_logic*(1 - fast)}
 
 * supply and mode pin: up the staircase in one mode, down in the other, the step in the first
 vsup vdd 0 {vdd}
 vfast fastsrc 0 pwl(0 {mode_up} 12u {mode_up} 12.02u {mode_down} 44u {mode_down} 44.02u {mode_up})
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier and load
-xdut vdd 0 inp inn out fast allrail
+xdut vdd 0 vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}

@@ -5,11 +5,16 @@
 
 * supply ramps in 10 us, mode pin driven at vih or vil
 vsup vdd 0 pwl(0 0 10u {vdd})
-vfast fastsrc 0 pwl(0 0 10u {0.3*vdd + 0.4*vdd*fast})
+vfast fastsrc 0 pwl(0 0 10u {vdd_logic*fast})
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier and load
-xdut vdd 0 inp inn out fast allrail
+xdut vdd 0 vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}

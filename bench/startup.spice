@@ -11,8 +11,13 @@
 * the flat corners 0.2 us before the dip's edges make the simulator enter each edge with a step of
 * a few ns, because the first step after a corner is a tenth of the step before it
 vsup vdd 0 pwl(0 0 1u {vdd} 49.8u {vdd} 50u {vdd} 51u 1.0 70.8u 1.0 71u 1.0 72u {vdd})
-efast fastsrc2 0 vdd 0 {fast}
+vfast fastsrc2 0 {vdd_logic*fast}
 rfast fastsrc2 fast 1k
+
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
 
 * inputs from dividers on the supply, 1 kohm source resistance each
 * 50 mV on the low follower's input at 140 us for the slope check after the dip
@@ -23,11 +28,11 @@ rhigh_bottom high 0 4k
 vstep low lowin pwl(0 0 140u 0 141u 0.05)
 
 * two followers with their loads
-xlow vdd 0 lowin outlow outlow_fb fast allrail
+xlow vdd 0 vdd_logic lowin outlow outlow_fb fast chop phase allrail
 rlow_fb outlow outlow_fb 1k
 cload_low outlow 0 10p
 rload_low outlow mid 20k
-xhigh vdd 0 high outhigh outhigh_fb fast allrail
+xhigh vdd 0 vdd_logic high outhigh outhigh_fb fast chop phase allrail
 rhigh_fb outhigh outhigh_fb 1k
 cload_high outhigh 0 10p
 rload_high outhigh mid 20k

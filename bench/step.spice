@@ -2,13 +2,18 @@
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
-* supply and mode pin, driven at vih or vil
+* supply and mode pin, driven at the logic's levels
 vsup vdd 0 {vdd}
-vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+vfast fastsrc 0 {vdd_logic*fast}
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier and load
-xdut vdd 0 inp inn out fast allrail
+xdut vdd 0 vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
@@ -25,7 +30,7 @@ op
 set op_plot = $curplot
 setplot const
 let vref_value = {$op_plot}.v(xdut.vref)
-let fast_mode = {$op_plot}.v(fast) gt {$op_plot}.v(vdd)/2
+let fast_mode = {$op_plot}.v(fast) gt {$op_plot}.v(vdd_logic)/2
 destroy $op_plot
 
 * low-power mode settles about five times slower

@@ -4,11 +4,16 @@
 
 * supply and mode pin, driven to the rails
 vsup vdd 0 {vdd}
-vfast fastsrc 0 {vdd*fast}
+vfast fastsrc 0 {vdd_logic*fast}
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier and load, named short so that show prints whole device names
-x vdd 0 inp inn out fast allrail
+x vdd 0 vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
@@ -26,6 +31,7 @@ set op_plot = $curplot
 setplot const
 let top = {$op_plot}.v(vdd)
 let mode_level = {$op_plot}.v(fastsrc)
+let logic_top = {$op_plot}.v(vdd_logic)
 destroy $op_plot
 
 * operating points at both ends in both modes
@@ -33,7 +39,7 @@ let swing = top - 0.2
 let count = 0
 while count < 4
   if count = 0
-    alter vfast dc = top
+    alter vfast dc = logic_top
   end
   if count = 1
     alter vlevel dc = swing

@@ -2,13 +2,18 @@
 .include netlist/allrail.spice
 .param fast=1 cm_position=0.5
 
-* supply and mode pin, driven at vih or vil
+* supply and mode pin, driven at the logic's levels
 vsup vdd 0 {vdd}
-vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+vfast fastsrc 0 {vdd_logic*fast}
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier with its output held at mid-supply by a level shift that follows the input
-xdut vdd 0 inp inn out fast allrail
+xdut vdd 0 vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
@@ -17,10 +22,13 @@ rinp src inp 1k
 eshift sh out src mid 1
 rinn sh inn 1k
 
+* the mode pin for the two cores below, through a shifter of its own
+xshift vdd vdd_logic 0 fast fast_hv allrail_levelup
+
 * the same core with vref at vdd keeps the whole tail in the pmos pair, so its tail source
 * shows where that pair stops conducting (the tail leaves saturation)
-xbias_p vdd 0 fast tail_p top_p pcas_p ncas_p abp_p abn_p vref_p allrail_bias
-xcore_p vdd 0 inp_p inn_p out_p vdd tail_p top_p pcas_p ncas_p abp_p abn_p allrail_core
+xbias_p vdd 0 fast_hv tail_p top_p pcas_p ncas_p abp_p abn_p vref_p allrail_bias
+xcore_p vdd 0 inp_p inn_p out_p vdd tail_p top_p pcas_p ncas_p abp_p abn_p vdd 0 0 vdd allrail_core
 cload_p out_p 0 10p
 rload_p out_p mid 20k
 rinp_p src inp_p 1k
@@ -28,8 +36,8 @@ eshift_p sh_p out_p src mid 1
 rinn_p sh_p inn_p 1k
 
 * and with vref at vss the whole tail goes to the nmos pair
-xbias_n vdd 0 fast tail_n top_n pcas_n ncas_n abp_n abn_n vref_n allrail_bias
-xcore_n vdd 0 inp_n inn_n out_n 0 tail_n top_n pcas_n ncas_n abp_n abn_n allrail_core
+xbias_n vdd 0 fast_hv tail_n top_n pcas_n ncas_n abp_n abn_n vref_n allrail_bias
+xcore_n vdd 0 inp_n inn_n out_n 0 tail_n top_n pcas_n ncas_n abp_n abn_n vdd 0 0 vdd allrail_core
 cload_n out_n 0 10p
 rload_n out_n mid 20k
 rinp_n src inp_n 1k

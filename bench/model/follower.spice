@@ -5,14 +5,19 @@
 .param fast=1 level=1.65
 .include level.spice
 
-* supply, ground and mode pin, driven at vih
+* supply, ground and mode pin, driven at the logic's high level
 vsup vdd 0 dc {vdd} ac 0
 vgnd vss 0 dc 0 ac 0
-vfast fastsrc 0 {0.3*vdd + 0.4*vdd*fast}
+vfast fastsrc 0 {vdd_logic*fast}
 rfast fastsrc fast 1k
 
+* logic supply, chopper held straight
+vlogic vdd_logic 0 {vdd_logic}
+rchop chop 0 1k
+rphase phase 0 1k
+
 * amplifier and load
-xdut vdd vss inp inn out fast allrail
+xdut vdd vss vdd_logic inp inn out fast chop phase allrail
 cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
