@@ -91,7 +91,7 @@ def _match(offs, ons, window, what):
     return pairs
 
 
-def handovers(time, straight, straight_b, crossed, crossed_b, supply, margin=0.6, window=200e-9):
+def handovers(time, straight, straight_b, crossed, crossed_b, supply, margin=0.6, window=100e-9):
     """Every handover between the straight and crossed transmission gates, in time order.
 
     The gap runs from the leaving pair's turn-off to the entering pair's turn-on, so an overlap is
