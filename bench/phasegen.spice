@@ -1,17 +1,17 @@
 * phasegen: chopper phases at 500 kHz into the gates of both choppers, then chop low mid-phase
 .include netlist/allrail_phasegen.spice
-.param period=2u
+.param edge=1n
 
 * the phase generator has a supply of its own, so its current is measured alone
 vsup vdd 0 {vdd}
 vdrive drive 0 {vdd}
 
-* phase and chop through small hv inverters, as from the level shifters, inputs with 1 ns edges:
-* chop high from 0.5 us to 5.5 us, phase high in the second half of each period from 1 us,
-* so chop falls while crossed is on
-vphase phase_in 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd}
-+ 5u {vdd} 5.001u 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd})
-vchop chop_in 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 5.5u 0 5.501u {vdd})
+* phase and chop come through small hv inverters, as from the level shifters, so the sources are
+* inverted. chop is high from 0.5 us to 5.5 us and phase in the second half of each period from
+* 1 us, so chop falls while crossed is on.
+vphase phase_in 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 2u 0 {2u + edge} {vdd} 3u {vdd} {3u + edge} 0 4u 0 {4u + edge} {vdd}
++ 5u {vdd} {5u + edge} 0 6u 0 {6u + edge} {vdd} 7u {vdd} {7u + edge} 0 8u 0 {8u + edge} {vdd})
+vchop chop_in 0 pwl(0 {vdd} 0.5u {vdd} {0.5u + edge} 0 5.5u 0 {5.5u + edge} {vdd})
 xmnph phase phase_in 0 0 sg13_hv_nmos w=0.6u l=0.6u
 xmpph phase phase_in drive drive sg13_hv_pmos w=1.2u l=0.5u
 xmnch chop chop_in 0 0 sg13_hv_nmos w=0.6u l=0.6u
