@@ -49,7 +49,7 @@ xmncd2 crossed_on crossed_delay vss vss sg13_hv_nmos w=0.3u l=4u $ matched to xm
 xmpcd2 crossed_on crossed_delay vdd vdd sg13_hv_pmos w=0.6u l=4u $ matched to xmpsd2
 
 * straight drivers. Each output carries about 0.3 pF of chopper gates and wire, and the last
-* stage gives it 10 to 90% edges of about 2 ns at tt and 3 ns at the slow corners, which keeps
+* stage gives it 10 to 90% edges of about 2 ns at tt and up to 3 ns at ss_hot, which keeps
 * crowbar current and injection small. The complement takes one stage more, sized so that its edge
 * stays within about 0.15 ns of the true one.
 xmnt1 st1 sn vss vss sg13_hv_nmos w=0.6u l=0.6u $ fanout of about three into xmnt2 and xmpt2
