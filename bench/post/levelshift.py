@@ -63,6 +63,7 @@ def main():
 
     print(f"rise_ns = {measure.worst_of(rises, 'largest') * 1e9:.4f}")
     print(f"fall_ns = {measure.worst_of(falls, 'largest') * 1e9:.4f}")
+    print(f"delay_ns = {measure.worst_of(rises + falls, 'largest') * 1e9:.4f}")
 
 
 if __name__ == "__main__":
