@@ -209,8 +209,8 @@ Results
 The locked corners come from ``signoff sim signoff/allrail.toml levelshift --corner CORNER
 --schematic`` on commit d842c62. The sf and fs corners come from the same bench in a configuration
 outside the repository (the locked corners' kind, kit and models, the four corners above and
-``allrail_levelup`` as its one cell). All figures come from the schematic. No run on this page took more than
-2805 transient points.
+``allrail_levelup`` as its one cell). All figures come from the schematic. No run on this page
+took more than 2805 transient points.
 
 .. list-table::
    :header-rows: 1
