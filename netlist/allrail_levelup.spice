@@ -2,14 +2,14 @@
 .subckt allrail_levelup vdd vdd_logic vss in out
 
 * complementary drive on vdd_logic
-xinv_n in_b in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ lv gates see at most 1.32 V; drives one pull-down gate
+xinv_n in_b in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one pull-down gate at vdd_logic levels
 xinv_p in_b in vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos for equal edges
 
 * cross-coupled stage
 xpull_set latch_b in vss vss sg13_hv_nmos w=8u l=0.6u ng=4 $ wide, because 1.08 V logic leaves about 0.2 V of overdrive at -40 C
 xpull_reset latch in_b vss vss sg13_hv_nmos w=8u l=0.6u ng=4 $ as xpull_set
 xload_set latch_b latch vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ long and narrow, so the pull-downs win down to 0.8 V logic
-xload_reset latch latch_b vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ as xload_set; sets the slower output fall
+xload_reset latch latch_b vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ as xload_set
 
 * output inverter
 xout_n out latch_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 $ small gate on latch_b, whose rise through the long load is the slow edge
