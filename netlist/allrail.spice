@@ -30,4 +30,6 @@ cwstraight_b straight_b vss 40f $ estimate: 400 um phase generator to both chopp
 cwcrossed crossed vss 40f $ estimate: 400 um phase generator to both choppers
 cwcrossed_b crossed_b vss 40f $ estimate: 400 um phase generator to both choppers
 cwfast fast_hv vss 15f $ estimate: 150 um shifter to bias
+cwchop chop_hv vss 15f $ estimate: 150 um shifter to phase generator
+cwphase phase_hv vss 15f $ estimate: 150 um shifter to phase generator
 .ends
