@@ -436,3 +436,78 @@ def check_settled(output, target, tolerance=SETTLED_V):
     target = _number(target, "target")
     if abs(output - target) > tolerance:
         raise MeasureError(f"the operating point left the output at {output:.4f} V, not {target:.3f} V")
+
+
+def check_phases(straight_high, crossed_high, vdd, share=0.9):
+    """Raise unless the straight phase was high in the first operating point and the crossed
+    phase in the second, each above share of the supply."""
+    straight_high = _number(straight_high, "straight_high")
+    crossed_high = _number(crossed_high, "crossed_high")
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"the supply is {vdd:g} V")
+    for name, level in (("straight", straight_high), ("crossed", crossed_high)):
+        if level < share * vdd:
+            raise MeasureError(f"the {name} phase sat at {level:.3f} V of {vdd:.3f} V, so the chopper did not move")
+
+
+def chopped_offset(straight, crossed):
+    """Residual offset and alternating amplitude of a chopped follower from its two phases.
+
+    The residual is the mean of the two phases' errors, which an ADC averaging one sample of each
+    half-period sees; the alternating amplitude is half their difference, the unchopped offset.
+    """
+    straight = _number(straight, "straight")
+    crossed = _number(crossed, "crossed")
+    return (straight + crossed) / 2, abs(straight - crossed) / 2
+
+
+def quarter_means(time, value, half_period, first, count):
+    """Mean of value over the last quarter of each of count half-periods from the first'th.
+
+    Half-period k runs from k * half_period to (k + 1) * half_period after time zero.
+    """
+    half_period = _number(half_period, "half_period")
+    if half_period <= 0:
+        raise MeasureError(f"half_period must be positive, not {half_period:g}")
+    if int(first) != first or int(count) != count or first < 0 or count < 1:
+        raise MeasureError(f"first {first!r} and count {count!r} must be whole, count at least one")
+    means = []
+    for index in range(int(first), int(first) + int(count)):
+        stop = (index + 1) * half_period
+        means.append(mean_over(time, value, stop - half_period / 4, stop))
+    return means
+
+
+def pair_mean(values):
+    """Mean over whole pairs of half-periods, as an ADC that averages pairs sees it."""
+    values = _vector(values, "values")
+    if values.size % 2:
+        raise MeasureError(f"{values.size} half-periods make no whole pairs")
+    return float(values.mean())
+
+
+def settling_error(time, value, half_period, first, targets):
+    """Largest distance of value from each half-period's target over its last quarter.
+
+    targets holds one settled level for each half-period from the first'th on.
+    """
+    time = _times(time, strict=True)
+    value = _vector(value, "value")
+    _same_length(time, value)
+    targets = _vector(targets, "targets")
+    half_period = _number(half_period, "half_period")
+    if half_period <= 0:
+        raise MeasureError(f"half_period must be positive, not {half_period:g}")
+    worst = 0.0
+    for offset, target in enumerate(targets):
+        stop = (int(first) + offset + 1) * half_period
+        start = stop - half_period / 4
+        if start < time[0] or stop > time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the quarter ({start:g}, {stop:g}) reaches outside the data")
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no sample in the quarter ({start:g}, {stop:g})")
+        edges = np.interp([start, stop], time, value)
+        worst = max(worst, float(np.max(np.abs(np.concatenate((value[inside], edges)) - target))))
+    return worst

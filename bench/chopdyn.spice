@@ -49,9 +49,9 @@ destroy $op_plot
 alter vhold dc = 0
 echo "$&half $&straight_out $&crossed_out $&idd_static" > chopdyn_static.txt
 
-* four periods; the edges need steps of a few ns, the settled quarters no more than 10 ns
+* four periods and a nanosecond, so the last quarter lies inside the data
 option reltol=1e-6
-let tstop = 8*half
+let tstop = 8*half + 1n
 let tmax = 5n + 5n*(half gt 2u)
 tran 1n $&tstop 0 $&tmax
 rusage tranpoints
