@@ -29,28 +29,65 @@ rinn out inn 1k
 .control
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-8 vntol=1e-10 abstol=1e-15
 
-* static phases: straight, then crossed by the hold source
+* the static phases as in the chopoffset bench: straight at the configuration's tolerance, crossed
+* from a transient to just before the second edge and an operating point from its end, then
+* both again from .nodesets of those solutions at a tolerance tight enough for a microvolt
+shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
+echo "* chopdyn phase" > chop_phase.spice
+echo ".include chop_circuit.spice" >> chop_phase.spice
+echo ".include chop_nodeset.spice" >> chop_phase.spice
+echo ".end" >> chop_phase.spice
+
 op
 set op_plot = $curplot
 setplot const
 let logic_high = {$op_plot}.v(vdd_logic)
-let half = {$op_plot}.v(vdd_logic)*0 + 1u + 3u*(1 - ({$op_plot}.v(fast) gt {$op_plot}.v(vdd_logic)/2))
-let straight_out = {$op_plot}.v(out) - {$op_plot}.v(src)
-let idd_static = -{$op_plot}.i(vsup)
+let half = 1u + 3u*({$op_plot}.v(fast) lt {$op_plot}.v(vdd_logic)/2)
+setplot $op_plot
+wrnodev chop_straight.txt
 destroy $op_plot
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
+remcirc
+source chop_phase.spice
+setplot const
+let tsettle = 2*half - 10n
+tran 2n $&tsettle 0 20n
+wrnodev chop_crossed.txt
+destroy $curplot
+
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+remcirc
+source chop_phase.spice
 alter vhold dc = logic_high
+op
+wrnodev chop_crossed.txt
+destroy $curplot
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+remcirc
+source chop_phase.spice
+alter vhold dc = logic_high
+option reltol=1e-6 vntol=1e-9
 op
 set op_plot = $curplot
 setplot const
 let crossed_out = {$op_plot}.v(out) - {$op_plot}.v(src)
 destroy $op_plot
-alter vhold dc = 0
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
+remcirc
+source chop_phase.spice
+option reltol=1e-6 vntol=1e-9
+op
+set op_plot = $curplot
+setplot const
+let straight_out = {$op_plot}.v(out) - {$op_plot}.v(src)
+let idd_static = -{$op_plot}.i(vsup)
+destroy $op_plot
 echo "$&half $&straight_out $&crossed_out $&idd_static" > chopdyn_static.txt
 
-* four periods and a nanosecond, so the last quarter lies inside the data
-option reltol=1e-6
+* four periods and a nanosecond, so the last quarter lies inside the data; the edges need steps
+* of a few ns, the settled quarters no more than 5 ns (fast) or 10 ns (low power)
+setplot const
 let tstop = 8*half + 1n
 let tmax = 5n + 5n*(half gt 2u)
 tran 1n $&tstop 0 $&tmax

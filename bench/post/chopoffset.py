@@ -10,9 +10,9 @@ from allrail import measure
 def main():
     path = Path(os.environ["SIGNOFF_DIR"]) / "chopoffset_points.txt"
     fields = path.read_text().split()
-    if len(fields) != 10:
-        raise SystemExit(f"chopoffset: expected ten numbers in {path.name}, found {len(fields)}")
-    slope_in_a, slope_out_a, slope_in_b, slope_out_b, vin, straight, crossed, straight_gate, crossed_gate, vdd = (
+    if len(fields) != 9:
+        raise SystemExit(f"chopoffset: expected nine numbers in {path.name}, found {len(fields)}")
+    slope_in_a, slope_out_a, slope_in_b, slope_out_b, straight, crossed, straight_gate, crossed_gate, vdd = (
         float(field) for field in fields)
 
     # the phase generator must have moved: straight high in the first point, crossed in the second
@@ -22,9 +22,9 @@ def main():
     if check.refusal:
         print(check.refusal)
         return
-    residual, alternating = measure.chopped_offset(straight - vin, crossed - vin)
-    print(f"straight_mv = {(straight - vin) * 1e3:.4f}")
-    print(f"crossed_mv = {(crossed - vin) * 1e3:.4f}")
+    residual, alternating = measure.chopped_offset(straight, crossed)
+    print(f"straight_mv = {straight * 1e3:.4f}")
+    print(f"crossed_mv = {crossed * 1e3:.4f}")
     print(f"alternating_mv = {alternating * 1e3:.4f}")
     print(f"vos_uv = {residual * 1e6:.3f}")
 
