@@ -3,10 +3,11 @@ Level shifter
 
 ``allrail_levelup`` (``netlist/allrail_levelup.spice``) brings one 1.2 V logic signal into the VDD
 domain. It is a cross-coupled latch of sg13_hv devices set and reset by two NMOS pull-downs, which
-take the input and its complement from an sg13_lv inverter on ``vdd_logic``. An hv inverter on the
-latch gives ``out``, a full-swing, non-inverted copy of ``in``. The top level has three of them, for
-``fast``, ``chop`` and ``phase``. No current flows from VDD while the input is static, and the
-break-before-make gap of the choppers is made after the shifters, in the phase generator.
+take the input and its complement from an sg13_lv inverter on ``vdd_logic``. Two hv inverters in
+series buffer the latch node ``latch`` into ``out``, a full-swing, non-inverted copy of ``in``. The
+top level has three of them, for ``fast``, ``chop`` and ``phase``. No current flows from VDD while
+the input is static, and the break-before-make gap of the choppers is made after the shifters, in
+the phase generator.
 
 .. list-table::
    :header-rows: 1
@@ -53,20 +54,28 @@ break-before-make gap of the choppers is made after the shifters, in the phase g
      - 0.3/2
      - 1
      - cross-coupled loads
+   * - xbuf_n, xbuf_p
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.5/0.6, 1/0.5
+     - 1
+     - buffer inverter on ``latch``, drives ``latch_buf``
    * - xout_n, xout_p
      - sg13_hv_nmos, sg13_hv_pmos
      - 1/0.6, 2/0.5
      - 1
-     - output inverter
+     - output inverter on ``latch_buf``, drives ``out``
 
 The latch flips only if a pull-down, with no more than ``vdd_logic`` on its gate, sinks more
 current than the opposite load supplies with the whole of VDD on its gate. At -40 C the hv NMOS
 threshold leaves about 0.2 V of overdrive from 1.08 V logic. The pull-downs are therefore wide
 (W/L of 13) and the loads narrow and long (W/L of 0.15), so the latch still flips at 0.8 V logic.
-The long loads make the slow edge. The output falls after ``latch_b`` has been pulled up through a
-load, so the output inverter is kept small. Every hv device is at least 0.6 um (NMOS) or 0.5 um
-(PMOS) long. The loads and the output inverter see the whole of VDD from gate to source, which is
-3.6 V at ff_cold and above the kit's 3.3 V rating, as for the bias's mode buffer.
+The long loads make the slow edge, which is the rise of ``out``. A rising input pulls
+``latch_b`` down within about 0.2 ns at tt, but ``latch`` then rises through a load, and the output
+follows it. The buffer inverter on ``latch`` is therefore kept small, to add little capacitance to
+that node. A falling input pulls ``latch`` down directly, so the fall of ``out`` is fast. Every hv
+device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The loads and both inverters see the whole
+of VDD from gate to source, which is 3.6 V at ff_cold and above the kit's 3.3 V rating, as for the
+bias's mode buffer.
 
 Testbench
 ---------
@@ -207,10 +216,11 @@ Results
 -------
 
 The locked corners come from ``signoff sim signoff/allrail.toml levelshift --corner CORNER
---schematic`` on commit d842c62. The sf and fs corners come from the same bench in a configuration
-outside the repository (the locked corners' kind, kit and models, the four corners above and
-``allrail_levelup`` as its one cell). All figures come from the schematic. No run on this page
-took more than 2805 transient points.
+--schematic -j 1`` on commit 99c7f32. The sf and fs corners come from the same bench and command in
+a configuration outside the repository (the locked corners' kind, kit, models and spice settings,
+the four corners above and ``allrail_levelup`` as its one cell), on the same commit. All figures
+come from the schematic. No run of ``allrail_levelup`` on this page took more than 2784 transient
+points.
 
 .. list-table::
    :header-rows: 1
@@ -223,66 +233,67 @@ took more than 2805 transient points.
      - Current at 500 kHz (uA)
    * - tt
      - 100.00
-     - 0.43
-     - 2.56
+     - 2.14
+     - 0.50
      - 0.7
-     - 0.16
+     - 0.15
    * - ss_hot
      - 100.00
-     - 0.72
-     - 4.24
-     - 66
+     - 3.53
+     - 0.82
+     - 68
      - 0.14
    * - ss_cold
      - 100.00
-     - 0.57
-     - 2.52
+     - 2.20
+     - 0.60
      - below 0.1
      - 0.13
    * - ff_cold
      - 100.00
-     - 0.27
-     - 1.68
+     - 1.39
+     - 0.33
      - 4.1
-     - 0.19
+     - 0.17
    * - ff_hot
      - 100.00
-     - 0.51
-     - 3.57
-     - 451
-     - 0.16
+     - 2.91
+     - 0.61
+     - 470
+     - 0.15
    * - sf_cold_3v0
      - 100.00
-     - 0.46
-     - 2.27
+     - 1.94
+     - 0.50
      - 0.2
      - 0.14
    * - sf_cold_3v6
      - 100.00
-     - 0.46
-     - 1.90
+     - 1.63
+     - 0.49
      - 0.8
-     - 0.18
+     - 0.17
    * - fs_cold_3v0
      - 100.00
-     - 0.46
-     - 2.30
+     - 1.97
+     - 0.49
      - below 0.1
-     - 0.14
+     - 0.13
    * - fs_cold_3v6
      - 100.00
-     - 0.45
-     - 1.91
+     - 1.64
+     - 0.47
      - below 0.1
-     - 0.18
+     - 0.17
 
-Both rows are met at every locked corner. The static current is at most 0.45 nA (ff_hot), and two
-toggling shifters (``chop`` and ``phase``) draw at most 0.37 uA at 500 kHz, load charging
-included, out of the chopper drive's 10 uA.
+Both rows are met at every locked corner, with the largest delay 3.53 ns at ss_hot. The static
+current is at most 0.47 nA (ff_hot), and two toggling shifters (``chop`` and ``phase``) draw at most
+0.35 uA at 500 kHz, load charging included, out of the chopper drive's 10 uA.
 
 The margin against low logic levels was found by the same commands with ``--at
-vdd_logic=1.0,0.95,0.9,0.85,0.8,0.75`` on commit d842c62. The table gives the larger of the two
-delays in ns.
+vdd_logic=1.0,0.95,0.9,0.85,0.8,0.75``, on commit d842c62 for ``sg13g2_LevelUp`` and on commit
+99c7f32 for ``allrail_levelup``. The figures come from the schematic. The table gives the larger of
+the two delays in ns, and a stall is a run that the delay measurement refused.
 
 .. list-table::
    :header-rows: 1
@@ -309,24 +320,39 @@ delays in ns.
      - stalled
      - stalled
    * - allrail_levelup, sf_cold_3v6
-     - 1.98
-     - 2.06
-     - 2.22
-     - 2.60
-     - 4.21
-     - 34.1
+     - 1.72
+     - 1.82
+     - 2.00
+     - 2.43
+     - 4.10
+     - 32.3
    * - allrail_levelup, ss_cold
-     - 2.61
-     - 2.71
-     - 2.90
-     - 3.39
-     - 5.88
+     - 2.32
+     - 2.45
+     - 2.69
+     - 3.25
+     - 6.03
      - stalled
+
+Operating point
+---------------
+
+``out`` is taken from ``latch`` because of how ngspice finds the amplifier's operating point. While
+gmin is stepped down, the loads are weak and both latch nodes are pulled low. ``latch`` low gives
+``out`` low, which holds the choppers straight until the latch resolves. The shifter first took
+``out`` from ``latch_b`` through one inverter. ``out`` then read high during gmin stepping and threw
+the choppers across as gmin fell, so gmin stepping and source stepping both failed and ngspice fell
+back to the transient operating point. The offset bench (``signoff sim signoff/allrail.toml offset
+--corner tt --samples 0 --at fast=1 --at cm_position=0`` with the extracted core, commit 99c7f32)
+took 18.0 s with the earlier shifter of commit 375309e in place of the present one and fell back to
+the transient operating point three times. With the present shifter it took 5.8 s, every operating
+point converged by dynamic gmin stepping, and the offset agreed within 0.1 uV.
 
 Not run
 -------
 
 The shifter is not drawn, so every figure is from the schematic without wiring. Mismatch was not
 run. The state of ``out`` while ``vdd_logic`` is off and VDD is on was not simulated. With both
-pull-downs off the latch then keeps whatever state it powered up in. The amplifier's whole
-configuration was not run on this circuit, because the phase generator did not exist yet.
+pull-downs off the latch then keeps whatever state it powered up in. Inside the amplifier only the
+operating point and the offset were checked, by the single offset run above, and the shifter's
+delays were not measured there.

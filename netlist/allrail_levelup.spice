@@ -17,6 +17,6 @@ xload_reset latch latch_b vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 $ as xload_set
 * amplifier's operating point then failed to converge.
 xbuf_n latch_buf latch vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 $ small gate on latch, whose rise through the long load is the slow edge
 xbuf_p latch_buf latch vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ as xbuf_n
-xout_n out latch_buf vss vss sg13_hv_nmos w=1u l=0.6u ng=1 $ about 0.5 ns into the mode buffer and 15 fF
+xout_n out latch_buf vss vss sg13_hv_nmos w=1u l=0.6u ng=1 $ about 0.3 ns into the mode buffer and 15 fF at tt
 xout_p out latch_buf vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 $ as xout_n
 .ends
