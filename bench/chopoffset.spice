@@ -72,7 +72,15 @@ rusage tranpoints
 wrnodev chop_crossed.txt
 destroy $curplot
 
-* both phases again at the tight tolerance
+* both phases again, each first at the configuration's tolerance from its .nodeset and then at
+* the tight one from the refined solution: at ss_cold the tight solution failed now and then
+* straight from a transient operating point's .nodeset
+remcirc
+source chop_phase.spice
+op
+wrnodev chop_straight.txt
+destroy $curplot
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
 remcirc
 source chop_phase.spice
 option reltol=1e-6 vntol=1e-9
@@ -82,6 +90,14 @@ setplot const
 let straight_error = {$op_plot}.v(out) - {$op_plot}.v(src)
 let straight_gate = {$op_plot}.v(xdut.straight)
 destroy $op_plot
+option reltol=1e-4 vntol=1e-6
+shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+remcirc
+source chop_phase.spice
+alter vphase dc = logic_high
+op
+wrnodev chop_crossed.txt
+destroy $curplot
 shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
 remcirc
 source chop_phase.spice

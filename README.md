@@ -17,19 +17,26 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 
 ```
                  +------------------------------------------------------------+
-   fast -------->| allrail_bias                                               |
-                 |  beta multiplier on rppd, start-up, mode buffer,           |
-                 |  six current lines, vref from replicas of the input pairs  |
-                 +---+------+------+------+------+------+------+--------------+
-                     | tail | top  | pcas | ncas | abp  | abn  | vref
-                 +---v------v------v------v------v------v------v--------------+
-                 | allrail_core                                                |
-   inp --------->|  allrail_input      allrail_summing        allrail_output   |
-   inn --------->|  pmos pair + tail   top sources, cascodes  push-pull        |---> out
-                 |  comparison MPC ->  floating class-AB  ->  output devices   |
-                 |  nmos pair + tail   bottom mirror          2 x cap_cmim     |
-                 |       dn1 dn2 dp1 dp2 ------> gp gn ------>  cfp cfn <-+    |
-                 +-------------------------------------------------------------+
+ vdd_logic ----->| allrail_levelup x3: fast, chop, phase into the vdd domain  |
+   fast -------->|                                                            |
+   chop -------->|      allrail_phasegen: straight, crossed and complements,  |
+   phase ------->|      about 5 ns apart, held straight while chop is low     |
+                 +---+--------------------------------------------------+-----+
+                     | fast_hv                                          | straight straight_b
+                 +---v--------------------------------------------+     | crossed crossed_b
+                 | allrail_bias                                    |     |
+                 |  beta multiplier on rppd, start-up, mode buffer,|     |
+                 |  six current lines, vref from pair replicas     |     |
+                 +---+------+------+------+------+------+------+---+     |
+                     | tail | top  | pcas | ncas | abp  | abn  | vref    |
+                 +---v------v------v------v------v------v------v---------v----+
+   inp --> allrail_chop_in | allrail_core                                      |
+   inn --> (CH1, straight  |  allrail_input   allrail_chop_sum  allrail_summing |---> out
+            or crossed) -->|  pmos pair       (CH2, at the      top sources,   |
+                           |  comparison MPC   folding nodes)   cascodes,      |
+                           |  nmos pair                          class-AB,      |
+                           |                                     allrail_output |
+                           +---------------------------------------------------+
 ```
 
 ## Results
@@ -104,11 +111,17 @@ fault `miller_to_gate` breaks.
 |---|---|---|
 | inp, inn | in | inputs, 0 V to VDD |
 | out | out | output, rated for 10 pF in parallel with 20 kohm to VDD/2 |
-| fast | in | VDD-domain mode input: at or above 0.7 VDD selects fast mode, at or below 0.3 VDD or open selects low power |
+| fast | in | 1.2 V logic: high selects fast mode, low selects low power |
+| chop | in | 1.2 V logic: high enables chopping, low holds both choppers straight |
+| phase | in | 1.2 V logic: the chopper phase while chop is high, low straight and high crossed |
+| vdd_logic | supply | 1.08 V to 1.32 V, the logic domain that drives fast, chop and phase |
 | vdd, vss | supply | 3.0 V to 3.6 V |
 
-The `fast` pin has a weak pull-down of about 40 nA, so an open pin selects low power once the bias runs. Logic at 1.2 V cannot drive it
-directly and needs a level shifter to the VDD domain.
+The logic pins go through level shifters of the project's own (`allrail_levelup`) into the VDD
+domain and must be driven: an open pin floats, and with `vdd_logic` off the shifters keep their
+power-up state. The chopping logic that drives `chop` and `phase` from the chip clock comes with the
+next part of the work; until then `phase` is the chopper phase itself, and each half-period must
+hold the follower settled for the ADC's sample (500 kHz in fast mode, 125 kHz in low-power mode).
 
 ## Use
 
