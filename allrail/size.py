@@ -115,8 +115,8 @@ DEVICES = (
           "source unit"),
     Sized("allrail_bias.spice", "xmbu", "pmos", 1.26, 9.5, 3, 1,
           "source line unit"),
-    Sized("allrail_bias.spice", "xmbf", "pmos", 6.3, 9.5, 3, 5,
-          "five source line units"),
+    Sized("allrail_bias.spice", "xmbf", "pmos", 10.1, 9.5, 3, 8,
+          "eight source line units"),
 
     # sized by ratio to a row above, or carrying no signal (switches, start-up, logic)
     Fixed("allrail_summing.spice", "xmp7", "pmos", 20, 0.5, 2,
@@ -211,10 +211,10 @@ DEVICES = (
           "1.25 uA unit, long for matching"),
     Fixed("allrail_bias.spice", "xmauc", "nmos", 8, 1, 1,
           "wide cascode for a small saturation voltage"),
-    Fixed("allrail_bias.spice", "xmaf", "nmos", 15, 3, 5,
-          "five units"),
-    Fixed("allrail_bias.spice", "xmafc", "nmos", 40, 1, 5,
-          "five cascodes"),
+    Fixed("allrail_bias.spice", "xmaf", "nmos", 24, 3, 8,
+          "eight units"),
+    Fixed("allrail_bias.spice", "xmafc", "nmos", 64, 1, 8,
+          "eight cascodes"),
     Fixed("allrail_bias.spice", "xmnu", "pmos", 8, 3, 1,
           "1.25 uA unit, long for matching"),
     Fixed("allrail_bias.spice", "xmnuc", "pmos", 10, 1, 1,
@@ -225,8 +225,8 @@ DEVICES = (
           "their cascodes"),
     Fixed("allrail_bias.spice", "xmbuc", "pmos", 10, 1, 1,
           "wide cascode for a small saturation voltage"),
-    Fixed("allrail_bias.spice", "xmbfc", "pmos", 50, 1, 5,
-          "five cascodes"),
+    Fixed("allrail_bias.spice", "xmbfc", "pmos", 80, 1, 8,
+          "eight cascodes"),
     Fixed("allrail_bias.spice", "xmrps", "nmos", 6, 3, 2,
           "two units"),
     Fixed("allrail_bias.spice", "xmrpc", "nmos", 16, 1, 2,
@@ -238,7 +238,7 @@ DEVICES = (
 )
 
 # unity-gain frequency chain
-CHAIN = Chain(input_device="xmp1", cc1_pf=0.62, cc2_pf=2.15, cgd_output_ff=65)
+CHAIN = Chain(input_device="xmp1", cc1_pf=0.50, cc2_pf=2.27, cgd_output_ff=65)
 
 CHAIN_CORNER = "ss_hot"
 PTAT_FACTOR = 398 / 300

@@ -30,63 +30,94 @@ rinn out inn 1k
 set wr_singlescale
 set wr_vecnames
 
-* the static phases as in the chopoffset bench: straight at the configuration's tolerance, crossed
-* from a transient to just before the second edge and an operating point from its end, then
-* both again from .nodesets of those solutions at a tolerance tight enough for a microvolt
+* The static phases are solved from .nodesets written with full precision by print all (wrnodev
+* keeps six digits, from which the tight solution failed at ss_cold), without branch currents and
+* the devices' internal nodes. ngspice's shell drops the spaces in quoted patterns, so the
+* commands below use none. The crossed phase cannot
+* start from zero, because gmin stepping resolves the level shifters straight first and then
+* throws the choppers across, so it starts from the straight solution with the logic nodes
+* below set crossed. These names follow allrail_levelup and allrail_phasegen.
 shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
-echo "* chopdyn phase" > chop_phase.spice
+echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
 echo ".include chop_nodeset.spice" >> chop_phase.spice
+echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
+echo "* no logic nodes set" > chop_logic.spice
 
+* straight, crossed from it, then both at a tolerance tight enough for a microvolt
 op
 set op_plot = $curplot
 setplot const
+let vdd_value = {$op_plot}.v(vdd)
 let logic_high = {$op_plot}.v(vdd_logic)
-let half = 1u + 3u*({$op_plot}.v(fast) lt {$op_plot}.v(vdd_logic)/2)
+let half = 1u + 3u*({$op_plot}.v(fast) lt logic_high/2)
 setplot $op_plot
-wrnodev chop_straight.txt
+print all > chop_straight.txt
 destroy $op_plot
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
-remcirc
-source chop_phase.spice
-setplot const
-let tsettle = 2*half - 10n
-tran 2n $&tsettle 0 20n
-wrnodev chop_crossed.txt
-destroy $curplot
-
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+echo "* logic nodes of the crossed phase" > chop_logic.spice
+echo ".nodeset v(phase)=$&logic_high" >> chop_logic.spice
+echo ".nodeset v(xdut.phase_hv)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.in_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch_buf)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.pn)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.request)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.delay_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.delayed)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.straight_n)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.crossed_n)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.crossed_x)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.st1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.straight)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.sb1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.sb2)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
 alter vhold dc = logic_high
 op
-wrnodev chop_crossed.txt
+print all > chop_crossed.txt
 destroy $curplot
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+echo "* no logic nodes set" > chop_logic.spice
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
-alter vhold dc = logic_high
-option reltol=1e-6 vntol=1e-9
+option reltol=1e-5 vntol=1e-9
 op
 set op_plot = $curplot
 setplot const
-let crossed_out = {$op_plot}.v(out) - {$op_plot}.v(src)
-destroy $op_plot
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
-remcirc
-source chop_phase.spice
-option reltol=1e-6 vntol=1e-9
-op
-set op_plot = $curplot
-setplot const
-let straight_out = {$op_plot}.v(out) - {$op_plot}.v(src)
+let straight_error = {$op_plot}.v(out) - {$op_plot}.v(src)
+let straight_gate = {$op_plot}.v(xdut.straight)
 let idd_static = -{$op_plot}.i(vsup)
 destroy $op_plot
-echo "$&half $&straight_out $&crossed_out $&idd_static" > chopdyn_static.txt
+shell grep -v -e branch -e "^n[.]" chop_crossed.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
+remcirc
+source chop_phase.spice
+alter vhold dc = logic_high
+option reltol=1e-5 vntol=1e-9
+op
+set op_plot = $curplot
+setplot const
+let crossed_error = {$op_plot}.v(out) - {$op_plot}.v(src)
+let crossed_gate = {$op_plot}.v(xdut.crossed)
+destroy $op_plot
+echo "$&half $&straight_error $&crossed_error $&idd_static" > chopdyn_static.txt
 
-* four periods and a nanosecond, so the last quarter lies inside the data; the edges need steps
-* of a few ns, the settled quarters no more than 5 ns (fast) or 10 ns (low power)
+* four periods and a nanosecond, from the straight solution; the edges need steps of a few ns,
+* the settled quarters no more than 5 ns (fast) or 10 ns (low power)
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
+remcirc
+source chop_phase.spice
+option reltol=1e-5 vntol=1e-9
 setplot const
 let tstop = 8*half + 1n
 let tmax = 5n + 5n*(half gt 2u)

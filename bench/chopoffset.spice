@@ -9,9 +9,7 @@ vfast fastsrc 0 {vdd_logic*fast}
 rfast fastsrc fast 1k
 vchop chopsrc 0 {vdd_logic}
 rchop chopsrc chop 1k
-* the phase is low for the operating points and steps high for the transient that finds the
-* crossed phase
-vphase phasesrc 0 dc 0 pwl(0 0 20n 0 20.5n {vdd_logic})
+vphase phasesrc 0 0
 rphase phasesrc phase 1k
 
 * amplifier and load
@@ -26,30 +24,33 @@ rinp src inp 1k
 rinn out inn 1k
 
 .control
-* each phase is solved at the configuration's tolerance and then again, from a .nodeset of that
-* solution, at one tight enough for a microvolt: from zero the tight solution fails every
-* stepping method and falls back to the transient operating point, many times slower. The crossed
-* phase fails the stepping at any tolerance, because the level shifters resolve straight first, so
-* its first solution is the end of a short transient from the straight one.
+* The static phases are solved from .nodesets written with full precision by print all (wrnodev
+* keeps six digits, from which the tight solution failed at ss_cold), without branch currents and
+* the devices' internal nodes. ngspice's shell drops the spaces in quoted patterns, so the
+* commands below use none. The crossed phase cannot
+* start from zero, because gmin stepping resolves the level shifters straight first and then
+* throws the choppers across, so it starts from the straight solution with the logic nodes
+* below set crossed. These names follow allrail_levelup and allrail_phasegen.
 shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
-echo "* chopoffset phase" > chop_phase.spice
+echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
 echo ".include chop_nodeset.spice" >> chop_phase.spice
+echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
+echo "* no logic nodes set" > chop_logic.spice
 
-* straight, then the slope over 50 mV at a quarter of the supply
+* straight, then the slope over 50 mV at a quarter of the supply, at the configuration's tolerance
 op
 set op_plot = $curplot
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
 let logic_high = {$op_plot}.v(vdd_logic)
+let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
 setplot $op_plot
-wrnodev chop_straight.txt
+print all > chop_straight.txt
 destroy $op_plot
-setplot const
 let slope_a = vdd_value/4
 let slope_b = slope_a + 0.05
-let level = 0
 alter vcm dc = slope_a
 op
 set op_plot = $curplot
@@ -63,52 +64,69 @@ setplot const
 let out_b = {$op_plot}.v(out)
 destroy $op_plot
 
-* crossed, 3 us after the phase steps
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
+* crossed from the straight solution
+echo "* logic nodes of the crossed phase" > chop_logic.spice
+echo ".nodeset v(phase)=$&logic_high" >> chop_logic.spice
+echo ".nodeset v(xdut.phase_hv)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.in_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_phase.latch_buf)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.pn)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.request)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.delay_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.delayed)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.straight_n)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.crossed_n)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.crossed_x)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.st1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.straight)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.sb1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.sb2)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
-tran 2n 3u 0 20n
-rusage tranpoints
-wrnodev chop_crossed.txt
-destroy $curplot
-
-* both phases again, each first at the configuration's tolerance from its .nodeset and then at
-* the tight one from the refined solution: at ss_cold the tight solution failed now and then
-* straight from a transient operating point's .nodeset
-remcirc
-source chop_phase.spice
+alter vphase dc = logic_high
 op
-wrnodev chop_straight.txt
-destroy $curplot
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_straight.txt
+set op_plot = $curplot
+setplot const
+let crossed_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
+setplot $op_plot
+print all > chop_crossed.txt
+destroy $op_plot
+echo "* no logic nodes set" > chop_logic.spice
+
+* both phases again at the tight tolerance. 1e-6 failed at ss_cold from the solution itself for
+* some samples; at 1e-5 the two solutions differ from the loose ones by well under a microvolt,
+* which the post script prints
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
-option reltol=1e-6 vntol=1e-9
+option reltol=1e-5 vntol=1e-9
 op
 set op_plot = $curplot
 setplot const
 let straight_error = {$op_plot}.v(out) - {$op_plot}.v(src)
 let straight_gate = {$op_plot}.v(xdut.straight)
 destroy $op_plot
-option reltol=1e-4 vntol=1e-6
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
+shell grep -v -e branch -e "^n[.]" chop_crossed.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
 alter vphase dc = logic_high
-op
-wrnodev chop_crossed.txt
-destroy $curplot
-shell sed -n "s/^\.ic /.nodeset /w chop_nodeset.spice" chop_crossed.txt
-remcirc
-source chop_phase.spice
-alter vphase dc = logic_high
-option reltol=1e-6 vntol=1e-9
+option reltol=1e-5 vntol=1e-9
 op
 set op_plot = $curplot
 setplot const
 let crossed_error = {$op_plot}.v(out) - {$op_plot}.v(src)
 let crossed_gate = {$op_plot}.v(xdut.crossed)
 destroy $op_plot
-echo "$&slope_a $&out_a $&slope_b $&out_b $&straight_error $&crossed_error $&straight_gate $&crossed_gate $&vdd_value" > chopoffset_points.txt
+echo "$&slope_a $&out_a $&slope_b $&out_b $&straight_error $&crossed_error $&straight_gate $&crossed_gate $&vdd_value $&straight_loose $&crossed_loose" > chopoffset_points.txt
 .endc
 .end

@@ -67,8 +67,8 @@ xmqfc ib_pcas ncasc_fast pcas_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five casco
 
 xmau abp_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmauc ib_abp ncasc abp_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmaf abp_fast nbias vss vss sg13_hv_nmos w=15u l=3u ng=5 $ five units
-xmafc ib_abp ncasc_fast abp_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascodes
+xmaf abp_fast nbias vss vss sg13_hv_nmos w=24u l=3u ng=8 $ eight units, so the output stage carries half as much again in fast mode for the phase margin with the choppers
+xmafc ib_abp ncasc_fast abp_fast vss sg13_hv_nmos w=64u l=1u ng=8 $ eight cascodes
 
 * source lines
 xmnu ncas_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
@@ -78,8 +78,8 @@ xmnfc ib_ncas pcasc_fast ncas_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five casco
 
 xmbu abn_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmbuc ib_abn pcasc abn_unit vdd sg13_hv_pmos w=10u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmbf abn_fast pbias vdd vdd sg13_hv_pmos w=40u l=3u ng=5 $ five units
-xmbfc ib_abn pcasc_fast abn_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five cascodes
+xmbf abn_fast pbias vdd vdd sg13_hv_pmos w=64u l=3u ng=8 $ eight units, as xmaf
+xmbfc ib_abn pcasc_fast abn_fast vdd sg13_hv_pmos w=80u l=1u ng=8 $ eight cascodes
 
 * input-stage midpoint
 * each replica carries 2.5 uA from two units and about 0.6 uA of divider current, and is

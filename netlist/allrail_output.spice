@@ -6,6 +6,6 @@ xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ about 190 uA quiescent at
 xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ about 190 uA quiescent at tt, sinks 80 uA from the load at 0.3 V
 
 * miller capacitors to the cascode nodes
-xcc1 cfp out cap_cmim w=21.4u l=21.4u $ 0.69 pF to the nmos-pair side, the smaller share keeps the takeover peak down
-xcc2 cfn out cap_cmim w=39.75u l=39.75u $ 2.37 pF to the pmos-pair side, together 3.06 pF for the phase margin at ff_cold with the choppers' load
+xcc1 cfp out cap_cmim w=18.32u l=18.32u $ 0.50 pF to the nmos-pair side, the smaller share keeps the takeover peak down
+xcc2 cfn out cap_cmim w=38.94u l=38.94u $ 2.27 pF to the pmos-pair side, together 2.77 pF for the unity-gain frequency at ss_hot
 .ends
