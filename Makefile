@@ -19,7 +19,7 @@ MISMATCH_MODES ?= lowpower fast
 MISMATCH_AT_lowpower := --corner ss_hot --at fast=0 --at cm_position=0
 MISMATCH_AT_fast := --corner ss_hot --at fast=1 --at cm_position=0
 
-.PHONY: all venv gmid size pytest layout layout-png extracted rules signoff test results datasheet mismatch crossing clean
+.PHONY: all venv gmid size pytest layout layout-png extracted rules signoff test results datasheet mismatch crossing chopped-transient clean
 
 all: test
 
@@ -121,6 +121,13 @@ crossing: extracted
 	cat build/signoff_crossing.log; \
 	echo "== build/signoff/crossing/spec/table.md"; \
 	cat build/signoff/crossing/spec/table.md || status=1; \
+	exit $$status
+
+# the chopped follower's 30-sample transient sigma at tt and ss_hot, a record outside CI
+chopped-transient: extracted
+	@$(SIGNOFF_HERE) run signoff/chopped/allrail_chopped.toml -j $(JOBS) --out build/signoff/chopped \
+	  > build/signoff_chopped.log 2>&1; status=$$?; \
+	cat build/signoff_chopped.log; \
 	exit $$status
 
 clean:

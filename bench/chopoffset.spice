@@ -39,7 +39,8 @@ echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
 echo "* no logic nodes set" > chop_logic.spice
 
-* straight, then the slope over 50 mV at a quarter of the supply, at the configuration's tolerance
+* straight, then the slope over 50 mV at a quarter of the supply from its solution, at the
+* configuration's tolerance
 op
 set op_plot = $curplot
 setplot const
@@ -49,6 +50,10 @@ let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
 setplot $op_plot
 print all > chop_straight.txt
 destroy $op_plot
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
+remcirc
+source chop_phase.spice
+setplot const
 let slope_a = vdd_value/4
 let slope_b = slope_a + 0.05
 alter vcm dc = slope_a

@@ -3,9 +3,11 @@
 .param fast=1 cm_position=0.5
 .param low=0.1 high={vdd - 0.1} quarter={vdd/4}
 
-* supply ramps in 10 us, mode pin driven at vih or vil
+* supply ramps in 10 us under the logic supply, and the logic sets the mode 2 us after the ramp.
+* A mode pin high through the ramp, or ramped with the supply, stopped the transient ('timestep too
+* small' at the shifter's latch) at tt in fast mode.
 vsup vdd 0 pwl(0 0 10u {vdd})
-vfast fastsrc 0 pwl(0 0 10u {vdd_logic*fast})
+vfast fastsrc 0 pwl(0 0 12u 0 12.001u {vdd_logic*fast})
 rfast fastsrc fast 1k
 
 * logic supply, chopper held straight

@@ -31,9 +31,23 @@ let vdd_value = {$op_plot}.v(vdd)
 let level = {$op_plot}.v(src)
 let vos_input = {$op_plot}.v(src)
 let vos_output = {$op_plot}.v(out)
+setplot $op_plot
+print all > offset_level.txt
 destroy $op_plot
 
-* slope over 50 mV at a quarter of the supply, away from the load's return
+* slope over 50 mV at a quarter of the supply, away from the load's return. These start from a
+* .nodeset of the first solution, written with full precision by print all: from zero the first of
+* them failed every stepping method at ss_cold and took the transient operating point, four times
+* slower. ngspice's shell drops the spaces in quoted patterns, so the commands use none.
+shell sed -n "/^\.control/,/^\.endc/!w offset_circuit.spice" "$inputdir"/*.sp
+echo "* offset slope" > offset_slope.spice
+echo ".include offset_circuit.spice" >> offset_slope.spice
+echo ".include offset_nodeset.spice" >> offset_slope.spice
+echo ".end" >> offset_slope.spice
+shell grep -v -e branch -e "^n[.]" offset_level.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w offset_nodeset.spice"
+remcirc
+source offset_slope.spice
+setplot const
 let slope_a = vdd_value/4
 alter vcm dc = slope_a
 op

@@ -7,6 +7,11 @@
 * iterate, so the run stops.
 .option trtol=1
 
+* 10 Gohm from every node to ground. While the supply is below threshold the chopper's gates are
+* off and the pairs' gates float on junction leakage alone, and the 3 ms ramp then stopped at
+* 0.44 ms at ff_cold ('timestep too small'); 36 pA at 3.6 V moves no figure of this bench.
+.option rshunt=1e11
+
 * supply, mode pin tied through 1 kohm to the supply or to ground
 * the flat corners 0.2 us before the dip's edges make the simulator enter each edge with a step of
 * a few ns, because the first step after a corner is a tenth of the step before it
@@ -67,9 +72,10 @@ rusage time
 wrdata startup_2.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)
 destroy all
 
-* ramp of 3 ms
+* ramp of 3 ms, tmax 2 us because 5 us stopped at 0.44 ms in low-power mode at ff_cold with the
+* level shifters and the choppers in the amplifier
 alter @vsup[pwl] = [ 0 0 3e-3 $&top ]
-tran 0.25u 3.05m 0 5u
+tran 0.25u 3.05m 0 2u
 rusage tranpoints
 rusage time
 wrdata startup_3.txt v(vdd) v(lowin) v(outlow) v(high) v(outhigh)

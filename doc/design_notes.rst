@@ -597,3 +597,106 @@ project, ratios of 2 and 1.5 both brought that window under 0.002 mV, and the bu
 extracted core). The margins in low-power mode are thinner than before (0.006 V to 0.03 V for the top
 sources and the mirror at tt, ss_cold and ff_hot), the gain there 92.4 dB to 94.9 dB, and at ff_hot
 in fast mode the gain is 88.2 dB.
+
+Phase margin with the input chopper
+-----------------------------------
+
+Design review B2 put the summing chopper's switches first in the phase-margin budget. On copies of
+the schematic with the estimated wiring (10 fF on each side of each switch pair, cm bench at
+ff_cold, fast mode, ``signoff sim`` with ``--schematic`` on private configurations) the smallest
+phase margin was 54.96 deg without the choppers, 54.13 deg with the summing chopper alone, 51.47 deg
+with the input chopper alone and 50.5 deg with both. The smallest margin sits at the takeover peak
+(VCM about 1.8 V, 28.5 MHz). The input chopper costs the most, because its on-resistance and its
+junctions sit in the feedback path between the 1 kohm source resistor and the pairs' gates, which
+already form a pole near 150 MHz. Twice the transmission gates' width halves the resistance but
+adds junction load, and gave 51.54 deg. Four times gave 50.12 deg. The gates stay at twice the first
+cut, at most 437 ohm over the input range at ss_hot (a DC sweep of the chopper alone).
+
+Miller capacitors 1.1 times larger gave 54.63 deg, but they take the unity-gain chain of
+``allrail/size.py`` at ss_hot to 10.57 MHz, below the 11.5 MHz that it must show. The recovery
+spends current instead. The class-AB lines carry nine units in fast mode instead of six, so the
+output stage runs at half as much again in fast mode only, and the smaller Miller capacitor moves
+from 0.62 to 0.50 pF with the larger at 2.27 pF (the same 2.77 pF in all). On the same copies this
+gave 54.73 deg (six units and the split alone 52.83 deg, seven units 53.34 deg). On the extracted
+core of c02c99a, with the level shifters and the phase generator, the cm bench gave 52.96 deg at
+ff_cold. The follower flatness at ff_cold rose from 1.279 to 1.335, because the true followers'
+unity-gain frequency falls with the larger output current.
+
+Operating point with the phase generator
+----------------------------------------
+
+With the first phase generator and level shifters in the amplifier, an operating point of the
+offset bench took about 20 s instead of 3 s (``signoff sim signoff/allrail.toml offset --corner tt
+--samples 0``). Every one failed the iterative solution and gmin and source stepping and fell back
+to the transient operating point. Replacing blocks by resistors to the rails on copies of the run
+folder showed two causes. The level shifters' output came from ``latch_b``, which gmin stepping
+pulls low while the weak loads cannot hold it, so the output read high and threw the choppers
+across as gmin fell. The phase generator released each pair of switches only once the other
+pair's gates were sensed off, a loop that did not settle in the stepping either. The shifters now
+take their output from ``latch`` through two inverters, which reads low (straight) until the latch
+resolves, and the phase generator is feed-forward: each pair turns off on the request and the
+other turns on on the request delayed by two long-channel inverters. Its gap is 2.75 ns at ff_cold
+and 10.3 ns at ss_hot (``phasegen`` bench, schematic). The offset bench's run is 5.8 s again.
+
+Transient operating point with the choppers
+-------------------------------------------
+
+After the class-AB change the cm bench at ff_cold in fast mode stopped at its first level (VCM 0.1 V
+with the output held at mid-supply). The iterative solution and the stepping failed and the
+transient operating point ended with 'timestep too small' and every node at NaN. On copies of that
+run folder the stepping converged with the input chopper or the phase generator removed, so the
+chopper's transmission gates, driven from the phase generator's chains, break the loop while gmin
+drags every node low. The transient operating point then converged at a 5 ns step and failed at
+20 ns and 100 ns, with or without a supply ramp. The configurations' ``optran`` step is now 5 ns.
+The takeover bench at ss_cold, which had stalled at 10 ns before the choppers, converged at 5 ns in
+both modes.
+
+Chopped operating points at a tight tolerance
+---------------------------------------------
+
+The static residual needs the two phases' operating points to a microvolt, against 300 uV of
+tolerance at the configuration's reltol of 1e-4. At reltol 1e-8 from zero every operating point
+fell back to the transient one (112 s a run). From a ``.nodeset`` written by ``wrnodev`` it still
+failed at ss_cold for some samples, because ``wrnodev`` keeps six digits. The benches now write
+their ``.nodeset`` from ``print all`` with ten digits, leaving out branch currents and the devices'
+internal nodes. At reltol 1e-6 the straight phase still failed from its own solution for 3 of 30
+samples at ss_cold, and at 1e-5 every sample converged. The bench prints how far the tight
+solutions moved from the loose ones, which was at most 0.02 uV at ss_cold (30 samples). The crossed
+phase cannot start from zero at any tolerance, because gmin stepping resolves the level shifters
+straight first, so it starts from the straight solution with the logic nodes set crossed. Its
+switches are then the only difference, and the iteration converges directly.
+
+Residual offset from the cascodes
+---------------------------------
+
+The chopped offset sigma at VCM 0.1 V is 33 to 34 uV at every corner (30 samples, c02c99a and the
+copy before it), against 13.5 to 14 uV at VDD - 0.1 V and the design target of 20 uV. Six samples
+at tt with the mismatch of all but one group of core devices switched off (``mm_ok=0`` on a copy of
+the extracted netlist) gave 0.7 uV for the pairs, 0.7 uV for the top sources and mirror, 1.5 uV for
+the switches and 32.8 uV for the four cascodes. The cascodes lie outside the summing chopper, and
+their threshold mismatch moves the folding nodes against each other, which the top sources and the
+mirror, biased just above saturation for the headroom at ff_hot, turn into a current through
+their output conductance. The target would need larger cascodes (each halving of the sigma four
+times the area, at the folding nodes' capacitance) or more headroom for the sources. Neither is
+done here, and the limit of 50 uV holds at every corner.
+
+The kit's level shifter at low logic levels
+-------------------------------------------
+
+Run alone in the level-shifter bench, the kit's ``sg13g2_LevelUp`` switched full swing at 1.08 V
+logic at every locked corner and at sf and fs at -40 C with 3.0 V and 3.6 V. Its delay rose to
+10.7 ns at 0.95 V of logic and it stalled at 0.9 V (sf, -40 C, 3.6 V), because its 1.9/0.45 um
+pull-downs barely beat 0.3/0.45 um loads that have the whole supply on their gates. Its 0.45 um hv
+devices are also shorter than the 0.6 um (NMOS) and 0.5 um (PMOS) that 3.6 V needs here. Redrawn at
+the project's lengths with the kit's ratio (4/0.6 um against 0.3/0.5 um) it stalled at 0.85 V of
+logic. ``allrail_levelup`` has 8/0.6 um pull-downs against 0.3/2 um loads, about ten times the
+kit's current ratio, and stalls only at 0.75 V at ss_cold (``doc/level_shifter.rst``).
+
+Phase generator edges
+---------------------
+
+The first phase generator had 3/8 um output stages and gave a 3.5 ns gap at tt with 0.5 ns edges,
+because drivers sized far beyond the 0.3 pF of chopper gates make fast edges and with them more
+injection and crowbar current. The last stages are 0.9/2.2 um, which gives edges of about 2 ns.
+The feed-forward generator's delay inverters at 4 um gave a gap of 1.56 ns at ff_cold against the
+2 ns it needs, so they are 5 um long (``phasegen`` bench at the five corners, schematic).

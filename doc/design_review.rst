@@ -6,8 +6,9 @@ concrete cases through it at the worst corners. Each fault below was shown with 
 The table gives the fix taken into the design and the test or run that covers the fault now.
 Where a part is not built yet, the cover is named as pending and the fault stands in
 ``signoff/pending``. The plan beyond the specification (a fifth corner, a chopped mode with its
-logic, the whole macro drawn) had a review of its own, whose faults are the B rows. B2 to B5 concern
-the chopped mode and the power-down, which are not built yet, and stand in ``signoff/pending``.
+logic, the whole macro drawn) had a review of its own, whose faults are the B rows. B2 to B4 concern
+the chopped mode, whose analog half is built. B5 concerns the power-down, which is not built yet and
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +187,40 @@ the chopped mode and the power-down, which are not built yet, and stand in ``sig
      - The gain bench at every corner in both modes (row ``dc_gain``), which prints ``gn``, ``gp``
        and each stack device's VDS less its saturation voltage at its worst level, and the crossing
        runs at the skewed hot corners (``doc/crossing_runs.rst``).
+   * - B2
+     - Chopping off, switches straight, ff_cold, fast mode, at the takeover peak: a summing-chopper
+       switch of about 200 ohm adds about 0.1 pF to each folding node and costs 1 to 2 deg of a
+       2.7 deg margin.
+     - medium
+     - The cm bench at ff_cold ran first with the straight switches and their estimated wiring:
+       the summing chopper cost 0.8 deg and the input chopper 3.4 deg (``doc/design_notes.rst``,
+       "Phase margin with the input chopper"). The recovery runs the output stage at half as much
+       again in fast mode (class-AB lines at nine units) and splits the Miller capacitance 0.50 and
+       2.27 pF, about 95 uA more in fast mode and none in low power. Larger Miller capacitors were
+       not taken, because the unity-gain chain at ss_hot must hold 11.5 MHz.
+     - The cm bench at every corner with the switches in the drawn core and the input chopper in the
+       schematic (row ``phase_margin``); 52.96 deg at ff_cold on the extracted core of c02c99a.
+   * - B3
+     - ss_cold and sf at -40 C, 1.08 V logic, 3.0 V: the kit's ``sg13g2_LevelUp`` pull-downs have
+       about 0.24 V of overdrive against cross-coupled loads, so the latch can stall and the chopper
+       phase, ``chop`` and ``fast`` never switch.
+     - high
+     - The kit's cell was run alone at every locked corner and at sf and fs at -40 C with 3.0 V
+       and 3.6 V. It switched at 1.08 V everywhere but stalled at 0.9 V of logic, and its 0.45 um
+       devices are too short for 3.6 V. ``allrail_levelup`` replaces it, with 8/0.6 um pull-downs
+       against 0.3/2 um loads, and switches down to 0.8 V of logic (``doc/level_shifter.rst``).
+     - The level-shifter bench at every corner (rows ``levelshift_swing`` and ``levelshift_delay``)
+       and at the crossings of ``signoff/crossing`` with 1.08 V logic.
+   * - B4
+     - Chopped residual offset, 300 transients at reltol 1e-4: a 2.9 V output carries 290 uV of
+       tolerance, 14 times the 20 uV target, and a tight tolerance costs about 5e4 points a run.
+     - high
+     - The static residual comes from two operating points a sample, straight and crossed, at
+       reltol 1e-5 from full-precision solutions at the configuration's tolerance, which the tight
+       ones move by at most 0.02 uV; the dynamic part from one tight transient for each mode and
+       level at each corner; the 30-sample transient sigma is ``make chopped-transient`` outside CI
+       (``doc/design_notes.rst``, "Chopped operating points at a tight tolerance").
+     - Rows ``chopped_offset`` (30 samples, both ends of the range, every corner),
+       ``chopped_offset_dynamic``, ``chopped_settling`` and ``chopping_current``; the planted fault
+       ``mirror_past_chopper`` fails ``chopped_offset``.
+

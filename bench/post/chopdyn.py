@@ -30,6 +30,7 @@ def main():
     print(f"static straight {straight * 1e3:.4f} mV, crossed {crossed * 1e3:.4f} mV, alternating {alternating * 1e3:.4f} mV")
     print("quarter means, mV: " + " ".join(f"{value * 1e3:.4f}" for value in quarters))
     print(f"static_uv = {static_mean * 1e6:.3f}")
+    print(f"pair_uv = {measure.pair_mean(quarters) * 1e6:.3f}")
     print(f"dynamic_uv = {dynamic * 1e6:.3f}")
     print(f"dynamic_abs_uv = {abs(dynamic) * 1e6:.3f}")
     print(f"settle_mv = {settle * 1e3:.4f}")
