@@ -33,10 +33,10 @@ set wr_vecnames
 * The static phases are solved from .nodesets written with full precision by print all (wrnodev
 * keeps six digits, from which the tight solution failed at ss_cold), without branch currents and
 * the devices' internal nodes. ngspice's shell drops the spaces in quoted patterns, so the
-* commands below use none. The crossed phase cannot
-* start from zero, because gmin stepping resolves the level shifters straight first and then
-* throws the choppers across, so it starts from the straight solution with the logic nodes
-* below set crossed. These names follow allrail_levelup and allrail_phasegen.
+* commands below use none. The crossed phase cannot start from zero, because gmin stepping
+* resolves the level shifters straight first and then throws the choppers across, so it starts
+* from the straight solution with the logic nodes below set crossed. These names follow
+* allrail_levelup and allrail_phasegen.
 shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
 echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
@@ -45,7 +45,10 @@ echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
 echo "* no logic nodes set" > chop_logic.spice
 
-* straight, crossed from it, then both at a tolerance tight enough for a microvolt
+* straight with chop low, whose stepping converges more often than with chop high, then with
+* chop high from its solution, crossed from that, then both at a tolerance tight enough for a
+* microvolt
+alter vchop dc = 0
 op
 set op_plot = $curplot
 setplot const
@@ -55,6 +58,20 @@ let half = 1u + 3u*({$op_plot}.v(fast) lt logic_high/2)
 setplot $op_plot
 print all > chop_straight.txt
 destroy $op_plot
+echo "* logic nodes with chop high" > chop_logic.spice
+echo ".nodeset v(chop)=$&logic_high" >> chop_logic.spice
+echo ".nodeset v(xdut.chop_hv)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.in_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch_buf)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
+remcirc
+source chop_phase.spice
+op
+print all > chop_straight.txt
+destroy $curplot
 echo "* logic nodes of the crossed phase" > chop_logic.spice
 echo ".nodeset v(phase)=$&logic_high" >> chop_logic.spice
 echo ".nodeset v(xdut.phase_hv)=$&vdd_value" >> chop_logic.spice

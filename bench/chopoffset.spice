@@ -27,10 +27,10 @@ rinn out inn 1k
 * The static phases are solved from .nodesets written with full precision by print all (wrnodev
 * keeps six digits, from which the tight solution failed at ss_cold), without branch currents and
 * the devices' internal nodes. ngspice's shell drops the spaces in quoted patterns, so the
-* commands below use none. The crossed phase cannot
-* start from zero, because gmin stepping resolves the level shifters straight first and then
-* throws the choppers across, so it starts from the straight solution with the logic nodes
-* below set crossed. These names follow allrail_levelup and allrail_phasegen.
+* commands below use none. The crossed phase cannot start from zero, because gmin stepping
+* resolves the level shifters straight first and then throws the choppers across, so it starts
+* from the straight solution with the logic nodes below set crossed. These names follow
+* allrail_levelup and allrail_phasegen.
 shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
 echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
@@ -39,17 +39,37 @@ echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
 echo "* no logic nodes set" > chop_logic.spice
 
-* straight, then the slope over 50 mV at a quarter of the supply from its solution, at the
-* configuration's tolerance
+* straight with chop low, whose stepping converges more often than with chop high, then with
+* chop high from its solution, then the slope over 50 mV at a quarter of the supply from that, all
+* at the configuration's tolerance
+alter vchop dc = 0
 op
 set op_plot = $curplot
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
 let logic_high = {$op_plot}.v(vdd_logic)
+setplot $op_plot
+print all > chop_straight.txt
+destroy $op_plot
+echo "* logic nodes with chop high" > chop_logic.spice
+echo ".nodeset v(chop)=$&logic_high" >> chop_logic.spice
+echo ".nodeset v(xdut.chop_hv)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.in_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch_b)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch)=$&vdd_value" >> chop_logic.spice
+echo ".nodeset v(xdut.xshift_chop.latch_buf)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
+shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
+remcirc
+source chop_phase.spice
+op
+set op_plot = $curplot
+setplot const
 let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
 setplot $op_plot
 print all > chop_straight.txt
 destroy $op_plot
+echo "* no logic nodes set" > chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
