@@ -222,5 +222,5 @@ stands in ``signoff/pending``.
        (``doc/design_notes.rst``, "Chopped operating points at a tight tolerance").
      - Rows ``chopped_offset`` (30 samples, both ends of the range, every corner),
        ``chopped_offset_dynamic``, ``chopped_settling`` and ``chopping_current``; the planted fault
-       ``mirror_past_chopper`` fails ``chopped_offset``.
+       ``mirror_past_chopper`` fails ``chopped_offset_typical``, the same residual at tt.
 

@@ -85,6 +85,31 @@ sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116, the
 `doc/crossing_runs.rst`. The design history of these figures is in `doc/design_notes.rst` and the
 review's cases in `doc/design_review.rst`.
 
+## Chopped mode
+
+With `chop` high, an input chopper (`allrail_chop_in`, transmission gates) connects `inp` and `inn`
+straight or crossed to both pairs' gates, and a summing chopper (`allrail_chop_sum`, PMOS switches
+beside the top sources and NMOS switches beside the bottom mirror) swaps the folding nodes between
+the pairs and the cascodes back again. The pairs, the top sources and the mirror sit between the
+two choppers, so their offset alternates in sign with `phase`, while the Miller capacitors stay on
+the cascodes' side and the compensation is never chopped. The follower's output is the input plus
+and minus the unchopped offset, and an ADC that averages one settled sample from each half-period
+sees the residual. A phase generator of the project's own (`allrail_phasegen`, feed-forward) gives
+both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.8 ns
+to 10.3 ns apart over the corners, and the summing chopper, which carries DC current, makes before
+it breaks by the same time. With `chop` low both choppers stay straight, which is how every locked
+row runs. The logic pins enter the VDD domain through `allrail_levelup`, which replaced the kit's
+`sg13g2_LevelUp` (design review B3, `doc/level_shifter.rst`).
+
+The chopped rows are the project's own. `chopoffset` solves both phases of each of 30 mismatch
+samples at VCM 0.1 V and VDD - 0.1 V in fast mode as operating points at a tight tolerance, and
+the residual is their mean. `chopdyn` chops at 500 kHz in fast mode and 125 kHz in low-power mode
+on the nominal circuit and compares the pair-averaged output over the last quarter of each
+half-period with the static mean, checks the settling in those quarters and prints the supply
+current that chopping adds. The 30-sample transient sigma is `make chopped-transient`, outside CI.
+The planted fault `mirror_past_chopper` wires the bottom mirror's drains past the summing chopper,
+which leaves the mirror's offset unchopped, and fails the residual row.
+
 ## Datasheet and model
 
 The datasheet is `doc/datasheet.rst`: pins, operating conditions, the electrical characteristics
@@ -125,7 +150,7 @@ hold the follower settled for the ADC's sample (500 kHz in fast mode, 125 kHz in
 
 ## Use
 
-The first two commands do all the set-up on a fresh machine and run the work. The last three are
+The first two commands do all the set-up on a fresh machine and run the work. The last four are
 longer runs outside CI whose results are recorded in the docs.
 
 ```
@@ -134,6 +159,7 @@ make test       # builds the gm/ID tables and the core layout, runs the Python t
 make datasheet  # outside CI: every row at every corner, make mismatch and the layout picture, then the tables and curves of the datasheet
 make mismatch   # outside CI: the offset bench with 200 mismatch samples at the worst combination of each mode
 make crossing   # outside CI: the shortest benches at the crossed corners of signoff/crossing, then the table
+make chopped-transient  # outside CI: the chopped follower's 30-sample transient sigma at tt and ss_hot
 ```
 
 The test command is `make test`, which `.ci/run` calls. It needs Python 3.11, ngspice, the IHP
