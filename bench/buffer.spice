@@ -4,9 +4,11 @@
 .param low=0.1 stair={(vdd - 0.2)/7}
 .param mode_up={vdd_logic*fast} mode_down={vdd_logic*(1 - fast)}
 
-* supply and mode pin: up the staircase in one mode, down in the other, the step in the first
+* supply and mode pin: up the staircase in one mode, down in the other, the step in the first. The
+* mode pin has 1 ns logic edges: a 20 ns edge held the level shifter near its trip point and stopped
+* the transient at sf, -40 C and 3.6 V.
 vsup vdd 0 {vdd}
-vfast fastsrc 0 pwl(0 {mode_up} 12u {mode_up} 12.02u {mode_down} 44u {mode_down} 44.02u {mode_up})
+vfast fastsrc 0 pwl(0 {mode_up} 12u {mode_up} 12.001u {mode_down} 44u {mode_down} 44.001u {mode_up})
 rfast fastsrc fast 1k
 
 * logic supply, chopper held straight

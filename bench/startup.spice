@@ -9,10 +9,11 @@
 
 * 10 Gohm from every node to ground. While the supply is below threshold the chopper's gates are
 * off and the pairs' gates float on junction leakage alone, and the 3 ms ramp then stopped at
-* 0.44 ms at ff_cold ('timestep too small'); 36 pA at 3.6 V moves no figure of this bench.
-.option rshunt=1e11
+* 0.44 ms at ff_cold and the 100 us ramp at 20 us at sf, -40 C and 3.0 V ('timestep too small'), and
+* 100 Gohm still stopped the latter; 0.36 nA at 3.6 V moves no figure of this bench.
+.option rshunt=1e10
 
-* supply, mode pin tied through 1 kohm to the supply or to ground
+* supply, and the mode pin at the logic's levels through 1 kohm
 * the flat corners 0.2 us before the dip's edges make the simulator enter each edge with a step of
 * a few ns, because the first step after a corner is a tenth of the step before it
 vsup vdd 0 pwl(0 0 1u {vdd} 49.8u {vdd} 50u {vdd} 51u 1.0 70.8u 1.0 71u 1.0 72u {vdd})
