@@ -11,8 +11,8 @@ locked limits, because they bring the locked corners, so its rows restate the lo
 judge them at every crossing.
 
 Every bench that a row uses runs at every crossing: cm (unity-gain frequency, flatness and phase
-margin), gain, psrr, current, startup (every supply ramp, both modes) and buffer (the staircase with
-a mode change). The offset, noise, takeover, stress and model benches have no row here and are not
+margin), gain, psrr, current, startup (every supply ramp, both modes), buffer (the staircase with
+a mode change) and levelshift (the level shifters, with the logic at 1.08 V at every crossing). The offset, noise, takeover, stress and model benches have no row here and are not
 run. The specification states supply current at the typical corner alone, so the two current rows
 are records at the crossings rather than limits.
 
@@ -98,12 +98,105 @@ phase margin at -40 C. The hbt case follows the passives, although the amplifier
      - bcs
      - 1.32 V
      - as sf_cold_3v6
+   * - ff_hot_3v6
+     - ff
+     - 3.6 V
+     - 125 C
+     - bcs
+     - 1.32 V
+     - the most current, the largest fields across the devices and the largest output current
+   * - sf_hot_3v6
+     - sf
+     - 3.6 V
+     - 125 C
+     - bcs
+     - 1.32 V
+     - as ff_hot_3v6 with slow NMOS
+   * - fs_hot_3v6
+     - fs
+     - 3.6 V
+     - 125 C
+     - bcs
+     - 1.32 V
+     - as ff_hot_3v6 with slow PMOS
 
 The earlier crossing ``ff_hot_3v0`` (ff, 3.0 V, 125 C, bcs) is now the locked corner ``ff_hot``,
 which CI runs.
 
-Results
--------
+With the choppers
+-----------------
+
+``make crossing JOBS=6`` on commit d71a337 ran every crossing, the three hot ones at 3.6 V included,
+on the amplifier with the level shifters, the phase generator and both choppers held straight
+(extracted core, schematic bias and chopper drive). It ended in SIGNOFF FAIL on the supply-current
+records, on the follower flatness and on three runs that stopped. Those three stopped with 'timestep
+too small' and were mended in the benches on commit c50521f, where ``signoff sim
+signoff/crossing/allrail_crossing.toml buffer startup`` converged at each of them:
+
+- buffer at sf_cold_3v6 and fs_cold_3v6, at the mode pin's 20 ns edge, which held the level
+  shifter near its trip point. The pin now has 1 ns logic edges; 0.0185 mV and 0.0171 mV.
+- startup at sf_cold_3v0 in fast mode, 20 us into the 100 us ramp, while the chopper's gates were
+  still below threshold and the pairs' gates floated. The bench now shunts every node with 10 Gohm;
+  0.0069 mV and 0.0099 mV in the two modes there.
+
+At the hot crossings at 3.6 V every bench converged in both modes.
+
+.. list-table:: Hot crossings at 3.6 V, make crossing on d71a337
+   :header-rows: 1
+
+   * - Crossing
+     - Smallest UGF, fast and low power (MHz)
+     - Smallest phase margin, fast and low power (deg)
+     - Smallest DC gain, fast and low power (dB)
+     - Flatness with the follower end points
+     - VDD and VSS rejection at 100 kHz (dB)
+     - Start-up error, fast and low power (mV)
+     - Staircase error (mV)
+     - Supply current, fast and low power (uA)
+     - Level-shifter delay at 1.08 V logic (ns)
+   * - ff_hot_3v6
+     - 14.58, 5.09
+     - 55.2, 71.9
+     - 87.19, 92.65
+     - 1.694
+     - 59.8, 48.5
+     - 0.026, 0.009
+     - 0.059
+     - 1003, 149
+     - 2.39
+   * - sf_hot_3v6
+     - 14.41, 4.44
+     - 55.3, 69.3
+     - 87.88, 93.40
+     - 1.701
+     - 59.6, 48.5
+     - 0.023, 0.012
+     - 0.057
+     - 998, 148
+     - 2.62
+   * - fs_hot_3v6
+     - 14.27, 4.98
+     - 55.5, 71.2
+     - 87.62, 93.01
+     - 1.702
+     - 59.7, 48.3
+     - 0.023, 0.010
+     - 0.058
+     - 993, 148
+     - 2.63
+
+Over all twelve crossings of that run the smallest phase margin was 52.95 deg (sf_cold_3v0, fast),
+the smallest DC gain 87.19 dB (ff_hot_3v6, fast), the smallest unity-gain frequency 14.27 MHz in fast
+mode and 4.21 MHz in low-power mode, and the level shifters switched full swing with at most 3.53 ns
+of delay. The follower flatness missed at nine crossings, from 1.300 (fs_cold_3v0) to 1.702, since
+the output stage runs at half as much again in fast mode for the phase margin with the choppers
+(design notes, "Phase margin with the input chopper"). The supply current, a record here, reached
+911 to 1003 uA in fast mode and 138 to 149 uA in low-power mode at the hot crossings with low
+passives, against the 700 uA and 120 uA that the specification states at tt, where the current bench gave
+644 uA and 97 uA (``signoff sim signoff/allrail.toml current --corner tt`` on c50521f).
+
+Before the choppers
+-------------------
 
 Every figure below is from one ``make crossing JOBS=8`` on commit ccb6247 (extracted core with
 merged fingers, schematic bias), after the summing circuit was rebiased for ff_hot. It ended in

@@ -80,10 +80,11 @@ listed with their reasons in `signoff/pending`.
 The follower flatness misses at ff_hot alone, where both true followers lose about 17% of the held
 sweep's unity-gain frequency. The step overshoot is a stretch row against the 20% aimed for.
 
-Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core) gave an offset
-sigma of 2.61 mV in low-power mode and 2.00 mV in fast mode (commit 382b116, the circuit before its summing stacks were rebiased; not run again since), and `make crossing` is recorded in
-`doc/crossing_runs.rst`. The design history of these figures is in `doc/design_notes.rst` and the
-review's cases in `doc/design_review.rst`.
+Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core, chopping off)
+gave an offset sigma of 2.54 mV in low-power mode and 2.32 mV in fast mode on commit d71a337 (the
+circuit of this README's table), and `make crossing` is recorded in `doc/crossing_runs.rst`. The
+design history of these figures is in `doc/design_notes.rst` and the review's cases in
+`doc/design_review.rst`.
 
 ## Chopped mode
 
