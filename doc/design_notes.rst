@@ -700,3 +700,26 @@ because drivers sized far beyond the 0.3 pF of chopper gates make fast edges and
 injection and crowbar current. The last stages are 0.9/2.2 um, which gives edges of about 2 ns.
 The feed-forward generator's delay inverters at 4 um gave a gap of 1.56 ns at ff_cold against the
 2 ns it needs, so they are 5 um long (``phasegen`` bench at the five corners, schematic).
+
+Logic pins in the transient benches
+-----------------------------------
+
+With the mode pin moved to the logic domain, two transient benches stopped with 'timestep too
+small' at the level shifter. The current bench ramped the mode pin with the supply over 10 us,
+and held high through the ramp it stopped as well (tt, fast mode): the shifter's latch sat near its
+trip point while the supply rose. The logic now sets the mode 2 us after the supply ramp, with a
+1 ns edge. The buffer bench switched the mode with 20 ns edges, which stopped it at sf_cold_3v6 and
+fs_cold_3v6 (``make crossing`` on d71a337); the edges are now 1 ns, as a standard cell's output
+gives them.
+
+Start-up with the chopper's gates below threshold
+-------------------------------------------------
+
+The start-up bench stopped with 'timestep too small' at ff_cold in both modes early in the 3 ms
+ramp (0.44 ms, VDD about 0.5 V) and at sf_cold_3v0 20 us into the 100 us ramp. While the supply is
+below threshold the phase generator cannot turn the input chopper on, the pairs' gates float on
+junction leakage, and the node at the chopper's input carried the trouble. A 2 us step on the 3 ms
+ramp mended ff_cold, and 100 Gohm shunts on every node (``.option rshunt``) mended it too but not
+sf_cold_3v0, where 10 Gohm or a 0.5 us step on the 100 us ramp did (copies of the run folders). The
+bench now has 10 Gohm shunts, 0.36 nA at 3.6 V, and the 2 us step; the start-up error is 0.025 mV
+at most at the locked corners and at the crossings.
