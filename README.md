@@ -44,43 +44,60 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit ccb6247. Every row simulates the drawn core as extracted (wiring
-capacitance, fingers merged and named by `make extracted`) with the bias block as its schematic,
-which is why signoff itself labels the rows "on the schematic". Worst is over the five corners and
-both modes where the row has them. The ripple row is the behavioural model's prediction, fitted at
-each corner to the extracted core by the model bench. Rows that are not measured or missed are
-listed with their reasons in `signoff/pending`.
+a clean clone of commit e3707d9. Every row simulates the drawn core as extracted (wiring
+capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
+phase generator and the input chopper as their schematics, which is why signoff itself labels the
+rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
+over the five corners and both modes where the row has them. The ripple row is the behavioural
+model's prediction, fitted at each corner to the extracted core by the model bench. Rows that are
+not measured or missed are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.663 | MHz | ss_hot fast=1 | 12.663 | 22.095 | met on the schematic |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.707 | MHz | ss_hot fast=0 | 2.707 | 6.4708 | met on the schematic |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.2001 |  | ff_cold fast=1 | 1.1175 | 1.2001 | met on the schematic |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 53.77 | deg | ff_cold fast=1 | 53.77 | 76.32 | met on the schematic |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 88.2 | dB | ff_hot fast=1 | 88.2 | 96.71 | met on the schematic |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 55.59 | dB | ss_hot fast=1 | 55.59 | 59.98 | met on the schematic |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 45.42 | dB | ss_hot fast=1 | 45.42 | 49.79 | met on the schematic |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.13 | dB | ss_hot fast=1 | 35.13 | 39.7 | met on the schematic (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.56 | dB | ss_hot fast=1 | 25.56 | 29.88 | met on the schematic (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.603 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.6107 | 2.603 | met on the schematic |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 431.96 | uA | tt fast=1 | 431.96 | 431.96 | met on the schematic |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.704 | uA | tt fast=0 | 97.704 | 97.704 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0419 | mV | ff_hot fast=1 | 0.0034 | 0.0419 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0208 | mV | tt | 0.0208 | 0.0208 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0493 | mV | ff_hot | 0.0195 | 0.0493 | met on the schematic |
-| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.1576 | dB | ff_hot | 0.1109 | 0.1576 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 28.939 | nV/rtHz | ss_hot fast=1 | 16.973 | 28.939 | met on the schematic (stretch) |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.377 |  | ff_hot fast=1 | 1.1977 | 1.377 | missed on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 11.533 | MHz | ss_hot fast=1 | 11.533 | 20.84 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.6989 | MHz | ss_hot fast=0 | 2.6989 | 6.5712 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.183 |  | ff_cold fast=1 | 1.1092 | 1.183 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 52.96 | deg | ff_cold fast=1 | 52.96 | 75.74 | met on the schematic |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 87.61 | dB | ff_hot fast=1 | 87.61 | 96.97 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 56.5 | dB | ss_hot fast=1 | 56.5 | 61.46 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 44.91 | dB | ss_hot fast=1 | 44.91 | 49.34 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.93 | dB | ss_hot fast=1 | 35.93 | 41.06 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.06 | dB | ss_hot fast=1 | 25.06 | 29.45 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.9312 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.6935 | 2.9312 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 643.74 | uA | tt fast=1 | 643.74 | 643.74 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.153 | uA | tt fast=0 | 97.153 | 97.153 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0259 | mV | ff_hot fast=1 | 0.0062 | 0.0259 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0233 | mV | tt | 0.0233 | 0.0233 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0527 | mV | ff_hot | 0.016 | 0.0527 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.3494 | dB | ff_hot | 0.07681 | 0.3494 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 29.215 | nV/rtHz | ss_hot fast=1 | 17.058 | 29.215 | met on the schematic (stretch) |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.5445 |  | ff_hot fast=1 | 1.222 | 1.5445 | missed on the schematic |
 | largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.3747 | % | ff_cold fast=0 | 0.4527 | 1.3747 | met on the schematic |
 | nmos tail mirror ratio where the nmos pair has the whole tail, both modes | at least 0.76, at most 0.84 | 0.785 |  | ss_hot fast=1 | 0.785 | 0.7956 | met on the schematic |
 | smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.172 | V | ss_hot fast=1 | 0.172 | 0.9076 | met on the schematic |
-| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 52.34 | deg | ff_cold | 52.34 | 68.25 | met on the schematic |
-| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.418 | mV | ss_hot | 5.27 | 8.418 | missed on the schematic |
-| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 23.73 | % | ff_cold fast=1 | 0.37 | 23.73 | missed on the schematic (stretch) |
+| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 51.72 | deg | ff_cold | 51.72 | 65.74 | met on the schematic |
+| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.302 | mV | ss_hot | 5.141 | 8.302 | missed on the schematic |
+| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 21.19 | % | ff_cold fast=1 | 0.45 | 21.19 | missed on the schematic (stretch) |
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
+| smallest output high over VDD or one less output low over VDD, level shifters at 500 kHz with the loads of fast_hv and phase_hv | at least 98 | 100 | % | tt | 100 | 100 | met on the schematic |
+| largest delay of a level shifter from half of vdd_logic at its input to half of VDD at its output, either edge | at most 20 | 3.5283 | ns | ss_hot | 1.3854 | 3.5283 | met on the schematic |
+| smallest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at least 2 | 2.7519 | ns | ff_cold | 2.7519 | 7.4732 | met on the schematic |
+| largest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at most 15 | 10.336 | ns | ss_hot | 4.3934 | 10.336 | met on the schematic |
+| largest skew at half supply between a chopper phase and its complement | at most 0.5 | 0.4592 | ns | ss_hot | 0.2555 | 0.4592 | met on the schematic |
+| largest departure of the four chopper phases from the straight state's rails while chop is low and phase toggles | at most 0.05 | 7.742e-07 | V | ff_hot | 3.195e-07 | 7.742e-07 | met on the schematic |
+| largest static supply current of the phase generator in either phase, chop high or low | at most 10 | 2.4986 | nA | ff_hot | 0.0001 | 2.4986 | met on the schematic |
+| mean supply current of the phase generator chopping at 500 kHz into both choppers' gates | at most 4 | 1.9457 | uA | ff_cold | 1.3978 | 1.9457 | met on the schematic (stretch) |
+| residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 33.005 | uV | ss_cold cm_position=0 fast=1, sigma of 30 samples | 10.646 | 33.005 | met on the schematic |
+| residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 31.94 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 31.94 | 31.94 | met on the schematic |
+| largest shift of the chopped follower's pair-averaged settled output from its static mean, chopping at 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 50 | 0.024 | uV | ss_hot cm_position=0 fast=1 | 0 | 0.024 | met on the schematic |
+| largest distance of the chopped follower from its static level in the last quarter of each half-period, 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 0.1 | 0.0011 | mV | ss_hot cm_position=0 fast=1 | 0 | 0.0011 | met on the schematic |
+| supply current added by chopping at 500 kHz (fast) and 125 kHz (low power) over the straight operating point, VCM 0.1 V and VDD-0.1 V | at most 10 | 3.613 | uA | ff_cold cm_position=0 fast=1 | 0.534 | 3.613 | met on the schematic (stretch) |
 
-The follower flatness misses at ff_hot alone, where both true followers lose about 17% of the held
-sweep's unity-gain frequency. The step overshoot is a stretch row against the 20% aimed for.
+The follower flatness misses at four corners, worst at ff_hot, where both true followers lose
+unity-gain frequency against the held sweep; the output stage's larger fast-mode current, which
+recovers the phase margin that the input chopper costs, made it worse. The step overshoot is a
+stretch row against the 20% aimed for. The offset sigma of 2.93 mV at ss_hot in low-power mode is
+a 30-sample estimate; the 200 samples of `make mismatch` below give 2.54 mV there.
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core, chopping off)
 gave an offset sigma of 2.54 mV in low-power mode and 2.32 mV in fast mode on commit d71a337 (the
@@ -215,12 +232,12 @@ Its tests use small cases that `tests/cases/rules/make_cases.py` writes.
 
 | item | result |
 |---|---|
-| size | 174.6 um by 208.6 um (36,422 um2 in signoff's area figure) |
+| size | 185.1 um by 214.2 um (39,653 um2 in signoff's area figure) |
 | DRC, the kit's KLayout decks | no errors |
 | LVS, Magic and netgen | match, with the dummies dropped |
 | own check of LU.b and the wide-metal spacing (`make rules`) | no violations |
-| wiring capacitance (`allrail_core.wiring_fF`) | 1626 fF, couplings included |
-| unity-gain frequency, follower at VDD/2, fast mode | 15.87 MHz at ss_hot, 28.60 MHz at ff_cold |
+| wiring capacitance (`allrail_core.wiring_fF`) | 1924 fF, couplings included |
+| unity-gain frequency, follower at VDD/2, fast mode | 15.77 MHz at ss_hot, 28.37 MHz at ff_cold |
 | planted fault `pair_drains_crossed` | caught by LVS |
 
 These are from `signoff run signoff/allrail_core.toml` in the same CI run, whose one row simulates
@@ -256,11 +273,15 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit ccb6247, with an empty HOME, took 505 s on this
-machine's 8 cores: `signoff run signoff/allrail.toml` took most of it (spec 384 s, faults 86 s) and
-the drawn core's configuration about 20 s. The cm deck solves each level from a `.nodeset` of a recent
-one instead of ngspice's stepping from zero (about 25 s a corner instead of 140 s to 230 s), the
-startup deck runs its slow ramps at longer steps, and each planted fault fails a short bench
+A whole `.ci/run` on a clean clone of commit e3707d9, with an empty HOME, took 1795 s on this
+machine's 8 cores, against 505 s before the choppers (commit ccb6247). `signoff run
+signoff/allrail.toml` took most of it (spec 1516 s, faults 237 s) and the drawn core's configuration
+about 20 s. The offset bench's 900 operating points took about 11 minutes: at ss_cold 80 of its
+180 runs had an operating point that failed every stepping method and fell back to the transient
+one, at a 5 ns step since the choppers (about 10 s a run there against 4 s elsewhere). The chopped
+residual's 300 runs of six operating points took about 6 minutes. The cm deck solves each level from
+a `.nodeset` of a recent one, the offset and chopped decks start their later operating points from
+a full-precision `.nodeset` of their first, and each planted fault fails a short row
 (`tail_mirror_ratio` the takeover bench's mirror ratio, `miller_to_gate` the model's phase margin,
-`startup_pullup_gate` the startup bench). The longest part is the offset bench's 900 operating points.
-Every transient deck prints `rusage tranpoints` and stays under 3e4 points.
+`startup_pullup_gate` the startup bench, `mirror_past_chopper` the chopped residual at tt). Every
+transient deck prints `rusage tranpoints` and stays under 3e4 points.
