@@ -619,8 +619,10 @@ output stage runs at half as much again in fast mode only, and the smaller Mille
 from 0.62 to 0.50 pF with the larger at 2.27 pF (the same 2.77 pF in all). On the same copies this
 gave 54.73 deg (six units and the split alone 52.83 deg, seven units 53.34 deg). On the extracted
 core of c02c99a, with the level shifters and the phase generator, the cm bench gave 52.96 deg at
-ff_cold. The follower flatness at ff_cold rose from 1.279 to 1.335, because the true followers'
-unity-gain frequency falls with the larger output current.
+ff_cold. The price is current: 644 uA at tt in fast mode against 432 uA before, within the
+specification's 700 uA, and 97 uA unchanged in low-power mode (current bench, CI run of e3707d9).
+The follower flatness rose from 1.279 to 1.335 at ff_cold and from 1.377 to 1.545 at ff_hot,
+because the true followers' unity-gain frequency falls with the larger output current.
 
 Operating point with the phase generator
 ----------------------------------------

@@ -196,7 +196,8 @@ stands in ``signoff/pending``.
        the summing chopper cost 0.8 deg and the input chopper 3.4 deg (``doc/design_notes.rst``,
        "Phase margin with the input chopper"). The recovery runs the output stage at half as much
        again in fast mode (class-AB lines at nine units) and splits the Miller capacitance 0.50 and
-       2.27 pF, about 95 uA more in fast mode and none in low power. Larger Miller capacitors were
+       2.27 pF. Its cost is 212 uA at tt in fast mode (644 uA against 432 uA before and the
+       specification's 700 uA, CI run of e3707d9) and none in low power. Larger Miller capacitors were
        not taken, because the unity-gain chain at ss_hot must hold 11.5 MHz.
      - The cm bench at every corner with the switches in the drawn core and the input chopper in the
        schematic (row ``phase_margin``); 52.96 deg at ff_cold on the extracted core of c02c99a.
