@@ -610,7 +610,8 @@ with the input chopper alone and 50.5 deg with both. The smallest margin sits at
 junctions sit in the feedback path between the 1 kohm source resistor and the pairs' gates, which
 already form a pole near 150 MHz. Twice the transmission gates' width halves the resistance but
 adds junction load, and gave 51.54 deg. Four times gave 50.12 deg. The gates stay at twice the first
-cut, at most 437 ohm over the input range at ss_hot (a DC sweep of the chopper alone).
+cut, at most 437 ohm over the input range at ss_hot (a DC sweep of the chopper alone on its
+schematic, commit 8aa6759).
 
 Miller capacitors 1.1 times larger gave 54.63 deg, but they take the unity-gain chain of
 ``allrail/size.py`` at ss_hot to 10.57 MHz, below the 11.5 MHz that it must show. The recovery

@@ -116,7 +116,7 @@ the cascodes' side and the compensation is never chopped. The follower's output 
 and minus the unchopped offset, and an ADC that averages one settled sample from each half-period
 sees the residual. A phase generator of the project's own (`allrail_phasegen`, feed-forward) gives
 both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.8 ns
-to 10.3 ns apart over the corners, and the summing chopper, which carries DC current, makes before
+to 10.3 ns apart over the corners (phasegen bench, CI run of e3707d9), and the summing chopper, which carries DC current, makes before
 it breaks by the same time. With `chop` low both choppers stay straight, which is how every locked
 row runs. The logic pins enter the VDD domain through `allrail_levelup`, which replaced the kit's
 `sg13g2_LevelUp` (design review B3, `doc/level_shifter.rst`).
