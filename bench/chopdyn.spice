@@ -127,7 +127,7 @@ setplot const
 let crossed_error = {$op_plot}.v(out) - {$op_plot}.v(src)
 let crossed_gate = {$op_plot}.v(xdut.crossed)
 destroy $op_plot
-echo "$&half $&straight_error $&crossed_error $&idd_static" > chopdyn_static.txt
+echo "$&half $&straight_error $&crossed_error $&idd_static $&straight_gate $&crossed_gate $&vdd_value" > chopdyn_static.txt
 
 * four periods and a nanosecond, from the straight solution; the edges need steps of a few ns,
 * the settled quarters no more than 5 ns (fast) or 10 ns (low power)

@@ -19,25 +19,25 @@ xmpch chop chop_in drive drive sg13_hv_pmos w=1.2u l=0.5u
 
 xdut vdd 0 phase chop straight straight_b crossed crossed_b allrail_phasegen
 
-* choppers' gates: the input chopper's switches at mid-supply, the summing chopper's near the
-* rail that they switch
+* choppers' gates, sized as in allrail_chop_in and allrail_chop_sum: the input chopper's switches
+* at mid-supply, the summing chopper's near the rail that they switch
 vmid mid 0 {vdd/2}
 vfoldp foldp 0 {vdd - 0.4}
 vfoldn foldn 0 0.4
-xmls1 mid straight mid 0 sg13_hv_nmos w=10u l=0.6u ng=2
-xmls2 mid straight mid 0 sg13_hv_nmos w=10u l=0.6u ng=2
+xmls1 mid straight mid 0 sg13_hv_nmos w=20u l=0.6u ng=4
+xmls2 mid straight mid 0 sg13_hv_nmos w=20u l=0.6u ng=4
 xmls3 foldp straight foldp vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xmls4 foldp straight foldp vdd sg13_hv_pmos w=40u l=0.5u ng=8
-xmlsb1 mid straight_b mid vdd sg13_hv_pmos w=20u l=0.5u ng=4
-xmlsb2 mid straight_b mid vdd sg13_hv_pmos w=20u l=0.5u ng=4
+xmlsb1 mid straight_b mid vdd sg13_hv_pmos w=40u l=0.5u ng=8
+xmlsb2 mid straight_b mid vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xmlsb3 foldn straight_b foldn 0 sg13_hv_nmos w=20u l=0.6u ng=4
 xmlsb4 foldn straight_b foldn 0 sg13_hv_nmos w=20u l=0.6u ng=4
-xmlc1 mid crossed mid 0 sg13_hv_nmos w=10u l=0.6u ng=2
-xmlc2 mid crossed mid 0 sg13_hv_nmos w=10u l=0.6u ng=2
+xmlc1 mid crossed mid 0 sg13_hv_nmos w=20u l=0.6u ng=4
+xmlc2 mid crossed mid 0 sg13_hv_nmos w=20u l=0.6u ng=4
 xmlc3 foldp crossed foldp vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xmlc4 foldp crossed foldp vdd sg13_hv_pmos w=40u l=0.5u ng=8
-xmlcb1 mid crossed_b mid vdd sg13_hv_pmos w=20u l=0.5u ng=4
-xmlcb2 mid crossed_b mid vdd sg13_hv_pmos w=20u l=0.5u ng=4
+xmlcb1 mid crossed_b mid vdd sg13_hv_pmos w=40u l=0.5u ng=8
+xmlcb2 mid crossed_b mid vdd sg13_hv_pmos w=40u l=0.5u ng=8
 xmlcb3 foldn crossed_b foldn 0 sg13_hv_nmos w=20u l=0.6u ng=4
 xmlcb4 foldn crossed_b foldn 0 sg13_hv_nmos w=20u l=0.6u ng=4
 

@@ -12,13 +12,22 @@ PERIODS = 4
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = (folder / "chopdyn_static.txt").read_text().split()
-    if len(fields) != 4:
-        raise SystemExit(f"chopdyn: expected four numbers in chopdyn_static.txt, found {len(fields)}")
-    half, straight, crossed, idd_static = (float(field) for field in fields)
+    if len(fields) != 7:
+        raise SystemExit(f"chopdyn: expected seven numbers in chopdyn_static.txt, found {len(fields)}")
+    half, straight, crossed, idd_static, straight_gate, crossed_gate, vdd = (float(field) for field in fields)
+
+    # a stuck chopper reads no dynamic part and a dead follower no settling error, so both static
+    # phases must have moved the chopper and held the output on the input
+    try:
+        measure.check_phases(straight_gate, crossed_gate, vdd)
+        measure.check_settled(straight, 0.0)
+        measure.check_settled(crossed, 0.0)
+    except measure.MeasureError as error:
+        raise SystemExit(f"chopdyn: {error}") from None
     data = measure.read_wrdata(folder / "chopdyn.txt")
     time, error, supply = data["time"], data["error"], data["supply"]
 
-    # the first period settles from the operating point; the last two are judged
+    # the first two periods settle from the operating point; the last two are judged
     first = 2 * PERIODS - 4
     static_mean, alternating = measure.chopped_offset(straight, crossed)
     quarters = measure.quarter_means(time, error, half, first, 4)
