@@ -638,8 +638,8 @@ across as gmin fell. The phase generator released each pair of switches only onc
 pair's gates were sensed off, a loop that did not settle in the stepping either. The shifters now
 take their output from ``latch`` through two inverters, which reads low (straight) until the latch
 resolves, and the phase generator is feed-forward: each pair turns off on the request and the
-other turns on on the request delayed by two long-channel inverters. Its gap is 2.75 ns at ff_cold
-and 10.3 ns at ss_hot (``phasegen`` bench, schematic). The offset bench's run is 5.8 s again.
+other turns on on the request delayed by two long-channel inverters. Its gap is 2.62 ns at ff_cold
+and 10.1 ns at ss_hot (``phasegen`` bench on d2bfea4, schematic). The offset bench's run is 5.8 s again.
 
 Transient operating point with the choppers
 -------------------------------------------
@@ -703,6 +703,10 @@ because drivers sized far beyond the 0.3 pF of chopper gates make fast edges and
 injection and crowbar current. The last stages are 0.9/2.2 um, which gives edges of about 2 ns.
 The feed-forward generator's delay inverters at 4 um gave a gap of 1.56 ns at ff_cold against the
 2 ns it needs, so they are 5 um long (``phasegen`` bench at the five corners, schematic).
+The bench first loaded the outputs with the input chopper's gates of its first cut, half the width
+that the phase margin and noise later took; with the present gates the gap is 2.62 ns at ff_cold
+and 10.1 ns at ss_hot, and the skew 0.39 ns at most (``signoff sim signoff/allrail.toml phasegen``
+on d2bfea4, schematic).
 
 Logic pins in the transient benches
 -----------------------------------

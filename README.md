@@ -44,7 +44,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit e3707d9. Every row simulates the drawn core as extracted (wiring
+a clean clone of commit d2bfea4. Every row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
 phase generator and the input chopper as their schematics, which is why signoff itself labels the
 rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
@@ -81,12 +81,12 @@ not measured or missed are listed with their reasons in `signoff/pending`.
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
 | smallest output high over VDD or one less output low over VDD, level shifters at 500 kHz with the loads of fast_hv and phase_hv | at least 98 | 100 | % | tt | 100 | 100 | met on the schematic |
 | largest delay of a level shifter from half of vdd_logic at its input to half of VDD at its output, either edge | at most 20 | 3.5283 | ns | ss_hot | 1.3854 | 3.5283 | met on the schematic |
-| smallest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at least 2 | 2.7519 | ns | ff_cold | 2.7519 | 7.4732 | met on the schematic |
-| largest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at most 15 | 10.336 | ns | ss_hot | 4.3934 | 10.336 | met on the schematic |
-| largest skew at half supply between a chopper phase and its complement | at most 0.5 | 0.4592 | ns | ss_hot | 0.2555 | 0.4592 | met on the schematic |
-| largest departure of the four chopper phases from the straight state's rails while chop is low and phase toggles | at most 0.05 | 7.742e-07 | V | ff_hot | 3.195e-07 | 7.742e-07 | met on the schematic |
-| largest static supply current of the phase generator in either phase, chop high or low | at most 10 | 2.4986 | nA | ff_hot | 0.0001 | 2.4986 | met on the schematic |
-| mean supply current of the phase generator chopping at 500 kHz into both choppers' gates | at most 4 | 1.9457 | uA | ff_cold | 1.3978 | 1.9457 | met on the schematic (stretch) |
+| smallest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at least 2 | 2.6239 | ns | ff_cold | 2.6239 | 7.2746 | met on the schematic |
+| largest break-before-make gap of the input chopper over both handovers, a gate counted on 0.6 V inside its rail, chopping at 500 kHz | at most 15 | 10.082 | ns | ss_hot | 4.2447 | 10.082 | met on the schematic |
+| largest skew at half supply between a chopper phase and its complement | at most 0.5 | 0.3886 | ns | ff_hot | 0.2237 | 0.3886 | met on the schematic |
+| largest departure of the four chopper phases from the straight state's rails while chop is low and phase toggles | at most 0.05 | 7.683e-07 | V | ff_hot | 2.372e-07 | 7.683e-07 | met on the schematic |
+| largest static supply current of the phase generator in either phase, chop high or low | at most 10 | 3.1433 | nA | ff_hot | 0.0001 | 3.1433 | met on the schematic |
+| mean supply current of the phase generator chopping at 500 kHz into both choppers' gates | at most 4 | 2.2231 | uA | ff_cold | 1.5944 | 2.2231 | met on the schematic (stretch) |
 | residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 33.005 | uV | ss_cold cm_position=0 fast=1, sigma of 30 samples | 10.646 | 33.005 | met on the schematic |
 | residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 31.94 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 31.94 | 31.94 | met on the schematic |
 | largest shift of the chopped follower's pair-averaged settled output from its static mean, chopping at 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 50 | 0.024 | uV | ss_hot cm_position=0 fast=1 | 0 | 0.024 | met on the schematic |
@@ -115,8 +115,8 @@ two choppers, so their offset alternates in sign with `phase`, while the Miller 
 the cascodes' side and the compensation is never chopped. The follower's output is the input plus
 and minus the unchopped offset, and an ADC that averages one settled sample from each half-period
 sees the residual. A phase generator of the project's own (`allrail_phasegen`, feed-forward) gives
-both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.8 ns
-to 10.3 ns apart over the corners (phasegen bench, CI run of e3707d9), and the summing chopper, which carries DC current, makes before
+both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.6 ns
+to 10.1 ns apart over the corners (phasegen bench, CI run of d2bfea4), and the summing chopper, which carries DC current, makes before
 it breaks by the same time. With `chop` low both choppers stay straight, which is how every locked
 row runs. The logic pins enter the VDD domain through `allrail_levelup`, which replaced the kit's
 `sg13g2_LevelUp` (design review B3, `doc/level_shifter.rst`).
@@ -273,9 +273,9 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit e3707d9, with an empty HOME, took 1795 s on this
+A whole `.ci/run` on a clean clone of commit d2bfea4, with an empty HOME, took 1761 s on this
 machine's 8 cores, against 505 s before the choppers (commit ccb6247). `signoff run
-signoff/allrail.toml` took most of it (spec 1516 s, faults 237 s) and the drawn core's configuration
+signoff/allrail.toml` took most of it (spec 1505 s, faults 211 s) and the drawn core's configuration
 about 20 s. The offset bench's 900 operating points took about 11 minutes: at ss_cold 80 of its
 180 runs had an operating point that failed every stepping method and fell back to the transient
 one, at a 5 ns step since the choppers (about 10 s a run there against 4 s elsewhere). The chopped
