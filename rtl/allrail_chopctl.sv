@@ -1,0 +1,70 @@
+// chopper control: divider, phase, enable and adc strobe, 1.2 v domain
+module allrail_chopctl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       chop,
+    input  logic [1:0] div,
+    output logic       chop_on,
+    output logic       phase,
+    output logic       sample
+);
+
+    logic       rst_meta, rst_sync;
+    logic       chop_meta, chop_sync;
+    logic [1:0] div_meta, div_sync;
+    logic [4:0] count;
+    logic [4:0] reload;
+    logic       boundary;
+
+    // reset asserted at once, released on the clock
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
+        else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
+
+    // chop and div may come from another clock domain
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) begin
+            {chop_sync, chop_meta} <= 2'b00;
+            {div_sync, div_meta}   <= 4'b0000;
+        end else begin
+            {chop_sync, chop_meta} <= {chop_meta, chop};
+            {div_sync, div_meta}   <= {div_meta, div};
+        end
+
+    // half-period of 4, 8, 16 or 32 clocks; count is zero in its last clock
+    assign boundary = (count == 5'd0);
+
+    always_comb
+        case (div_sync)
+            2'd0:    reload = 5'd3;
+            2'd1:    reload = 5'd7;
+            2'd2:    reload = 5'd15;
+            default: reload = 5'd31;
+        endcase
+
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) count <= 5'd3;
+        else if (boundary) count <= reload;
+        else count <= count - 5'd1;
+
+    // chopping starts with a straight half and stops after a crossed one, so every
+    // period the adc pairs is whole and the choppers rest straight
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) begin
+            chop_on <= 1'b0;
+            phase   <= 1'b0;
+        end else if (boundary) begin
+            if (!chop_on) chop_on <= chop_sync;
+            else if (!phase) phase <= 1'b1;
+            else begin
+                phase   <= 1'b0;
+                chop_on <= chop_sync;
+            end
+        end
+
+    // one clock wide, in the last clock of each chopped half-period
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) sample <= 1'b0;
+        else sample <= chop_on && (count == 5'd1);
+
+endmodule
