@@ -1,7 +1,8 @@
 """Behavioural model of the Allrail follower, with its parameters named as in the datasheet.
 
 Every transfer is a function of frequency in Hz. A zero or pole frequency is positive in the left
-half-plane and negative in the right half-plane, and math.inf leaves it out.
+half-plane and negative in the right half-plane, and math.inf leaves it out. Times are in seconds,
+and the chopped mode's waveforms start at t = 0 with a straight half-period.
 """
 
 import math
@@ -34,6 +35,23 @@ class Noise(NamedTuple):
     corner_hz: float
 
 
+class ChoppedResidual(NamedTuple):
+    mean_v: float
+    sigma_v: float
+    bound_v: float
+
+
+class ChoppedSamples(NamedTuple):
+    samples_v: np.ndarray
+    pairs_v: np.ndarray
+
+
+class ChoppedNoise(NamedTuple):
+    floor_v: float
+    flicker_v: float
+    crossover_hz: float
+
+
 class Device(NamedTuple):
     name: str
     gm: float
@@ -47,12 +65,36 @@ class Device(NamedTuple):
 RIPPLE_VDD = [(1e5, 10e-3)] + [(k * 1e6, 20e-3 / k) for k in range(1, 11)]
 RIPPLE_VSS = [(freq, amplitude / 2) for freq, amplitude in RIPPLE_VDD]
 
+# f_clk / f_chop for div 0 to 3
+CHOP_RATIOS = (8, 16, 32, 64)
+
+# zeta(3), and the flicker fraction that square-wave chopping leaves near DC
+APERY = 1.2020569031595942
+CHOPPED_FLICKER = 7 * APERY / math.pi**2
+
 
 def _positive(value, name):
     value = _number(value, name)
     if value <= 0:
         raise ModelError(f"{name} must be positive, not {value!r}")
     return value
+
+
+def _real(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _above_zero(value, name):
+    number = _real(value, name)
+    if number <= 0:
+        raise ModelError(f"{name} must be positive, not {value!r}")
+    return number
 
 
 def _pole_or_zero(value, name):
@@ -237,6 +279,176 @@ def ripple_error(lines_vdd, lines_vss, rejection_vdd, rejection_vss):
         raise ModelError("no ripple lines")
     errors = np.array(list(errors.values()))
     return float(errors.sum()), float(math.sqrt(np.sum(errors ** 2) / 2))
+
+
+# chopped mode
+
+def chopping_frequency(clock_hz, ratio):
+    """f_chop = f_clk / N, with N one of the divider's ratios 8, 16, 32 and 64."""
+    clock_hz = _above_zero(clock_hz, "clock frequency")
+    if ratio not in CHOP_RATIOS:
+        raise ModelError(f"the divider has no ratio {ratio!r}, only {CHOP_RATIOS}")
+    return clock_hz / ratio
+
+
+def strobe_delay(clock_hz, ratio):
+    """Time from a phase edge to the rise of sample, which is high during the last clock of each half.
+
+    A half-period lasts N/2 clocks, so sample rises (N/2 - 1) / f_clk after the edge, and the model
+    takes the value that the ADC converts at the end of the half-period, N / (2 f_clk) after it.
+    """
+    half = 1 / (2 * chopping_frequency(clock_hz, ratio))
+    return half * (1 - 2 / ratio)
+
+
+def settling_tau(ugf_hz):
+    """tau = 1 / (2 pi fu), the time constant of a first-order follower of unity-gain frequency fu."""
+    return 1 / (2 * math.pi * _above_zero(ugf_hz, "unity-gain frequency"))
+
+
+def chopped_residual(static_sigma_v, dynamic_v, static_mean_v=0.0, sigmas=3):
+    """Residual offset VR of the chopped follower: its mean, its sigma and |mean| + k sigma.
+
+    The static part, the mean of the straight and crossed operating points, changes from one
+    mismatch sample to the next and brings the sigma (and the mean over the samples, zero for a
+    balanced design). The dynamic part, the shift of the pair-averaged settled output from the
+    static mean by charge injection and slow tails, has the same sign in every sample, so it adds
+    to the mean and never to the sigma:
+        mean = static mean + dynamic,  sigma = static sigma,  bound = |mean| + k sigma.
+    """
+    static_sigma_v = _real(static_sigma_v, "static sigma")
+    if static_sigma_v < 0:
+        raise ModelError(f"the static sigma must not be negative, not {static_sigma_v!r}")
+    mean = _real(static_mean_v, "static mean") + _real(dynamic_v, "dynamic shift")
+    bound = abs(mean) + _above_zero(sigmas, "number of sigmas") * static_sigma_v
+    return ChoppedResidual(mean, static_sigma_v, bound)
+
+
+def _chopped_levels(vin, residual, vos, chop_hz, tau):
+    centre = _real(vin, "VIN") + _real(residual, "residual offset")
+    vos = _real(vos, "VOS")
+    half = 1 / (2 * _above_zero(chop_hz, "chopping frequency"))
+    tau = _above_zero(tau, "tau")
+    return centre, vos, half, tau, math.exp(-half / tau)
+
+
+def _edge_values(index, vos, decay, start):
+    """x_k, the output about VIN + VR at the edge that opens half-period k.
+
+    x_(k+1) = s_k VOS + (x_k - s_k VOS) a with s_k = (-1)^k and a = exp(-T/(2 tau)) is solved by
+    x_k = P_k + a^k (x_0 - P_0), with the periodic part P_k = -(-1)^k VOS (1 - a) / (1 + a).
+    """
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    periodic = -sign * vos * (1 - decay) / (1 + decay)
+    return periodic + decay**index * (start + vos * (1 - decay) / (1 + decay))
+
+
+def chopped_output(time, vin, residual, vos, chop_hz, tau, initial=None):
+    """Output of the chopped follower at the times given, from the start of chopping at t = 0.
+
+    v(t) = VIN + VR + s(t) VOS, with s = +1 in the straight half-periods (the first from t = 0) and
+    -1 in the crossed ones, each lasting T/2 = 1 / (2 f_chop). Each edge settles as a first-order
+    step, so in half-period k
+        v(t) = VIN + VR + s_k VOS + (x_k - s_k VOS) exp(-(t - k T/2) / tau),
+    with x_k the output at the edge about VIN + VR. The output starts from initial, by default the
+    straight level VIN + VR + VOS, on which it rests while the choppers are held straight.
+    """
+    centre, vos, half, tau, decay = _chopped_levels(vin, residual, vos, chop_hz, tau)
+    start = vos if initial is None else _real(initial, "initial output") - centre
+    try:
+        time = np.asarray(time, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"times are not numeric: {time!r}") from None
+    if time.size == 0:
+        raise ModelError("no times given")
+    if not np.all(np.isfinite(time)) or np.any(time < 0):
+        raise ModelError("times must be finite and not negative")
+    index = np.floor(time / half).astype(np.int64)
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    edge = _edge_values(index, vos, decay, start)
+    return centre + sign * vos + (edge - sign * vos) * np.exp(-(time - index * half) / tau)
+
+
+def chopped_samples(periods, vin, residual, vos, chop_hz, tau, initial=None):
+    """Output at the end of each half-period, where the ADC converts it, and the mean of each pair.
+
+    Half-period k ends on x_(k+1) about VIN + VR. In the periodic state every sample falls short of
+    its level VIN + VR +- VOS by 2 VOS a / (1 + a), about the fraction a = exp(-T/(2 tau)) of the
+    2 VOS step, and the shortfalls of a straight and the following crossed sample cancel, so the
+    pair mean is VIN + VR. From the straight level at rest, pair j (halves 2j and 2j + 1) is still
+    off by VOS a^(2j+1).
+    """
+    centre, vos, _, _, decay = _chopped_levels(vin, residual, vos, chop_hz, tau)
+    start = vos if initial is None else _real(initial, "initial output") - centre
+    if isinstance(periods, bool) or int(_real(periods, "periods")) != periods or periods < 1:
+        raise ModelError(f"periods must be a whole number from 1, not {periods!r}")
+    samples = centre + _edge_values(np.arange(1, 2 * int(periods) + 1), vos, decay, start)
+    return ChoppedSamples(samples, samples.reshape(-1, 2).mean(axis=1))
+
+
+def chopped_settling_time(error_v, vos, tau):
+    """Time after a phase edge from which the output stays within error of its level.
+
+    A step of 2 |VOS| from a settled level is left at 2 |VOS| exp(-t / tau), within the error from
+    t = tau ln(2 |VOS| / error), or from the edge itself when 2 |VOS| is no more than the error.
+    That is the step of the first edge after the choppers have rested, the largest one, and in the
+    periodic state an edge steps by 2 |VOS| / (1 + a).
+    """
+    error_v = _above_zero(error_v, "settling error")
+    step = 2 * abs(_real(vos, "VOS"))
+    tau = _above_zero(tau, "tau")
+    return tau * math.log(step / error_v) if step > error_v else 0.0
+
+
+def chopped_noise(white_v, corner_hz, chop_hz):
+    """Input noise of the follower near DC with square-wave chopping at f_chop.
+
+    s(t) = +-1 has no power at DC and 8 / (n^2 pi^2) at each odd harmonic n f_chop, both sidebands
+    counted, and chopping brings the density at each harmonic down to DC:
+        S(0) = sum over odd n of 8 / (n^2 pi^2) S_in(n f_chop).
+    With S_in(f) = w^2 (1 + fc / f), the white part sums to w^2 because the odd 1/n^2 sum to pi^2/8,
+    and the flicker part to w^2 (fc / f_chop) (8 / pi^2) (7 zeta(3) / 8), since the odd 1/n^3 sum to
+    7/8 of zeta(3):
+        S(0) = w^2 (1 + 0.8526 fc / f_chop).
+    Returns sqrt(S(0)), the flicker part alone as a density, and f_chop / 0.8526, the frequency at
+    which the unchopped density falls to sqrt(S(0)), below which chopping lowers the noise (zero
+    when there is no flicker). The follower's bandwidth is taken as far above the harmonics that
+    carry the sums.
+    """
+    white_v = _above_zero(white_v, "white level")
+    corner_hz = _real(corner_hz, "flicker corner")
+    if corner_hz < 0:
+        raise ModelError("the flicker corner must not be negative")
+    chop_hz = _above_zero(chop_hz, "chopping frequency")
+    flicker = CHOPPED_FLICKER * corner_hz / chop_hz
+    crossover = chop_hz / CHOPPED_FLICKER if corner_hz > 0 else 0.0
+    return ChoppedNoise(white_v * math.sqrt(1 + flicker), white_v * math.sqrt(flicker), crossover)
+
+
+def chopped_noise_density(freq, white_v, corner_hz, chop_hz, terms=2000):
+    """en(f) of the chopped follower below f_chop / 2, in V/rtHz.
+
+    At f each odd harmonic brings S_in from n f_chop - f and from n f_chop + f, 4 / (n^2 pi^2) each,
+    and 1 / (n - x) + 1 / (n + x) = 2n / (n^2 - x^2) with x = f / f_chop gives
+        S(f) = w^2 + w^2 (fc / f_chop) (8 / pi^2) sum over odd n of 1 / (n (n^2 - x^2)).
+    The sum is 7 zeta(3) / 8 at DC and 2 ln 2 at f_chop / 2, a third higher. It is taken over the
+    first terms odd n, and the rest as their integral 1 / (4 (n_last + 1)^2), which leaves a
+    relative error of order 1 / n_last^4.
+    """
+    white_v = _above_zero(white_v, "white level")
+    corner_hz = _real(corner_hz, "flicker corner")
+    if corner_hz < 0:
+        raise ModelError("the flicker corner must not be negative")
+    chop_hz = _above_zero(chop_hz, "chopping frequency")
+    freq = _points(freq)
+    if np.any(freq >= chop_hz / 2):
+        raise ModelError("the chopped density is modelled below half the chopping frequency only")
+    if isinstance(terms, bool) or int(_real(terms, "terms")) != terms or terms < 1:
+        raise ModelError(f"terms must be a whole number from 1, not {terms!r}")
+    odd = 2 * np.arange(int(terms)) + 1.0
+    x = (freq / chop_hz)[..., np.newaxis]
+    series = np.sum(1 / (odd * (odd**2 - x**2)), axis=-1) + 1 / (4 * (odd[-1] + 1) ** 2)
+    return white_v * np.sqrt(1 + corner_hz / chop_hz * 8 / math.pi**2 * series)
 
 
 # fits
