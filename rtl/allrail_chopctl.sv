@@ -11,7 +11,7 @@ module allrail_chopctl (
 
     logic       rst_meta, rst_sync;
     logic       chop_meta, chop_sync;
-    logic [1:0] div_meta, div_sync;
+    logic [1:0] div_meta, div_sync, div_last, div_stable;
     logic [4:0] count;
     logic [4:0] reload;
     logic       boundary;
@@ -31,11 +31,20 @@ module allrail_chopctl (
             {div_sync, div_meta}   <= {div_meta, div};
         end
 
+    // each bit of div settles on its own clock, so a change may show a mix of old and new bits for
+    // one clock; div is taken only once two clocks agree
+    always_ff @(posedge clk or negedge rst_sync)
+        if (!rst_sync) {div_stable, div_last} <= 4'b0000;
+        else begin
+            div_last <= div_sync;
+            if (div_sync == div_last) div_stable <= div_sync;
+        end
+
     // half-period of 4, 8, 16 or 32 clocks; count is zero in its last clock
     assign boundary = (count == 5'd0);
 
     always_comb
-        case (div_sync)
+        case (div_stable)
             2'd0:    reload = 5'd3;
             2'd1:    reload = 5'd7;
             2'd2:    reload = 5'd15;
