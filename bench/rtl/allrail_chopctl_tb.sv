@@ -37,13 +37,15 @@ module allrail_chopctl_tb;
 
     // reference model
     // The block leaves reset on the third clock after rst_n rises, and sees chop and div two
-    // clocks after they change. Reset holds div at 0, so the first half-period is always the
+    // clocks after they change; div is taken once two synchronised clocks agree, one clock
+    // later still. Reset holds div at 0, so the first half-period is always the
     // shortest one, and it starts in the clock where the synchronised reset releases.
     int         reset_edges;
     logic [1:0] chop_delay;
     logic [1:0] div_delay [2];
     logic       chop_taken;
     logic [1:0] div_taken;
+    logic [1:0] div_last, div_stable;
     int         half_length;
     int         elapsed;
     int         halves;
@@ -54,6 +56,8 @@ module allrail_chopctl_tb;
         chop_delay = 2'b00;
         div_delay[0] = 2'd0;
         div_delay[1] = 2'd0;
+        div_last = 2'd0;
+        div_stable = 2'd0;
         half_length = 4;
         elapsed = 0;
         halves = 0;
@@ -64,7 +68,9 @@ module allrail_chopctl_tb;
 
     task automatic model_clock();
         chop_taken = chop_delay[1];
-        div_taken = div_delay[1];
+        div_taken = div_stable;
+        if (div_delay[1] == div_last) div_stable = div_delay[1];
+        div_last = div_delay[1];
         chop_delay = {chop_delay[0], chop};
         div_delay[1] = div_delay[0];
         div_delay[0] = div;
@@ -263,6 +269,25 @@ module allrail_chopctl_tb;
                         await_half(1'b1, 1'b1);
                         clocks(offset);
                         div = to;
+                        clocks(3 * (4 << to) + (4 << from));
+                    end
+        chop = 1'b0;
+        await_on(1'b0);
+
+        // div's two bits changed one clock apart, as from another clock domain; the mixed value
+        // in between must never set a half-period
+        chop = 1'b1;
+        for (int from = 0; from < 4; from++)
+            for (int to = 0; to < 4; to++)
+                if ((from ^ to) == 3)
+                    for (int offset = 0; offset < (4 << from); offset++) begin
+                        div = from;
+                        clocks(3);
+                        await_half(1'b1, 1'b0);
+                        clocks(offset);
+                        div[1] = to[1];
+                        clocks(1);
+                        div[0] = to[0];
                         clocks(3 * (4 << to) + (4 << from));
                     end
         chop = 1'b0;
