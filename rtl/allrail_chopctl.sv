@@ -15,6 +15,7 @@ module allrail_chopctl (
     logic [4:0] count;
     logic [4:0] reload;
     logic       boundary;
+    logic       running, crossed;
 
     // reset asserted at once, released on the clock
     always_ff @(posedge clk or negedge rst_n)
@@ -60,20 +61,26 @@ module allrail_chopctl (
     // period the adc pairs is whole and the choppers rest straight
     always_ff @(posedge clk or negedge rst_sync)
         if (!rst_sync) begin
-            chop_on <= 1'b0;
-            phase   <= 1'b0;
+            running <= 1'b0;
+            crossed <= 1'b0;
         end else if (boundary) begin
-            if (!chop_on) chop_on <= chop_sync;
-            else if (!phase) phase <= 1'b1;
+            if (!running) running <= chop_sync;
+            else if (!crossed) crossed <= 1'b1;
             else begin
-                phase   <= 1'b0;
-                chop_on <= chop_sync;
+                crossed <= 1'b0;
+                running <= chop_sync;
             end
         end
 
     // one clock wide, in the last clock of each chopped half-period
     always_ff @(posedge clk or negedge rst_sync)
         if (!rst_sync) sample <= 1'b0;
-        else sample <= chop_on && (count == 5'd1);
+        else sample <= running && (count == 5'd1);
+
+    // the choppers move half a clock after the strobe falls, so an adc that holds on that edge
+    // still converts the settled output
+    always_ff @(negedge clk or negedge rst_sync)
+        if (!rst_sync) {chop_on, phase} <= 2'b00;
+        else {chop_on, phase} <= {running, crossed};
 
 endmodule

@@ -99,13 +99,15 @@ module allrail_chopctl_tb;
         else if (reset_edges < 2) reset_edges++;
         else model_clock();
 
-    // comparison and monitors, half a clock after each edge
+    // comparison and monitors, just after each falling edge, where chop_on and phase take the
+    // values the model set on the rising edge before it
     logic last_on = 1'b0;
     logic last_sample = 1'b0;
     int   since_sample = -1;
     int   run_samples = 0;
 
     always @(negedge clk) begin
+        #1;
         checked_clocks++;
         if (chop_on !== model_on || phase !== model_phase || sample !== model_sample)
             fail($sformatf("chop_on %b phase %b sample %b, expected %b %b %b (div %0d, half %0d, clock %0d of it)",
@@ -139,6 +141,17 @@ module allrail_chopctl_tb;
 
         last_on = chop_on;
         last_sample = sample;
+    end
+
+    // the choppers move only on falling edges, half a clock after a strobe ends
+    logic phase_before, on_before;
+
+    always @(posedge clk) begin
+        phase_before = phase;
+        on_before = chop_on;
+        #1;
+        if (rst_n === 1'b1 && (phase !== phase_before || chop_on !== on_before))
+            fail("chopper moved on a rising clock edge");
     end
 
     // a reset ends the run without a whole period
