@@ -44,19 +44,22 @@ echo "* no logic nodes set" > chop_logic.spice
 * operating point's tolerance at 0.1 V, in a third of the time.
 optran 1 1 1 5n 5u 0
 
-* straight with chop low, whose stepping converges more often than with chop high, then with
-* chop high from its solution, then the slope over 50 mV at a quarter of the supply from that, all
-* at the configuration's tolerance
+* straight with chop low, whose stepping converges more often than with chop high; the choppers'
+* gates sit as with chop high and phase low, and only the logic inside the shifter and the phase
+* generator differs
 alter vchop dc = 0
 op
 set op_plot = $curplot
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
 let logic_high = {$op_plot}.v(vdd_logic)
+let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
 setplot $op_plot
 print all > chop_straight.txt
 destroy $op_plot
-echo "* logic nodes with chop high" > chop_logic.spice
+
+* crossed, with chop and phase high, from the straight solution
+echo "* logic nodes of the crossed phase" > chop_logic.spice
 echo ".nodeset v(chop)=$&logic_high" >> chop_logic.spice
 echo ".nodeset v(xdut.chop_hv)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_chop.in_b)=0" >> chop_logic.spice
@@ -64,45 +67,12 @@ echo ".nodeset v(xdut.xshift_chop.latch_b)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_chop.latch)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_chop.latch_buf)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
-shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
-remcirc
-source chop_phase.spice
-op
-set op_plot = $curplot
-setplot const
-let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
-setplot $op_plot
-print all > chop_straight.txt
-destroy $op_plot
-echo "* no logic nodes set" > chop_logic.spice
-shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
-remcirc
-source chop_phase.spice
-setplot const
-let slope_a = vdd_value/4
-let slope_b = slope_a + 0.05
-alter vcm dc = slope_a
-op
-set op_plot = $curplot
-setplot const
-let out_a = {$op_plot}.v(out)
-destroy $op_plot
-alter vcm dc = slope_b
-op
-set op_plot = $curplot
-setplot const
-let out_b = {$op_plot}.v(out)
-destroy $op_plot
-
-* crossed from the straight solution
-echo "* logic nodes of the crossed phase" > chop_logic.spice
 echo ".nodeset v(phase)=$&logic_high" >> chop_logic.spice
 echo ".nodeset v(xdut.phase_hv)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_phase.in_b)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_phase.latch_b)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_phase.latch)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xshift_phase.latch_buf)=0" >> chop_logic.spice
-echo ".nodeset v(xdut.xphase.na)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.pn)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.request)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.delay_b)=0" >> chop_logic.spice
@@ -139,6 +109,7 @@ echo "* no logic nodes set" > chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
+alter vchop dc = 0
 option reltol=1e-5 vntol=1e-9
 op
 set op_plot = $curplot
@@ -157,6 +128,6 @@ setplot const
 let crossed_error = {$op_plot}.v(out) - {$op_plot}.v(src)
 let crossed_gate = {$op_plot}.v(xdut.crossed)
 destroy $op_plot
-echo "$&slope_a $&out_a $&slope_b $&out_b $&straight_error $&crossed_error $&straight_gate $&crossed_gate $&vdd_value $&straight_loose $&crossed_loose" > chopoffset_points.txt
+echo "$&straight_error $&crossed_error $&straight_gate $&crossed_gate $&vdd_value $&straight_loose $&crossed_loose" > chopoffset_points.txt
 .endc
 .end

@@ -29,6 +29,16 @@ rinn sh inn 1k
 .control
 set wr_singlescale
 set wr_vecnames
+
+* From zero the operating point of each level failed every stepping method at ss_cold and took
+* the transient fallback, about 20 s each. The levels therefore run on a copy of this deck without
+* its control section, reloaded with the previous level's solution as .nodeset, as in the cm bench.
+shell sed -n "/^\.control/,/^\.endc/!w gain_circuit.spice" "$inputdir"/*.sp
+echo "* gain level" > gain_level.spice
+echo ".include gain_circuit.spice" >> gain_level.spice
+echo ".include level_nodeset.spice" >> gain_level.spice
+echo ".end" >> gain_level.spice
+
 op
 set op_plot = $curplot
 setplot const
@@ -83,6 +93,16 @@ while input_index < 3
     setplot const
     destroy $voltage_run
     destroy $current_run
+
+    * this level's solution for the next; from a .nodeset the iteration can stop within reltol of
+    * it, hence 1e-5 as in the cm bench
+    op
+    wrnodev level_solution.txt
+    destroy $curplot
+    shell sed -n "s/^\.ic /.nodeset /w level_nodeset.spice" level_solution.txt
+    remcirc
+    source gain_level.spice
+    option reltol=1e-5
     let output_index = output_index + 1
   end
   let input_index = input_index + 1

@@ -28,44 +28,23 @@ rinn out inn 1k
 * transient fallback over 5 us lands within 8 uV of the configuration's 20 us, which is inside the
 * operating point's tolerance at 0.1 V, in a third of the time.
 optran 1 1 1 5n 5u 0
-op
-set op_plot = $curplot
-setplot const
-let vdd_value = {$op_plot}.v(vdd)
-let level = {$op_plot}.v(src)
-let vos_input = {$op_plot}.v(src)
-let vos_output = {$op_plot}.v(out)
-setplot $op_plot
-print all > offset_level.txt
-destroy $op_plot
 
-* slope over 50 mV at a quarter of the supply, away from the load's return. These start from a
-* .nodeset of the first solution, written with full precision by print all: from zero the first of
-* them failed every stepping method at ss_cold and took the transient operating point, four times
-* slower. ngspice's shell drops the spaces in quoted patterns, so the commands use none.
-shell sed -n "/^\.control/,/^\.endc/!w offset_circuit.spice" "$inputdir"/*.sp
-echo "* offset slope" > offset_slope.spice
-echo ".include offset_circuit.spice" >> offset_slope.spice
-echo ".include offset_nodeset.spice" >> offset_slope.spice
-echo ".end" >> offset_slope.spice
-shell grep -v -e branch -e "^n[.]" offset_level.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w offset_nodeset.spice"
-remcirc
-source offset_slope.spice
-setplot const
-let slope_a = vdd_value/4
-alter vcm dc = slope_a
-op
-set op_plot = $curplot
-setplot const
-let out_a = {$op_plot}.v(out)
-destroy $op_plot
-alter vcm dc = slope_a + 0.05
-op
-set op_plot = $curplot
-setplot const
-let out_b = {$op_plot}.v(out)
-destroy $op_plot
-let slope_b = slope_a + 0.05
-echo "$&slope_a $&out_a $&slope_b $&out_b $&vos_input $&vos_output" > offset_points.txt
+* the input level, then on to a quarter of the supply in steps of at most 50 mV, whose last gives
+* the follower's slope away from the load's return; each point starts from the one before, so only
+* the first needs stepping
+let level = @vcm[dc]
+let target = @vsup[dc]/4
+let points = ceil(abs(target - level)/0.05)
+let step = (target - level)/points
+let stop = target + step/2
+dc vcm $&level $&stop $&step
+let last = length(v(out)) - 1
+let slope_in_a = v(src)[last - 1]
+let slope_out_a = v(out)[last - 1]
+let slope_in_b = v(src)[last]
+let slope_out_b = v(out)[last]
+let vos_input = v(src)[0]
+let vos_output = v(out)[0]
+echo "$&slope_in_a $&slope_out_a $&slope_in_b $&slope_out_b $&vos_input $&vos_output" > offset_points.txt
 .endc
 .end

@@ -26,6 +26,16 @@ rinn out inn 1k
 .control
 set wr_singlescale
 set wr_vecnames
+
+* From zero the operating point of each level took the transient fallback at ss_cold. The levels
+* therefore run on a copy of this deck without its control section, reloaded with the solution of
+* the same level as .nodeset, as in the cm bench.
+shell sed -n "/^\.control/,/^\.endc/!w step_circuit.spice" "$inputdir"/*.sp
+echo "* step level" > step_level.spice
+echo ".include step_circuit.spice" >> step_level.spice
+echo ".include level_nodeset.spice" >> step_level.spice
+echo ".end" >> step_level.spice
+
 op
 set op_plot = $curplot
 setplot const
@@ -49,6 +59,21 @@ while count < 12
   let count = count + 1
   wrdata step_{$&count}.txt v(out) v(src)
   destroy all
+
+  * the next level's operating point from this circuit, at a tolerance tight enough that the
+  * iteration does not stop near the old .nodeset
+  if count < 12
+    let next = level + 0.05
+    alter @vin[pwl] = [ 0 $&next 1 $&next ]
+    option reltol=1e-5
+    op
+    wrnodev level_solution.txt
+    destroy all
+    shell sed -n "s/^\.ic /.nodeset /w level_nodeset.spice" level_solution.txt
+    remcirc
+    source step_level.spice
+    save v(out) v(src)
+  end
 end
 .endc
 .end

@@ -10,18 +10,19 @@ from allrail import measure
 def main():
     path = Path(os.environ["SIGNOFF_DIR"]) / "chopoffset_points.txt"
     fields = path.read_text().split()
-    if len(fields) != 11:
-        raise SystemExit(f"chopoffset: expected eleven numbers in {path.name}, found {len(fields)}")
-    (slope_in_a, slope_out_a, slope_in_b, slope_out_b, straight, crossed, straight_gate, crossed_gate, vdd,
-     straight_loose, crossed_loose) = (float(field) for field in fields)
+    if len(fields) != 7:
+        raise SystemExit(f"chopoffset: expected seven numbers in {path.name}, found {len(fields)}")
+    straight, crossed, straight_gate, crossed_gate, vdd, straight_loose, crossed_loose = (
+        float(field) for field in fields)
 
-    # the phase generator must have moved: straight high in the first point, crossed in the second
-    measure.check_phases(straight_gate, crossed_gate, vdd)
-    check = measure.follower_check((slope_in_a, slope_out_a), (slope_in_b, slope_out_b), "chopoffset")
-    print(check.report)
-    if check.refusal:
-        print(check.refusal)
-        return
+    # the phase generator must have moved, straight high in the first point and crossed in the
+    # second, and the follower must hold its output on the input in both
+    try:
+        measure.check_phases(straight_gate, crossed_gate, vdd)
+        measure.check_settled(straight_loose, 0.0)
+        measure.check_settled(crossed_loose, 0.0)
+    except measure.MeasureError as error:
+        raise SystemExit(f"chopoffset: {error}") from None
     residual, alternating = measure.chopped_offset(straight, crossed)
     refinement = max(abs(straight - straight_loose), abs(crossed - crossed_loose))
     print(f"refinement_uv = {refinement * 1e6:.4f}")
