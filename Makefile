@@ -96,7 +96,10 @@ datasheet: venv extracted mismatch layout-png
 	tail -n 1 build/signoff_datasheet.log; \
 	[ $$status -eq 0 ] || exit $$status; \
 	echo "$$commit" > build/signoff/datasheet/commit.txt; \
-	$(PY) -m allrail.datasheet write build/signoff/datasheet build/signoff/mismatch doc/datasheet
+	$(SIGNOFF_HERE) sim signoff/allrail.toml cosim --corner tt --samples 2 -j 2 --out build/signoff/chopwave \
+	  > build/signoff_chopwave.log 2>&1 || { tail -n 5 build/signoff_chopwave.log; exit 1; }; \
+	echo "$$commit" > build/signoff/chopwave/commit.txt; \
+	$(PY) -m allrail.datasheet write build/signoff/datasheet build/signoff/mismatch build/signoff/chopwave doc/datasheet
 
 # each mode in a run folder of its own. The sigma that signoff prints is the sample standard
 # deviation (n - 1).

@@ -39,10 +39,11 @@ echo ".include chop_logic.spice" >> chop_phase.spice
 echo ".end" >> chop_phase.spice
 echo "* no logic nodes set" > chop_logic.spice
 
-* The first operating point starts from zero. Where every stepping method fails (ss_cold), the
-* transient fallback over 5 us lands within 8 uV of the configuration's 20 us, which is inside the
-* operating point's tolerance at 0.1 V, in a third of the time.
-optran 1 1 1 5n 5u 0
+* The first operating point starts from zero, where the direct iteration never converged and only
+* delayed gmin stepping by about a second, so it is skipped. Where every stepping method fails
+* (ss_cold), the transient fallback over 5 us lands within 8 uV of the configuration's 20 us, which
+* is inside the operating point's tolerance at 0.1 V, in a third of the time.
+optran 0 1 1 5n 5u 0
 
 * straight with chop low, whose stepping converges more often than with chop high; the choppers'
 * gates sit as with chop high and phase low, and only the logic inside the shifter and the phase
@@ -57,6 +58,7 @@ let straight_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
 setplot $op_plot
 print all > chop_straight.txt
 destroy $op_plot
+optran 1 1 1 5n 5u 0
 
 * crossed, with chop and phase high, from the straight solution
 echo "* logic nodes of the crossed phase" > chop_logic.spice

@@ -24,10 +24,11 @@ rinp src inp 1k
 rinn out inn 1k
 
 .control
-* The first operating point starts from zero. Where every stepping method fails (ss_cold), the
-* transient fallback over 5 us lands within 8 uV of the configuration's 20 us, which is inside the
-* operating point's tolerance at 0.1 V, in a third of the time.
-optran 1 1 1 5n 5u 0
+* The first operating point starts from zero, where the direct iteration never converged and only
+* delayed gmin stepping by about a second, so it is skipped. Where every stepping method fails
+* (ss_cold), the transient fallback over 5 us lands within 8 uV of the configuration's 20 us, which
+* is inside the operating point's tolerance at 0.1 V, in a third of the time.
+optran 0 1 1 5n 5u 0
 
 * the input level, then on to a quarter of the supply in steps of at most 50 mV, whose last gives
 * the follower's slope away from the load's return; each point starts from the one before, so only

@@ -13,7 +13,10 @@ follows current, so the unity-gain frequency stays within a ratio of 1.3 over th
 A folded-cascode summing circuit adds the four drain currents and holds a floating class-AB control
 for the push-pull output, which two Miller capacitors on cap_cmim compensate through the cascode
 nodes. A static pin selects a fast mode and a low-power mode. The two modes differ by a factor of
-six in every core current (five in the input tail) and share one compensation.
+six in every core current (five in the input tail) and share one compensation. A chopped mode swaps
+the inputs and the folding nodes every half-period under the control of a small logic block on the
+chip clock, so that an ADC averaging one sample of each half-period sees a residual offset of tens
+of microvolts instead of millivolts.
 
 The structure follows Hogervorst and Huijsing, "A compact power-efficient 3 V CMOS rail-to-rail
 input/output operational amplifier for VLSI cell libraries" (IEEE Journal of Solid-State Circuits,
@@ -21,25 +24,33 @@ input/output operational amplifier for VLSI cell libraries" (IEEE Journal of Sol
 
 .. code-block:: text
 
-                    +------------------------------------------------------------+
-      fast -------->| allrail_bias                                               |
-                    |  beta multiplier on rppd, start-up, mode buffer,           |
-                    |  six current lines, vref from replicas of the input pairs  |
-                    +---+------+------+------+------+------+------+--------------+
-                        | tail | top  | pcas | ncas | abp  | abn  | vref
-                    +---v------v------v------v------v------v------v--------------+
-                    | allrail_core (drawn)                                        |
-      inp --------->|  allrail_input      allrail_summing        allrail_output   |
-      inn --------->|  pmos pair + tail   top sources, cascodes  push-pull        |---> out
-                    |  comparison MPC ->  floating class-AB  ->  output devices   |
-                    |  nmos pair + tail   bottom mirror          2 x cap_cmim     |
-                    +-------------------------------------------------------------+
+                 +-------------------------------------+
+     clk ------->| allrail_chopctl (1.2 V std. cells)  |----> sample
+     rst_n ----->|  divider, phase, enable, strobe     |----> phase
+     chop ------>|                                     |
+     div[1:0] -->+----+------------------+-------------+
+                      | chop_on          | phase
+                 +----v------------------v-------------------------------+
+     fast ------>| allrail_levelup x3 into the vdd domain,                |
+                 | allrail_phasegen: straight, crossed and complements   |
+                 +----+-----------------------------+--------------------+
+                      | fast_hv                     | chopper gates
+                 +----v---------------------+       |
+                 | allrail_bias             |       |
+                 +----+---------------------+       |
+                      | six lines, vref             |
+                 +----v-----------------------------v--------------------+
+     inp --> CH1 |  allrail_core: input pairs, CH2 at the folding nodes,  |---> out
+     inn --> CH1 |  summing circuit, class-AB output, Miller capacitors   |
+                 +-------------------------------------------------------+
 
-The core (input stage, summing circuit and output stage) is drawn, checked by DRC and LVS and
-extracted with its wiring capacitance. The bias block is a schematic.
+The core (input stage, summing chopper, summing circuit and output stage) is drawn, checked by DRC
+and LVS and extracted with its wiring capacitance. The bias, the level shifters, the phase
+generator and the input chopper are schematics with estimated wire loads, and the logic is hardened
+by the OpenROAD flow on its own.
 
 .. image:: allrail_core_layout.png
-   :alt: layout of the drawn core, 165.9 um by 204.2 um
+   :alt: layout of the drawn core, 185.1 um by 214.2 um
 
 Pins
 ----
@@ -62,14 +73,37 @@ Pins
      - output, rated for 10 pF in parallel with 20 kohm to VDD/2
    * - fast
      - input
-     - mode select in the VDD domain, high (at least 0.7 VDD) for fast mode, low (at most 0.3 VDD)
-       or open for low-power mode
+     - 1.2 V logic, high for fast mode and low for low-power mode
+   * - clk
+     - input
+     - 1.2 V logic, chip clock
+   * - rst_n
+     - input
+     - 1.2 V logic, reset of the chopper control, active low, asserted at once and released on clk
+   * - chop
+     - input
+     - 1.2 V logic, high to chop, low to stop after the current period with both choppers straight
+   * - div[1:0]
+     - input
+     - 1.2 V logic, chopping frequency clk/8, clk/16, clk/32 or clk/64 for 0 to 3
+   * - sample
+     - output
+     - 1.2 V logic, high for the last clock of each chopped half-period
+   * - phase
+     - output
+     - 1.2 V logic, the chopper phase, low straight and high crossed
+   * - vdd_logic
+     - supply
+     - 1.08 V to 1.32 V, the logic domain
    * - vdd
      - supply
      - 3.0 V to 3.6 V
    * - vss
      - supply
      - ground
+
+The logic inputs must be driven. ``fast`` and the chopper control's outputs enter the VDD domain
+through level shifters, which keep their power-up state while ``vdd_logic`` is off.
 
 Operating conditions
 --------------------
@@ -102,6 +136,14 @@ Operating conditions
      -
      - 1
      - kohm
+   * - logic supply vdd_logic
+     - 1.08
+     - 1.32
+     - V
+   * - clock frequency at clk
+     - 1
+     - 4.4
+     - MHz
 
 Every figure below was simulated at the four corners of the specification: tt (3.3 V, 27 C),
 ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the rppd resistor

@@ -730,3 +730,44 @@ ramp mended ff_cold, and 100 Gohm shunts on every node (``.option rshunt``) mend
 sf_cold_3v0, where 10 Gohm or a 0.5 us step on the 100 us ramp did (copies of the run folders). The
 bench now has 10 Gohm shunts, 0.36 nA at 3.6 V, and the 2 us step; the start-up error is 0.025 mV
 at most at the locked corners and at the crossings.
+
+Clock edges through d_cosim's input bridge
+------------------------------------------
+
+The first mixed-signal run (cosim bench at tt) chopped with half-periods of two clocks instead of
+four, and later ones of three. The input bridge had separate low and high thresholds, so each clock
+edge passed through the unknown level on its way, and Verilog takes both 0 to X and X to 1 as
+rising edges: the counter stepped twice a clock. The bridge now has one threshold at half of
+``vdd_logic``, and the run gives four clocks a half-period and 500 kHz.
+
+Sample strobe and phase on the same clock edge
+----------------------------------------------
+
+In the first cut of ``allrail_chopctl`` the strobe fell on the rising clock edge that also moved
+``phase`` and ``chop_on``. In the cosim bench at tt the follower's output left its settled level by
+0.1 mV only 1.3 ns after the strobe fell, through the chopper gates' feed-through while they were
+still on their way, so an ADC that holds on the strobe's falling edge would race the chopper. The
+outputs to the shifters now come from registers on the falling clock edge, half a clock after the
+strobe ends: the output leaves its level 126 ns after the strobe falls. The RTL bench checks that
+the chopper outputs never change on a rising edge.
+
+Two bits of div synchronised apart
+----------------------------------
+
+Each bit of ``div`` passes its own two-flop synchroniser, so a change from another clock domain can
+show a mix of the old and new value for one clock (1 to 2 passing through 3 or 0). Had a
+half-period boundary fallen on that clock, one half-period would have taken the mixed length and
+the ADC would have paired an uneven period. No simulation shows this, since the bits change
+together in RTL. ``div`` is now taken only when two successive synchronised values agree, one clock
+later, and the RTL bench changes the two bits a clock apart at every clock of a half-period.
+
+Transient operating point of the offset decks
+---------------------------------------------
+
+At ss_cold the offset deck's first operating point failed dynamic and true gmin stepping and source
+stepping in 80 of 180 runs and fell back to the configuration's transient operating point over
+20 us at 5 ns steps, about 10 s a run. Over 5 us the fallback lands within 8 uV of the 20 us one at
+VCM 0.1 V in low-power mode (hand-run from the bench's run folders, two samples), which is inside
+the operating point's tolerance, and takes about a third of the time. The offset and chopped
+residual decks now set the 5 us fallback for their own runs. The other benches keep 20 us, which
+the gain bench needs at ss_cold in low-power mode.

@@ -132,3 +132,46 @@ def test_run_name_needs_the_commit(tmp_path):
         datasheet.run_name(tmp_path)
     (tmp_path / "commit.txt").write_text("58e2b49\n")
     assert datasheet.run_name(tmp_path) == f"{tmp_path.name} at 58e2b49"
+
+
+# chopped mode
+
+def chopped_run(folder, corner, position, pairs, dynamic_uv=0.5):
+    for index, (straight, crossed) in enumerate(pairs):
+        sample = folder / "spec" / "chopoffset" / f"{corner}_cm_position_{position}_fast_1_sample_{index + 1}"
+        sample.mkdir(parents=True)
+        (sample / "post.log").write_text(f"straight_mv = {straight}\ncrossed_mv = {crossed}\n"
+                                         f"alternating_mv = {abs(straight - crossed) / 2}\n")
+    dynamic = folder / "spec" / "chopdyn" / f"{corner}_cm_position_{position}_fast_1"
+    dynamic.mkdir(parents=True)
+    (dynamic / "post.log").write_text(f"static_uv = 1.0\ndynamic_uv = {dynamic_uv}\n")
+
+
+def test_chopped_samples_split_the_offset(tmp_path):
+    chopped_run(tmp_path, "tt", 0, [(2.0, -1.96), (-1.0, 1.04), (0.5, -0.5)])
+    straight, crossed = datasheet.chopped_samples(tmp_path, "tt", 0)
+    assert straight == pytest.approx([2e-3, -1e-3, 0.5e-3])
+    assert (straight + crossed) / 2 == pytest.approx([20e-6, 20e-6, 0.0])
+    assert datasheet.chopped_dynamic(tmp_path, "tt", 0, 1) == pytest.approx(0.5e-6)
+
+
+def test_chopped_samples_refuse_a_missing_figure_or_sample(tmp_path):
+    chopped_run(tmp_path, "tt", 0, [(2.0, -1.96)])
+    with pytest.raises(DatasheetError):
+        datasheet.chopped_samples(tmp_path, "tt", 0)
+    chopped_run(tmp_path, "ss_hot", 1, [(2.0, -1.96), (1.0, -1.0)])
+    (tmp_path / "spec" / "chopoffset" / "ss_hot_cm_position_1_fast_1_sample_2" / "post.log").write_text(
+        "straight_mv = 1.0\n")
+    with pytest.raises(DatasheetError):
+        datasheet.chopped_samples(tmp_path, "ss_hot", 1)
+    with pytest.raises(DatasheetError):
+        datasheet.chopped_dynamic(tmp_path, "ff_hot", 0, 1)
+
+
+def test_sources_name_the_logic_and_the_model():
+    assert datasheet.source_of("rtl_failures", "rtl.failures") == "RTL"
+    assert datasheet.source_of("logic_hold_slack", "flow.hold_slack_ns") == "routed logic"
+    assert datasheet.source_of("cosim_residual", "cosim.residual_abs_uv") == "RTL, transistors"
+    assert datasheet.source_of("ripple_error", "model.ripple_peak_mv") == "model"
+    assert datasheet.source_of("model_agreement", "model.psrr_err_db") == "extracted core"
+    assert datasheet.source_of("phase_margin", "cm.pm_min_deg") == "extracted core"

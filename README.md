@@ -133,6 +133,46 @@ static mean to within 0.04 uV, with every settled quarter within 1.6 uV of its s
 The planted fault `mirror_past_chopper` wires the bottom mirror's drains past the summing chopper,
 which leaves the mirror's offset unchopped, and fails the residual row.
 
+## Chopper control
+
+`allrail_chopctl` (`rtl/allrail_chopctl.sv`, synthesisable SystemVerilog) runs on the chip clock in
+the 1.2 V domain. A down-counter marks half-periods of 4, 8, 16 or 32 clocks, so the chopping
+frequency is `clk` divided by 8 to 64, 500 kHz to 62.5 kHz at 4 MHz. Chopping starts at a
+half-period boundary with a straight half and stops only after a crossed one, so every period that
+an ADC pairs is whole and the choppers rest straight. `sample` is high for the last clock of each
+chopped half-period. `chop_on` and `phase`, which go to the shifters, change on the falling clock
+edge half a clock after the strobe ends, so that an ADC holding on the strobe's falling edge still
+sees the settled output (design notes, "Sample strobe and phase on the same clock edge").
+
+| register | clock | function |
+|---|---|---|
+| rst_meta, rst_sync | rising | reset synchroniser, cleared at once by `rst_n` |
+| chop_meta, chop_sync | rising | enable synchroniser |
+| div_meta, div_sync, div_last, div_stable | rising | `div` synchroniser; `div` is taken once two successive values agree |
+| count[4:0] | rising | half-period counter, reloaded with 3, 7, 15 or 31 at zero from `div_stable` |
+| running, crossed | rising | chopping state, changed only at half-period boundaries |
+| sample | rising | the strobe, in the last clock of each chopped half-period |
+| chop_on, phase | falling | outputs to the level shifters and the `phase` pin |
+
+Fast mode settles within a quarter of the shortest half-period at every corner and chops at every
+rate. Low-power mode settles in about 1.5 us and chops at 125 kHz and 62.5 kHz (`div` 2 and 3 at
+4 MHz). `chop` and `div` may change at any time and come from another clock domain. A change of
+`div` takes effect at the next half-period boundary, three clocks or more after it.
+
+The logic has four benches, all in `signoff/allrail.toml`. `rtl` runs a self-checking testbench
+in Icarus against a reference model of the divider, phase, enable and strobe, with every division,
+enable edges and `div` changes at every clock of a half-period, the two bits of `div` a clock apart,
+resets while chopping and 60,000 clocks of random stimulus, and prints its misses as `failures`; it
+also lints the RTL with Verilator (`-Wall`). `rtl_reset` drives the inputs to X, Z, 0 and 1 before
+and during reset and counts the outputs that are unknown after it. `flow` hardens the block with
+the stock OpenROAD flow (`flow/flow.py`, ihp-sg13g2 platform, the kit's slow and fast Liberty, 5%
+derate, a 200 ns clock) into `build/flow/` and prints its failures, the worst setup and hold slack
+at each corner from one timing session a corner, the routing and antenna violations and the area.
+`cosim` runs the RTL in ngspice through `d_cosim` (Icarus) driving the level shifters, the phase
+generator and both choppers of the whole follower at 500 kHz in fast mode at tt, and prints the
+residual over the settled quarters and the strobe's position against the settled window. The
+planted fault `chopctl_sample_late` decodes the strobe a clock late and fails `rtl_failures`.
+
 ## Datasheet and model
 
 The datasheet is `doc/datasheet.rst`: pins, operating conditions, the electrical characteristics
@@ -160,16 +200,21 @@ fault `miller_to_gate` breaks.
 | inp, inn | in | inputs, 0 V to VDD |
 | out | out | output, rated for 10 pF in parallel with 20 kohm to VDD/2 |
 | fast | in | 1.2 V logic: high selects fast mode, low selects low power |
-| chop | in | 1.2 V logic: high enables chopping, low holds both choppers straight |
-| phase | in | 1.2 V logic: the chopper phase while chop is high, low straight and high crossed |
-| vdd_logic | supply | 1.08 V to 1.32 V, the logic domain that drives fast, chop and phase |
+| clk | in | 1.2 V logic: chip clock, 4 MHz nominal, 1 MHz to 4.4 MHz |
+| rst_n | in | 1.2 V logic: reset, active low, asserted at once and released on `clk` |
+| chop | in | 1.2 V logic: high enables chopping, low stops it after the current period with both choppers straight |
+| div[1:0] | in | 1.2 V logic: chopping frequency `clk` / 8, 16, 32 or 64 for 0 to 3 |
+| sample | out | 1.2 V logic: high for the last clock of each chopped half-period, the ADC's sampling strobe |
+| phase | out | 1.2 V logic: the chopper phase, low straight and high crossed, for an ADC that pairs its samples |
+| vdd_logic | supply | 1.08 V to 1.32 V, the logic domain |
 | vdd, vss | supply | 3.0 V to 3.6 V |
 
-The logic pins go through level shifters of the project's own (`allrail_levelup`) into the VDD
-domain and must be driven: an open pin floats, and with `vdd_logic` off the shifters keep their
-power-up state. The chopping logic that drives `chop` and `phase` from the chip clock comes with the
-next part of the work; until then `phase` is the chopper phase itself, and each half-period must
-hold the follower settled for the ADC's sample (500 kHz in fast mode, 125 kHz in low-power mode).
+The chopper control `allrail_chopctl` (`rtl/allrail_chopctl.sv`) runs in the `vdd_logic` domain on
+the kit's standard cells and drives the analog part's `chop` and `phase` inputs (`netlist/allrail.spice`)
+through level shifters of the project's own (`allrail_levelup`). The analog part and the logic are
+joined in the mixed-signal bench (`bench/cosim.spice`); the macro that places both is drawn in the
+next part of the work. `fast` also enters the VDD domain through `allrail_levelup` and must be
+driven: an open pin floats, and with `vdd_logic` off the shifters keep their power-up state.
 
 ## Use
 
