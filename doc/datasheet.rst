@@ -220,6 +220,118 @@ extracted core.
    Follower on a 0.1 V to VDD-0.1 V staircase through 1 kohm with a mode change at 12 us and 44 us,
    then a full-swing step, at tt (buffer bench).
 
+Chopped mode
+------------
+
+With ``chop`` high, the chopper control swaps ``inp`` and ``inn`` at both input pairs' gates and
+swaps the folding nodes between the pairs and the cascodes every half-period. The offset of the
+pairs, the top current sources and the bottom mirror then changes sign with ``phase``, and the
+follower's output steps between VIN + VR + VOS in the straight half-periods and VIN + VR - VOS in
+the crossed ones, where VOS is the unchopped offset and VR the residual. An ADC that converts one
+settled sample of each half-period and averages each straight and crossed pair sees VIN + VR. The
+Miller capacitors stay on the cascodes' side, so the compensation, the unity-gain frequency and the
+input and output ranges are those of the unchopped amplifier.
+
+Timing
+~~~~~~
+
+The chopper control runs on ``clk`` and counts half-periods of 4, 8, 16 or 32 clocks. ``sample``
+is high for the last clock of each chopped half-period, and the choppers move on the falling clock
+edge half a clock after ``sample`` falls, through the level shifters and the phase generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event, after the rising clock edge that opens a half-period of N/2 clocks
+     - Time
+     - Note
+   * - ``sample`` rises
+     - (N/2 - 1) / f_clk
+     - the ADC may sample from here
+   * - ``sample`` falls, end of the half-period for the ADC
+     - N / (2 f_clk)
+     - the ADC holds at the latest here
+   * - ``chop_on`` and ``phase`` change
+     - N / (2 f_clk) + 1 / (2 f_clk)
+     - falling clock edge
+   * - follower leaves its settled level
+     - @@hold_ns@@ ns after ``sample`` falls
+     - cosim bench at tt
+
+At 4 MHz and N = 8 the follower is within 0.1 mV of its level @@margin_ns@@ ns before ``sample``
+rises and leaves it @@hold_ns@@ ns after ``sample`` falls (cosim bench at tt, run @@run@@, extracted
+core). The row ``chopped_settling`` holds the follower within 0.1 mV of its static level over the
+last quarter of each half-period at every corner, at 500 kHz in fast mode and 125 kHz in low-power
+mode. ``chop`` and ``div`` pass two-flop synchronisers. A change of ``div`` is taken three clocks
+after it and acts at the next half-period boundary. Chopping starts at a half-period boundary with
+a straight half-period and stops only after a crossed one, with both choppers left straight.
+
+.. list-table:: Chopping frequencies at f_clk = 4 MHz
+   :header-rows: 1
+   :widths: 15 15 20 25 25
+
+   * - div
+     - N
+     - f_chop
+     - fast mode
+     - low-power mode
+   * - 0
+     - 8
+     - 500 kHz
+     - supported
+     - not supported
+   * - 1
+     - 16
+     - 250 kHz
+     - supported
+     - not supported
+   * - 2
+     - 32
+     - 125 kHz
+     - supported
+     - supported
+   * - 3
+     - 64
+     - 62.5 kHz
+     - supported
+     - supported
+
+Low-power mode settles in about 1.5 us and needs half-periods of at least 4 us. The clock may run
+from 1 MHz to 4.4 MHz. At 4.4 MHz and N = 8 a half-period lasts 0.91 us, whose last quarter fast
+mode still holds settled. At lower clock frequencies the chopping frequency falls in proportion,
+and the flicker noise left near DC rises as 1 / f_chop (see the noise table below).
+
+Offset
+~~~~~~
+
+The table compares the unchopped offset VOS and the residual VR of the same 30 mismatch samples at
+each corner, from the two phases of each sample solved as operating points (``chopoffset``), and
+adds the dynamic part from the nominal circuit chopping at 500 kHz (``chopdyn``). The last column
+is the model's bound, the mean plus three sigma.
+
+.. include:: datasheet/chopped.rst
+
+.. figure:: datasheet/chopped_offset.png
+   :alt: histograms of the unchopped offset and the chopped residual at every corner
+
+   Unchopped offset and chopped residual of 30 mismatch samples at each corner, fast mode, VCM at
+   0.1 V and VDD-0.1 V (chopoffset bench).
+
+.. figure:: datasheet/chopping.png
+   :alt: follower output while chopping at 500 kHz
+
+   The follower chopped by the RTL of the chopper control through ``d_cosim`` at 500 kHz, one
+   mismatch sample at tt, with the model's waveform for the same unchopped offset and residual
+   (cosim bench).
+
+@@cosim_paragraph@@
+
+Chopper control
+~~~~~~~~~~~~~~~
+
+@@logic_paragraph@@
+
 Behavioural model
 -----------------
 
@@ -253,6 +365,18 @@ bench runs itself.
    * - input noise
      - en(f) = en_w (1 + fc_n / f)^(1/2)
      - ``.noise`` of the follower from 1 kHz to 1 MHz
+   * - chopped output
+     - v(t) = VIN + VR + s(t) VOS, each edge settling with tau = 1 / (2 pi fu)
+     - VOS from the phases' difference, fu from A(f)
+   * - residual offset VR
+     - mean = static mean + dynamic part, sigma = static sigma
+     - ``chopoffset`` (static part) and ``chopdyn`` (dynamic part)
+   * - pair average
+     - (v(straight) + v(crossed)) / 2 = VIN + VR once settled
+     - chopped output
+   * - chopped noise near DC
+     - en^2 = en_w^2 (1 + (7 zeta(3) / pi^2) fc_n / f_chop)
+     - en_w and fc_n
 
 A0 is the loop gain at 0.1 Hz, fp1 the frequency at which it has fallen by 3 dB, and fp2 and fz a
 linear least-squares fit from 10 fp1 to twice the unity-gain frequency. A negative fz is a zero in
@@ -261,6 +385,15 @@ term for. The offset sum takes both input pairs, the top current sources and the
 gm_in is the transconductance of one side of both pairs together. AVT is the kit's threshold
 mismatch of one device times the root of its area (7 mV um for NMOS and 4.5 mV um for PMOS). The
 current-factor mismatch and the devices outside those four pairs are left out.
+
+In the chopped mode s(t) is +1 in the straight half-periods and -1 in the crossed ones, so the
+follower's output alternates about VIN + VR by the unchopped offset VOS. The dynamic part (charge
+injection of the input chopper and the slow tails of the cascode-gate capacitors) has the same
+sign in every part and adds to the mean, while the static part varies from part to part and sets
+the sigma. Square-wave chopping moves each odd harmonic n of the chopping frequency to DC with
+weight 8 / (n^2 pi^2), so the white level stays and the flicker noise near DC falls to
+0.853 fc_n / f_chop of the white level's square. A settling error at the end of a half-period has
+the opposite sign in the next one and cancels in the pair average.
 
 The model is held to the transistors on the specification's row ``model_agreement``: its supply and
 ground rejection at 100 kHz must lie within 2 dB of the closed-loop follower's, which the bench
@@ -292,22 +425,32 @@ Buffer. Connect ``out`` to ``inn`` for a unity-gain follower. The input may sit 
 to VDD, and the benches show the follower from 0.1 V to VDD-0.1 V into the rated load. On the buffer
 bench's staircase from 0.1 V to VDD-0.1 V, whose steps last 1.5 us going up and 4 us going down, the
 follower error over the last 0.3 us to 0.5 us of each step is below 0.1 mV at every corner (at most
-0.069 mV at ss_hot, run datasheet at 382b116, extracted core). Load capacitance above 10 pF
-lowers the phase margin, which is 52.7 deg at ff_cold with 10 pF (same run).
+@@buffer_err@@ mV, run @@run@@, extracted core). Load capacitance above 10 pF lowers the phase
+margin, which is @@pm_ff_cold@@ deg at ff_cold with 10 pF (same run).
 
-Mode pin. ``fast`` is a static input in the VDD domain. Fast mode gives a unity-gain frequency of at
-least 10 MHz and low-power mode at least 1.5 MHz, with 0.41 mA and 0.09 mA of supply current
-at tt (run datasheet at 382b116, extracted core). The pin has a weak pull-down, sized as a 0.03 copy
-of the bias line unit for about 40 nA (a design figure, not a bench row), so an open pin selects low power once the bias
-runs. The buffer bench changes the mode while the output holds VDD-0.1 V and again at 0.1 V, and
-3.5 us later the follower error is within the same 0.1 mV.
+Mode pin. ``fast`` is a 1.2 V logic input, shifted into the VDD domain inside the macro. Fast mode
+gives a unity-gain frequency of at least 10 MHz and low-power mode at least 1.5 MHz, with
+@@i_fast@@ uA and @@i_lp@@ uA of supply current at tt (same run). The pin must be driven, since an
+open input floats. The buffer bench changes the mode while the output holds VDD-0.1 V and again at
+0.1 V, and 3.5 us later the follower error is within the same 0.1 mV.
 
-Level shifting. Logic at 1.2 V cannot drive ``fast`` directly, because its VIH is 0.7 VDD. Drive
-the pin from a level shifter to the VDD domain, or tie it to VDD or VSS.
+Chopped conversions. Choose ``div`` for the mode (any value in fast mode, 2 or 3 in low-power mode
+at 4 MHz), raise ``chop`` and take one conversion for each pulse of ``sample``, sampling while it is
+high and holding at the latest on its falling edge. ``phase`` read with each pulse tells the
+straight conversions from the crossed ones. Average each straight conversion with the crossed one
+after it: the unchopped offset, which alternates in sign, cancels, and so does any settling error
+left at the end of a half-period. Discard the first pair after ``chop`` rises, because the
+cascode-gate capacitors settle over the first periods (the benches judge from the third period
+on). The pair average carries the residual VR of the offset table above, tens of microvolts
+against the ADC's LSB of 0.8 mV, and the white noise of the follower, whose flicker part has moved
+to the chopping frequency. Lowering ``chop`` ends chopping after the crossed half-period in
+progress, so the last pair is whole.
 
 Ripple and the ADC. Ripple above about 1 MHz reaches the output almost unrejected (see Supply
 ripple). An RC filter between ``out`` and the ADC input, with its corner below the ADC's signal
 band, or a supply kept clean of the switching logic's lines, is needed to hold the error to an LSB.
+In the chopped mode the filter must also settle within the last quarter of a half-period, because
+the output steps by twice the unchopped offset at every phase edge.
 
 Device stress
 -------------

@@ -761,13 +761,37 @@ the ADC would have paired an uneven period. No simulation shows this, since the 
 together in RTL. ``div`` is now taken only when two successive synchronised values agree, one clock
 later, and the RTL bench changes the two bits a clock apart at every clock of a half-period.
 
-Transient operating point of the offset decks
----------------------------------------------
+Run time with the logic's benches
+---------------------------------
 
-At ss_cold the offset deck's first operating point failed dynamic and true gmin stepping and source
-stepping in 80 of 180 runs and fell back to the configuration's transient operating point over
-20 us at 5 ns steps, about 10 s a run. Over 5 us the fallback lands within 8 uV of the 20 us one at
-VCM 0.1 V in low-power mode (hand-run from the bench's run folders, two samples), which is inside
-the operating point's tolerance, and takes about a third of the time. The offset and chopped
-residual decks now set the 5 us fallback for their own runs. The other benches keep 20 us, which
-the gain bench needs at ss_cold in low-power mode.
+The first whole ``signoff run signoff/allrail.toml`` with the logic's benches (commit db06280, with
+some other simulations beside it for its first minutes) took 2031 s for the rows and 546 s for the
+planted faults, against 1505 s and 211 s in the CI run of d2bfea4, over the 30 minutes that CI may
+take. From the run folders, the offset bench took 94 CPU minutes, the chopped residual 66, the gain
+bench 26 (one run at ss_cold 481 s) and the step bench 15 (one run at ss_cold 223 s). Five causes
+were found and mended, each checked to give the same figures on the same samples:
+
+- No operating point from zero converged in the direct iteration in 900 offset runs, which only
+  delayed gmin stepping by about a second. The offset and chopped-residual decks skip it for their
+  first operating point (``optran 0 1 1``), about 1 s a run at tt.
+- Where every stepping method fails (ss_cold, 80 of 180 offset runs), the transient fallback over
+  5 us lands within 8 uV of the configuration's 20 us at VCM 0.1 V in low-power mode (hand-run from
+  the bench's run folders, two samples), inside the operating point's tolerance, in a third of the
+  time. The offset and chopped-residual decks use it; the other benches keep 20 us, which the gain
+  bench needs from zero at ss_cold in low-power mode.
+- Each reload of a deck with a new ``.nodeset`` parses the kit's model libraries again, about
+  0.9 s. The offset deck now solves its input level and the slope at a quarter of the supply in one
+  ``dc`` sweep of the input in steps of at most 50 mV, each point starting from the one before,
+  instead of an operating point, a reload and two more. The chopped residual solves the straight
+  phase with ``chop`` low (the switches' gates sit as with ``chop`` high and ``phase`` low) and
+  drops its slope points, because its post script now refuses a phase whose output lies more than
+  20 mV from the input, which a dead follower does. It reloads three times instead of five.
+- The gain and step benches solved each of their 21 and 12 levels from zero, and at ss_cold about
+  18 and 7 of them took the transient fallback of about 20 s. They now reload each level from the
+  solution of the previous one, or of the same one, as the cm bench does: 481 s became 80 s for
+  the gain bench at ss_cold and 223 s became 91 s for the step bench, with the same printed lines.
+- The planted faults ``tail_mirror_ratio`` and ``startup_pullup_gate`` fail the same rows at the
+  typical corner alone (``takeover_ratio_typical``, ``startup_typical``), where they fail by a
+  factor of two and 360 on the copies, instead of at all five corners. The benches also run in an
+  order that starts the single long runs first, with the flow and the mixed-signal bench among
+  them, and leaves the many short mismatch runs to fill the cores at the end.
