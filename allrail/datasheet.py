@@ -366,7 +366,11 @@ def plot_chopping(run, wave_run, path, note):
     wave.plot(time[shown] * 1e6, error[shown] * 1e3, label="transistors, RTL through d_cosim")
     wave.plot(time[shown & (time >= start)] * 1e6, modelled * 1e3, "--", label="model")
     wave.axhline(figures["residual_uv"] * 1e-3, color="0.5", lw=0.8, label="pair average")
-    wave.set_ylabel("output - input (mV)")
+
+    # the switching spikes reach tens of millivolts for a few nanoseconds; the axis shows the levels
+    span = 3 * abs(first - residual) * 1e3 + abs(residual) * 1e3
+    wave.set_ylim(-span, span)
+    wave.set_ylabel("output - input (mV), edges clipped")
     wave.set_title(f"follower chopped at {figures['chop_khz']:g} kHz, tt, fast mode, VCM 0.1 V, one mismatch sample")
     wave.legend(fontsize=6)
     logic_axis.plot(time[shown] * 1e6, data["v(phase)"].real[shown], label="phase")
