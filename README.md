@@ -44,13 +44,14 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit d2bfea4. Every row simulates the drawn core as extracted (wiring
+a clean clone of commit 74315e4. Every analog row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
 phase generator and the input chopper as their schematics, which is why signoff itself labels the
 rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
 over the five corners and both modes where the row has them. The ripple row is the behavioural
-model's prediction, fitted at each corner to the extracted core by the model bench. Rows that are
-not measured or missed are listed with their reasons in `signoff/pending`.
+model's prediction, fitted at each corner to the extracted core by the model bench. The logic's
+rows (RTL simulation, lint, the routed block's flow) and the mixed-signal rows run once, at tt.
+Rows that are not measured or missed are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,9 +72,25 @@ not measured or missed are listed with their reasons in `signoff/pending`.
 | largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0527 | mV | ff_hot | 0.016 | 0.0527 | met on the schematic |
 | largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.3494 | dB | ff_hot | 0.07681 | 0.3494 | met on the schematic |
 | input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 29.215 | nV/rtHz | ss_hot fast=1 | 17.058 | 29.215 | met on the schematic (stretch) |
+| clocks at which the chopper control differs from its reference model, or breaks the half-period, strobe or whole-period rules, over every division, enable and reset timing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Verilator warnings on the chopper control with every warning enabled | at most 0 | 0 |  | tt | 0 | 0 | met |
+| output samples of the chopper control that are X or Z during and after reset, with the inputs at X, Z, 0 and 1 before and during reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| output samples of the chopper control away from chop_on, phase and sample low during reset and after release with chop low, and resets after which chopping never starts | at most 0 | 0 |  | tt | 0 | 0 | met |
+| flow steps of allrail_chopctl that exited non-zero or logged an error | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup and recovery slack of the routed allrail_chopctl at the slow and fast Liberty corners, 200 ns clock, 5% derate | at least 0 | 59.239 | ns | tt | 59.239 | 59.239 | met |
+| worst hold and removal slack of the routed allrail_chopctl at the slow and fast Liberty corners, 5% derate | at least 0 | 0.10092 | ns | tt | 0.10092 | 0.10092 | met |
+| design-rule violations left by detailed routing of allrail_chopctl | at most 0 | 0 |  | tt | 0 | 0 | met |
+| nets of allrail_chopctl that break the antenna rules after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| standard-cell area of allrail_chopctl, fill left out | at most 2000 | 1705.5 | um2 | tt | 1705.5 | 1705.5 | met (stretch) |
+| pair-averaged settled error of the follower chopped by the RTL at 500 kHz, VCM 0.1 V, fast mode, nominal devices | at most 50 | 23.254 | uV | tt | 23.254 | 23.254 | met on the schematic |
+| largest distance of the follower from its level in the last quarter of each half-period, chopped by the RTL at 500 kHz | at most 0.1 | 0.0001 | mV | tt | 0.0001 | 0.0001 | met on the schematic |
+| half-periods without exactly one sample strobe one clock wide, ending half a clock before the phase edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| time from the follower settling within 0.1 mV of its level to the rise of the sample strobe, chopped by the RTL at 500 kHz | at least 0 | 337.02 | ns | tt | 337.02 | 337.02 | met on the schematic |
+| time from the fall of the sample strobe to the follower leaving its level by 0.1 mV at the next phase edge | at least 0 | 126.12 | ns | tt | 126.12 | 126.12 | met on the schematic |
 | largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.5445 |  | ff_hot fast=1 | 1.222 | 1.5445 | missed on the schematic |
 | largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.3747 | % | ff_cold fast=0 | 0.4527 | 1.3747 | met on the schematic |
 | nmos tail mirror ratio where the nmos pair has the whole tail, both modes | at least 0.76, at most 0.84 | 0.785 |  | ss_hot fast=1 | 0.785 | 0.7956 | met on the schematic |
+| nmos tail mirror ratio where the nmos pair has the whole tail, both modes, typical corner | at least 0.76, at most 0.84 | 0.7865 |  | tt fast=1 | 0.7865 | 0.7923 | met on the schematic |
 | smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.172 | V | ss_hot fast=1 | 0.172 | 0.9076 | met on the schematic |
 | smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 51.72 | deg | ff_cold | 51.72 | 65.74 | met on the schematic |
 | peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.302 | mV | ss_hot | 5.141 | 8.302 | missed on the schematic |
@@ -87,11 +104,12 @@ not measured or missed are listed with their reasons in `signoff/pending`.
 | largest departure of the four chopper phases from the straight state's rails while chop is low and phase toggles | at most 0.05 | 7.683e-07 | V | ff_hot | 2.372e-07 | 7.683e-07 | met on the schematic |
 | largest static supply current of the phase generator in either phase, chop high or low | at most 10 | 3.1433 | nA | ff_hot | 0.0001 | 3.1433 | met on the schematic |
 | mean supply current of the phase generator chopping at 500 kHz into both choppers' gates | at most 4 | 2.2231 | uA | ff_cold | 1.5944 | 2.2231 | met on the schematic (stretch) |
-| residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 33.005 | uV | ss_cold cm_position=0 fast=1, sigma of 30 samples | 10.646 | 33.005 | met on the schematic |
-| residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 31.94 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 31.94 | 31.94 | met on the schematic |
 | largest shift of the chopped follower's pair-averaged settled output from its static mean, chopping at 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 50 | 0.024 | uV | ss_hot cm_position=0 fast=1 | 0 | 0.024 | met on the schematic |
 | largest distance of the chopped follower from its static level in the last quarter of each half-period, 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 0.1 | 0.0011 | mV | ss_hot cm_position=0 fast=1 | 0 | 0.0011 | met on the schematic |
 | supply current added by chopping at 500 kHz (fast) and 125 kHz (low power) over the straight operating point, VCM 0.1 V and VDD-0.1 V | at most 10 | 3.613 | uA | ff_cold cm_position=0 fast=1 | 0.534 | 3.613 | met on the schematic (stretch) |
+| residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 33.005 | uV | ss_cold cm_position=0 fast=1, sigma of 30 samples | 10.646 | 33.005 | met on the schematic |
+| residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 31.94 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 31.94 | 31.94 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes, typical corner | at most 5 | 0.0141 | mV | tt fast=0 | 0.0109 | 0.0141 | met on the schematic |
 
 The follower flatness misses at four corners, worst at ff_hot, where both true followers lose
 unity-gain frequency against the held sweep; the output stage's larger fast-mode current, which
@@ -100,7 +118,7 @@ stretch row against the 20% aimed for. The offset sigma of 2.93 mV at ss_hot in 
 a 30-sample estimate; the 200 samples of `make mismatch` below give 2.54 mV there.
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core, chopping off)
-gave an offset sigma of 2.54 mV in low-power mode and 2.32 mV in fast mode on commit d71a337 (the
+gave an offset sigma of 2.54 mV in low-power mode and 2.32 mV in fast mode on commit 6d0168e (the
 circuit of this README's table), and `make crossing` is recorded in `doc/crossing_runs.rst`. The
 design history of these figures is in `doc/design_notes.rst` and the review's cases in
 `doc/design_review.rst`.
@@ -116,7 +134,7 @@ the cascodes' side and the compensation is never chopped. The follower's output 
 and minus the unchopped offset, and an ADC that averages one settled sample from each half-period
 sees the residual. A phase generator of the project's own (`allrail_phasegen`, feed-forward) gives
 both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.6 ns
-to 10.1 ns apart over the corners (phasegen bench, CI run of d2bfea4), and the summing chopper, which carries DC current, makes before
+to 10.1 ns apart over the corners (phasegen bench, CI run of 74315e4), and the summing chopper, which carries DC current, makes before
 it breaks by the same time. With `chop` low both choppers stay straight, which is how every locked
 row runs. The logic pins enter the VDD domain through `allrail_levelup`, which replaced the kit's
 `sg13g2_LevelUp` (design review B3, `doc/level_shifter.rst`).
@@ -332,15 +350,15 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit d2bfea4, with an empty HOME, took 1761 s on this
-machine's 8 cores, against 505 s before the choppers (commit ccb6247). `signoff run
-signoff/allrail.toml` took most of it (spec 1505 s, faults 211 s) and the drawn core's configuration
-about 20 s. The offset bench's 900 operating points took about 11 minutes: at ss_cold 80 of its
-180 runs had an operating point that failed every stepping method and fell back to the transient
-one, at a 5 ns step since the choppers (about 10 s a run there against 4 s elsewhere). The chopped
-residual's 300 runs of six operating points took about 6 minutes. The cm deck solves each level from
-a `.nodeset` of a recent one, the offset and chopped decks start their later operating points from
-a full-precision `.nodeset` of their first, and each planted fault fails a short row
-(`tail_mirror_ratio` the takeover bench's mirror ratio, `miller_to_gate` the model's phase margin,
-`startup_pullup_gate` the startup bench, `mirror_past_chopper` the chopped residual at tt). Every
-transient deck prints `rusage tranpoints` and stays under 3e4 points.
+A whole `.ci/run` on a clean clone of commit 74315e4, with an empty HOME, took 1409 s on this
+machine's 8 cores: about 30 s to set up and build the core, 1041 s for the rows of
+`signoff/allrail.toml`, 310 s for its five planted faults and about 30 s for the drawn core's
+configuration. The logic's benches take little of it: the OpenROAD flow about 70 s on two cores,
+the mixed-signal bench about 60 s and the RTL benches a few seconds, all started among the first
+jobs. A first run with them took 2031 s for the rows and 546 s for the faults, and the causes
+mended since are in the design notes ("Run time with the logic's benches"): the offset deck's one
+`dc` sweep, the chopped residual's fewer reloads, the gain and step benches' levels reloaded from
+`.nodeset`s, first operating points that skip the direct iteration, and the short typical rows
+that two planted faults now fail. The offset bench's 900 runs and the chopped residual's 330
+remain most of the CPU time. Every transient deck prints `rusage tranpoints` and stays under 3e4
+points.
