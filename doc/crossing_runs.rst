@@ -195,6 +195,13 @@ the output stage runs at half as much again in fast mode for the phase margin wi
 passives, against the 700 uA and 120 uA that the specification states at tt, where the current bench gave
 644 uA and 97 uA (``signoff sim signoff/allrail.toml current --corner tt`` on c50521f).
 
+``make crossing JOBS=8`` was run again on commit dd7de87, after the gain and step decks began to
+solve each level from a ``.nodeset`` of the one before (design notes, "Run time with the logic's
+benches"). It took 9 minutes on 8 cores and gave the same figures at every crossing: smallest phase
+margin 52.95 deg, smallest DC gain 87.19 dB, smallest unity-gain frequency 14.27 MHz and 4.21 MHz,
+follower flatness missed at nine crossings up to 1.702, and 466 to 1003 uA in fast mode and 73 to
+149 uA in low-power mode.
+
 Before the choppers
 -------------------
 

@@ -223,5 +223,8 @@ stands in ``signoff/pending``.
        (``doc/design_notes.rst``, "Chopped operating points at a tight tolerance").
      - Rows ``chopped_offset`` (30 samples, both ends of the range, every corner),
        ``chopped_offset_dynamic``, ``chopped_settling`` and ``chopping_current``; the planted fault
-       ``mirror_past_chopper`` fails ``chopped_offset_typical``, the same residual at tt.
+       ``mirror_past_chopper`` fails ``chopped_offset_typical``, the same residual at tt. The
+       mixed-signal bench, a transient with the chopper control's RTL, gives the pair average of the
+       first two mismatch samples at tt within 0.01 uV of their static means (run datasheet at
+       6d0168e, rows ``cosim_*`` on the nominal circuit in CI).
 
