@@ -73,28 +73,18 @@ APERY = 1.2020569031595942
 CHOPPED_FLICKER = 7 * APERY / math.pi**2
 
 
+def _real(value, name):
+    try:
+        return _number(value, name)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
 def _positive(value, name):
-    value = _number(value, name)
+    value = _real(value, name)
     if value <= 0:
         raise ModelError(f"{name} must be positive, not {value!r}")
     return value
-
-
-def _real(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise ModelError(f"{name} is not finite: {value!r}")
-    return number
-
-
-def _above_zero(value, name):
-    number = _real(value, name)
-    if number <= 0:
-        raise ModelError(f"{name} must be positive, not {value!r}")
-    return number
 
 
 def _pole_or_zero(value, name):
@@ -285,7 +275,7 @@ def ripple_error(lines_vdd, lines_vss, rejection_vdd, rejection_vss):
 
 def chopping_frequency(clock_hz, ratio):
     """f_chop = f_clk / N, with N one of the divider's ratios 8, 16, 32 and 64."""
-    clock_hz = _above_zero(clock_hz, "clock frequency")
+    clock_hz = _positive(clock_hz, "clock frequency")
     if ratio not in CHOP_RATIOS:
         raise ModelError(f"the divider has no ratio {ratio!r}, only {CHOP_RATIOS}")
     return clock_hz / ratio
@@ -303,7 +293,7 @@ def strobe_delay(clock_hz, ratio):
 
 def settling_tau(ugf_hz):
     """tau = 1 / (2 pi fu), the time constant of a first-order follower of unity-gain frequency fu."""
-    return 1 / (2 * math.pi * _above_zero(ugf_hz, "unity-gain frequency"))
+    return 1 / (2 * math.pi * _positive(ugf_hz, "unity-gain frequency"))
 
 
 def chopped_residual(static_sigma_v, dynamic_v, static_mean_v=0.0, sigmas=3):
@@ -320,15 +310,15 @@ def chopped_residual(static_sigma_v, dynamic_v, static_mean_v=0.0, sigmas=3):
     if static_sigma_v < 0:
         raise ModelError(f"the static sigma must not be negative, not {static_sigma_v!r}")
     mean = _real(static_mean_v, "static mean") + _real(dynamic_v, "dynamic shift")
-    bound = abs(mean) + _above_zero(sigmas, "number of sigmas") * static_sigma_v
+    bound = abs(mean) + _positive(sigmas, "number of sigmas") * static_sigma_v
     return ChoppedResidual(mean, static_sigma_v, bound)
 
 
 def _chopped_levels(vin, residual, vos, chop_hz, tau):
     centre = _real(vin, "VIN") + _real(residual, "residual offset")
     vos = _real(vos, "VOS")
-    half = 1 / (2 * _above_zero(chop_hz, "chopping frequency"))
-    tau = _above_zero(tau, "tau")
+    half = 1 / (2 * _positive(chop_hz, "chopping frequency"))
+    tau = _positive(tau, "tau")
     return centre, vos, half, tau, math.exp(-half / tau)
 
 
@@ -394,9 +384,9 @@ def chopped_settling_time(error_v, vos, tau):
     That is the step of the first edge after the choppers have rested, the largest one, and in the
     periodic state an edge steps by 2 |VOS| / (1 + a).
     """
-    error_v = _above_zero(error_v, "settling error")
+    error_v = _positive(error_v, "settling error")
     step = 2 * abs(_real(vos, "VOS"))
-    tau = _above_zero(tau, "tau")
+    tau = _positive(tau, "tau")
     return tau * math.log(step / error_v) if step > error_v else 0.0
 
 
@@ -415,11 +405,11 @@ def chopped_noise(white_v, corner_hz, chop_hz):
     when there is no flicker). The follower's bandwidth is taken as far above the harmonics that
     carry the sums.
     """
-    white_v = _above_zero(white_v, "white level")
+    white_v = _positive(white_v, "white level")
     corner_hz = _real(corner_hz, "flicker corner")
     if corner_hz < 0:
         raise ModelError("the flicker corner must not be negative")
-    chop_hz = _above_zero(chop_hz, "chopping frequency")
+    chop_hz = _positive(chop_hz, "chopping frequency")
     flicker = CHOPPED_FLICKER * corner_hz / chop_hz
     crossover = chop_hz / CHOPPED_FLICKER if corner_hz > 0 else 0.0
     return ChoppedNoise(white_v * math.sqrt(1 + flicker), white_v * math.sqrt(flicker), crossover)
@@ -435,11 +425,11 @@ def chopped_noise_density(freq, white_v, corner_hz, chop_hz, terms=2000):
     first terms odd n, and the rest as their integral 1 / (4 (n_last + 1)^2), which leaves a
     relative error of order 1 / n_last^4.
     """
-    white_v = _above_zero(white_v, "white level")
+    white_v = _positive(white_v, "white level")
     corner_hz = _real(corner_hz, "flicker corner")
     if corner_hz < 0:
         raise ModelError("the flicker corner must not be negative")
-    chop_hz = _above_zero(chop_hz, "chopping frequency")
+    chop_hz = _positive(chop_hz, "chopping frequency")
     freq = _points(freq)
     if np.any(freq >= chop_hz / 2):
         raise ModelError("the chopped density is modelled below half the chopping frequency only")
