@@ -451,6 +451,14 @@ def check_phases(straight_high, crossed_high, vdd, share=0.9):
             raise MeasureError(f"the {name} phase sat at {level:.3f} V of {vdd:.3f} V, so the chopper did not move")
 
 
+def check_chopped(straight_gate, crossed_gate, vdd, straight_error, crossed_error):
+    """Raise unless the chopper moved between the two phases and the follower held its output on
+    the input in both, since a stuck chopper reads no residual and a dead follower no error."""
+    check_phases(straight_gate, crossed_gate, vdd)
+    check_settled(straight_error, 0.0)
+    check_settled(crossed_error, 0.0)
+
+
 def chopped_offset(straight, crossed):
     """Residual offset and alternating amplitude of a chopped follower from its two phases.
 

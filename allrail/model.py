@@ -97,16 +97,18 @@ def _pole_or_zero(value, name):
     return number
 
 
-def _points(freq):
-    """Frequencies at which a transfer is evaluated: a number or an array, each finite and positive."""
+def _points(values, name="frequencies", zero_allowed=False):
+    """Points at which a quantity is evaluated: a number or an array, each finite and positive, or
+    not negative where zero is allowed (times from the start of chopping)."""
     try:
-        points = np.asarray(freq, dtype=float)
+        points = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise ModelError(f"frequencies are not numeric: {freq!r}") from None
+        raise ModelError(f"{name} are not numeric: {values!r}") from None
     if points.size == 0:
-        raise ModelError("no frequencies given")
-    if not np.all(np.isfinite(points)) or np.any(points <= 0):
-        raise ModelError("frequencies must be finite and positive")
+        raise ModelError(f"no {name} given")
+    below = points < 0 if zero_allowed else points <= 0
+    if not np.all(np.isfinite(points)) or np.any(below):
+        raise ModelError(f"{name} must be finite and {'not negative' if zero_allowed else 'positive'}")
     return points
 
 
@@ -345,14 +347,7 @@ def chopped_output(time, vin, residual, vos, chop_hz, tau, initial=None):
     """
     centre, vos, half, tau, decay = _chopped_levels(vin, residual, vos, chop_hz, tau)
     start = vos if initial is None else _real(initial, "initial output") - centre
-    try:
-        time = np.asarray(time, dtype=float)
-    except (TypeError, ValueError):
-        raise ModelError(f"times are not numeric: {time!r}") from None
-    if time.size == 0:
-        raise ModelError("no times given")
-    if not np.all(np.isfinite(time)) or np.any(time < 0):
-        raise ModelError("times must be finite and not negative")
+    time = _points(time, "times", zero_allowed=True)
     index = np.floor(time / half).astype(np.int64)
     sign = np.where(index % 2 == 0, 1.0, -1.0)
     edge = _edge_values(index, vos, decay, start)

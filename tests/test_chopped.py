@@ -3,6 +3,7 @@ import pytest
 
 from allrail.measure import (
     MeasureError,
+    check_chopped,
     check_phases,
     chopped_offset,
     pair_mean,
@@ -114,3 +115,13 @@ def test_check_phases():
         check_phases(0.01, 3.3, 3.3)
     with pytest.raises(MeasureError):
         check_phases(3.3, 3.3, 0)
+
+
+def test_check_chopped_refuses_a_stuck_chopper_or_a_dead_follower():
+    check_chopped(3.29, 3.30, 3.3, 30e-6, -2e-3)
+    with pytest.raises(MeasureError):
+        check_chopped(3.3, 0.01, 3.3, 30e-6, -2e-3)
+    with pytest.raises(MeasureError):
+        check_chopped(3.3, 3.3, 3.3, 1.55, -2e-3)
+    with pytest.raises(MeasureError):
+        check_chopped(3.3, 3.3, 3.3, 30e-6, -0.5)

@@ -19,9 +19,7 @@ def main():
     # a stuck chopper reads no dynamic part and a dead follower no settling error, so both static
     # phases must have moved the chopper and held the output on the input
     try:
-        measure.check_phases(straight_gate, crossed_gate, vdd)
-        measure.check_settled(straight, 0.0)
-        measure.check_settled(crossed, 0.0)
+        measure.check_chopped(straight_gate, crossed_gate, vdd, straight, crossed)
     except measure.MeasureError as error:
         raise SystemExit(f"chopdyn: {error}") from None
     data = measure.read_wrdata(folder / "chopdyn.txt")

@@ -18,9 +18,7 @@ def main():
     # the phase generator must have moved, straight high in the first point and crossed in the
     # second, and the follower must hold its output on the input in both
     try:
-        measure.check_phases(straight_gate, crossed_gate, vdd)
-        measure.check_settled(straight_loose, 0.0)
-        measure.check_settled(crossed_loose, 0.0)
+        measure.check_chopped(straight_gate, crossed_gate, vdd, straight_loose, crossed_loose)
     except measure.MeasureError as error:
         raise SystemExit(f"chopoffset: {error}") from None
     residual, alternating = measure.chopped_offset(straight, crossed)
