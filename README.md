@@ -44,7 +44,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit 74315e4. Every analog row simulates the drawn core as extracted (wiring
+a clean clone of commit 74315e4 (the run of 5d2f20e gave the same table). Every analog row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
 phase generator and the input chopper as their schematics, which is why signoff itself labels the
 rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
@@ -350,10 +350,10 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 74315e4, with an empty HOME, took 1409 s on this
-machine's 8 cores: about 30 s to set up and build the core, 1041 s for the rows of
-`signoff/allrail.toml`, 310 s for its five planted faults and about 30 s for the drawn core's
-configuration. The logic's benches take little of it: the OpenROAD flow about 70 s on two cores,
+A whole `.ci/run` on a clean clone of commit 5d2f20e, with an empty HOME, took 1374 s on this
+machine's 8 cores: about 30 s to set up and build the core, 1018 s for the rows of
+`signoff/allrail.toml`, 302 s for its five planted faults and about 25 s for the drawn core's
+configuration (1409 s on 74315e4). The logic's benches take little of it: the OpenROAD flow about 70 s on two cores,
 the mixed-signal bench about 60 s and the RTL benches a few seconds, all started among the first
 jobs. A first run with them took 2031 s for the rows and 546 s for the faults, and the causes
 mended since are in the design notes ("Run time with the logic's benches"): the offset deck's one
