@@ -795,3 +795,492 @@ were found and mended, each checked to give the same figures on the same samples
   factor of two and 360 on the copies, instead of at all five corners. The benches also run in an
   order that starts the single long runs first, with the flow and the mixed-signal bench among
   them, and leaves the many short mismatch runs to fill the cores at the end.
+
+
+Dissection of the takeover peak and the followers at the rails
+---------------------------------------------------------------
+
+The figures of this note come from hand-run decks on the extracted core of commit 166c9b6, whose
+circuit is that of 92741e4, in fast mode unless a paragraph names low-power mode. Each deck was made
+from the run folder of ``signoff sim signoff/allrail.toml cm`` at its corner on the same extracted
+core and ran in ngspice on one thread with the configuration's start-up file. Those cm runs
+reproduce the CI run of 92741e4 (27.83 MHz and 52.96 deg at ff_cold, 21.31 MHz held and 15.88 MHz
+and 15.39 MHz as followers at ff_hot), and the held unity-gain frequencies below are their levels.
+The operating points of the held sweep come from a DC sweep of the cm bench's circuit in 10 mV
+steps, with the level-shift source made to follow the common mode so that the output stays at VDD/2.
+A pair's current and gm are the sums over its two devices in the operating point, and the loop's
+input transconductance Gm is half the summed gm. The mid-band integrator constant is the loop gain's
+magnitude times frequency at 100 kHz (300 kHz for the true followers, whose dominant pole lies near
+10 kHz), between the dominant pole and the others.
+
+Takeover peak
+~~~~~~~~~~~~~
+
+The held sweep at ff_cold, hand-run operating points beside the cm bench's levels, with ratios to
+the ends of the range (0.1 V and 3.5 V). The rows on the two plateaus are shown every 0.5 V. The
+bench's levels between them, 50 mV apart, stay within 1.5% of their neighbours in summed gm and
+unity-gain frequency.
+
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+VCM     I_P      I_N      gm/ID    gm/ID    summed    gm /    gm /    held     UGF /   UGF / 
+V       uA       uA       P        N        gm uS     low     high    UGF MHz  low     high  
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+0.10    34.87    0.00     21.9     -        764.4     1.000   0.952   23.52    1.000   0.938
+0.60    34.83    0.00     22.0     -        767.6     1.004   0.956   23.66    1.006   0.944
+1.10    34.78    0.00     22.1     -        769.7     1.007   0.959   23.75    1.010   0.947
+1.50    34.72    0.00     22.2     -        770.3     1.008   0.959   23.69    1.007   0.945
+1.60    34.61    0.08     22.2     -        771.8     1.010   0.961   23.73    1.009   0.947
+1.62    34.50    0.16     22.2     -        773.4     1.012   0.963   23.78    1.011   0.949
+1.64    34.29    0.32     22.3     40.9     776.8     1.016   0.967   23.89    1.016   0.953
+1.66    33.88    0.64     22.3     40.7     783.3     1.025   0.975   24.12    1.026   0.963
+1.68    33.11    1.24     22.5     40.4     794.9     1.040   0.990   24.52    1.043   0.978
+1.70    31.81    2.26     22.7     39.7     813.5     1.064   1.013   25.11    1.067   1.002
+1.72    29.80    3.83     23.2     38.8     838.7     1.097   1.044   25.84    1.099   1.031
+1.74    27.03    5.99     23.8     37.5     867.3     1.135   1.080   26.64    1.133   1.063
+1.76    23.57    8.70     24.6     36.0     893.4     1.169   1.113   27.32    1.162   1.090
+1.78    19.61    11.78    25.7     34.5     911.2     1.192   1.135   27.75    1.180   1.107
+1.80    15.45    15.03    27.1     33.1     916.5     1.199   1.141   27.83    1.183   1.110
+1.82    11.40    18.19    28.8     31.9     908.1     1.188   1.131   27.55    1.171   1.099
+1.84    7.81     21.00    30.6     30.9     888.2     1.162   1.106   26.99    1.148   1.077
+1.86    4.92     23.25    32.4     30.2     862.1     1.128   1.074   26.33    1.119   1.050
+1.88    2.85     24.87    34.0     29.7     836.7     1.095   1.042   25.73    1.094   1.027
+1.90    1.54     25.89    35.2     29.5     817.0     1.069   1.017   25.30    1.076   1.009
+1.92    0.79     26.48    35.9     29.3     804.5     1.052   1.002   25.04    1.065   0.999
+1.94    0.39     26.80    36.3     29.2     797.5     1.043   0.993   24.90    1.059   0.994
+1.96    0.19     26.97    -        29.2     794.3     1.039   0.989   24.84    1.056   0.991
+1.98    0.09     27.05    -        29.2     792.6     1.037   0.987   24.81    1.055   0.990
+2.08    0.00     27.13    -        29.2     792.4     1.037   0.987   24.81    1.055   0.990
+2.58    0.00     27.21    -        29.4     798.9     1.045   0.995   24.96    1.061   0.996
+3.08    0.00     27.28    -        29.4     802.5     1.050   0.999   25.08    1.066   1.001
+3.49    0.00     27.33    -        29.4     803.0     1.051   1.000   25.06    1.066   1.000
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+
+The same at tt, ends at 0.1 V and 3.2 V.
+
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+VCM     I_P      I_N      gm/ID    gm/ID    summed    gm /    gm /    held     UGF /   UGF / 
+V       uA       uA       P        N        gm uS     low     high    UGF MHz  low     high  
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+0.10    36.00    0.00     18.2     -        656.4     1.000   0.971   18.24    1.000   0.964
+0.60    35.95    0.00     18.3     -        656.2     1.000   0.970   18.25    1.001   0.965
+1.10    35.89    0.00     18.2     -        654.5     0.997   0.968   18.21    0.998   0.962
+1.30    35.85    0.00     18.2     -        653.3     0.995   0.966   18.15    0.995   0.959
+1.43    35.66    0.14     18.2     -        654.1     0.997   0.967   18.15    0.995   0.960
+1.45    35.52    0.24     18.2     -        655.3     0.998   0.969   18.19    0.997   0.961
+1.47    35.30    0.42     18.3     31.1     657.6     1.002   0.972   18.26    1.001   0.965
+1.49    34.92    0.71     18.3     31.0     661.3     1.008   0.978   18.38    1.008   0.972
+1.51    34.32    1.17     18.4     30.8     667.3     1.017   0.987   18.56    1.018   0.981
+1.53    33.39    1.90     18.5     30.6     676.3     1.030   1.000   18.81    1.032   0.994
+1.55    32.04    2.95     18.7     30.2     688.5     1.049   1.018   19.13    1.049   1.011
+1.57    30.18    4.40     19.0     29.7     703.5     1.072   1.040   19.50    1.069   1.031
+1.59    27.81    6.25     19.4     29.0     719.8     1.097   1.064   19.89    1.090   1.051
+1.61    24.96    8.47     19.8     28.3     735.2     1.120   1.087   20.24    1.110   1.070
+1.63    21.73    10.99    20.4     27.6     747.2     1.138   1.105   20.50    1.124   1.083
+1.65    18.29    13.68    21.2     26.8     753.9     1.149   1.115   20.62    1.131   1.090
+1.67    14.80    16.39    22.0     26.1     754.0     1.149   1.115   20.59    1.129   1.088
+1.69    11.48    18.99    22.9     25.5     747.6     1.139   1.105   20.41    1.119   1.079
+1.71    8.48     21.32    23.9     25.0     735.8     1.121   1.088   20.12    1.103   1.064
+1.73    5.96     23.29    24.9     24.6     721.0     1.098   1.066   19.78    1.084   1.046
+1.75    3.99     24.83    25.7     24.3     705.8     1.075   1.044   19.45    1.066   1.028
+1.77    2.56     25.95    26.4     24.1     692.6     1.055   1.024   19.17    1.051   1.013
+1.79    1.58     26.71    26.9     24.0     682.4     1.040   1.009   18.96    1.040   1.002
+1.81    0.95     27.21    27.2     23.9     675.4     1.029   0.999   18.82    1.032   0.995
+1.83    0.56     27.52    27.4     23.8     671.0     1.022   0.992   18.74    1.027   0.990
+1.85    0.33     27.71    -        23.8     668.7     1.019   0.989   18.69    1.025   0.988
+1.93    0.04     27.95    -        23.8     666.1     1.015   0.985   18.65    1.023   0.986
+2.43    0.00     28.05    -        24.0     672.2     1.024   0.994   18.82    1.032   0.995
+2.93    0.00     28.11    -        24.0     675.7     1.029   0.999   18.92    1.037   1.000
+3.19    0.00     28.14    -        24.0     676.2     1.030   1.000   18.92    1.037   1.000
+======  =======  =======  =======  =======  ========  ======  ======  =======  ======  ======
+
+The peak is the summed gm's bulge. In mid-band the loop gain is Gm over an effective capacitance
+that does not move with the common mode. It is 2.587, 2.576 and 2.581 pF at ff_cold at 0.1 V, at the
+peak and at 3.49 V, and 2.866, 2.854 and 2.863 pF at tt, against the drawn 2.51 pF at cap bcs and
+2.79 pF typical. The mid-band constant therefore rises by the gm ratio, 1.204 and 1.144 over the two
+ends at ff_cold (gm 1.199 and 1.141) and 1.153 and 1.118 at tt (gm 1.150 and 1.116). The held
+unity-gain frequency rises less, 1.183 and 1.110 at ff_cold and 1.131 and 1.090 at tt. The gm bulge
+alone thus explains a held ratio of 1.199 at ff_cold and 1.150 at tt. The rest is a factor of 0.987
+and 0.984. At the peak the unity-gain frequency lies 1.7% below its mid-band constant at ff_cold
+(27.83 MHz against 28.32 MHz, with 53.0 deg of margin) and 1.9% at tt, while at the low end it lies
+on it (23.52 MHz against 23.52 MHz) and at the high end above it (25.06 MHz against 24.76 MHz). The
+effective capacitance at the peak, 0.4% below that at the low end, gives a little back.
+
+The bulge comes from moderate inversion. With the tail split between the pairs, each pair runs at a
+higher gm/ID than at its full current. Had each pair kept its full-current gm/ID, the summed gm at
+the peak would lie within 2.1% of the ends at every corner, since the NMOS tail ratio of 0.79
+matches the two ends as intended. Figures from the same hand-run sweeps (ff_hot added as the hot
+corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PMOS pair gm/ID at full current, half, 1%
+     - NMOS pair gm/ID at full current, half, 1%
+     - Currents at the gm peak
+     - Summed gm at the peak over the low end, with full-current gm/ID
+     - Summed gm at the peak over the low end
+   * - ff_cold
+     - 21.9 (34.87 uA), 26.5, 36.4
+     - 29.4 (27.33 uA), 33.7, 40.9
+     - 15.45 and 15.03 uA at 1.80 V
+     - 1.021
+     - 1.199
+   * - tt
+     - 18.2 (36.00 uA), 21.2, 27.5
+     - 24.0 (28.14 uA), 26.7, 31.1
+     - 16.54 and 15.04 uA at 1.66 V
+     - 1.010
+     - 1.150
+   * - ff_hot
+     - 13.7 (50.72 uA), 15.9, 20.5
+     - 18.0 (39.58 uA), 19.9, 23.2
+     - 23.09 and 21.37 uA at 1.54 V
+     - 1.007
+     - 1.140
+
+At half its full current the PMOS pair's gm/ID is 21% higher at ff_cold, 16% at tt and 16% at
+ff_hot, and the NMOS pair's 15%, 11% and 11%. In weak inversion both would be 0%. The PMOS pair sits
+further from its weak-inversion value (60% of it at ff_cold, 66% at tt) than the NMOS pair (72% and
+77%), which is why its share of the bulge is the larger. Both are furthest from it at ff_cold, where
+the bulge is largest.
+
+The steering window sets where the peak lies and how wide it is, not its height. The peak lies
+within 20 mV of the point where the comparison transistor takes half the tail and the pairs carry
+equal currents, and its width at half height above the plateaus is that of the gm bulge and about
+0.84 of the steering's 10% to 90% width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref
+     - Half the tail steered
+     - Steered 2% to 98%
+     - Steered 10% to 90%
+     - Unity-gain peak and its width at half height
+     - Summed gm peak and its width at half height
+   * - ff_cold
+     - 1.762 V
+     - 1.791 V
+     - 1.655 to 1.924 V (0.270 V)
+     - 1.706 to 1.873 V (0.167 V)
+     - 27.83 MHz at 1.80 V, 14.4% above the plateaus, 1.722 to 1.864 V (0.142 V)
+     - 916.5 uS at 1.80 V, 17.1%, 1.726 to 1.868 V (0.142 V)
+   * - tt
+     - 1.616 V
+     - 1.652 V
+     - 1.481 to 1.821 V (0.340 V)
+     - 1.547 to 1.755 V (0.208 V)
+     - 20.62 MHz at 1.65 V, 11.9%, 1.568 to 1.741 V (0.173 V)
+     - 754.0 uS at 1.65 V, 14.1%, 1.573 to 1.745 V (0.173 V)
+   * - ff_hot
+     - 1.481 V
+     - 1.528 V
+     - 1.300 to 1.755 V (0.455 V)
+     - 1.388 to 1.667 V (0.278 V)
+     - 23.77 MHz at 1.52 V, 12.2%, 1.410 to 1.641 V (0.231 V)
+     - 793.0 uS at 1.54 V, 13.5%, 1.422 to 1.648 V (0.226 V)
+
+The Miller split does not weight the pairs. The NMOS pair's signal folds into ``cfp`` with 0.50 pF
+and the PMOS pair's into ``cfn`` with 2.27 pF, yet the effective capacitance is the same at both
+ends and at the peak, because ``gp`` and ``gn`` are tied through the class-AB pair and both
+capacitors return to one integrating node. Each pair alone on its own capacitor would give 140 MHz
+for the NMOS pair and 30 MHz for the PMOS pair at ff_cold. Copies of the ff_cold cm run folder with
+the split changed at the same total (cap_cmim of 30.43 um square on both sides, or the two sizes
+swapped) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Split, ``cfp`` and ``cfn``
+     - Mid-band constant at 0.1 V, 1.80 V, 3.49 V
+     - Unity-gain frequency at the same levels
+     - Held ratio
+     - Smallest phase margin, followers included
+   * - 0.50 and 2.27 pF (as drawn)
+     - 23.52, 28.32, 24.76 MHz
+     - 23.52, 27.83, 25.06 MHz
+     - 1.183
+     - 52.96 deg
+   * - 1.39 and 1.39 pF
+     - 23.42, 28.27, 24.77 MHz
+     - 23.78, 28.41, 24.82 MHz
+     - 1.195
+     - 51.45 deg
+   * - 2.27 and 0.50 pF
+     - 23.34, 28.24, 24.79 MHz
+     - 27.46, 35.14, 28.55 MHz
+     - 1.280
+     - 54.71 deg
+
+The mid-band constant moves by less than 0.8% with the split. The split acts only near the
+unity-gain frequency, where each capacitor sees the source resistance of its cascode in series
+(``xmp6`` at ``cfp``, 1.8 kohm to 2.3 kohm over the range at ff_cold, and ``xmn6`` at ``cfn``, 1.4
+kohm to 1.8 kohm). The swapped split puts 2.27 pF on ``cfp`` and a zero at 34 MHz to 43 MHz, which
+lifts the unity-gain frequency by 15% to 24% above the mid-band constant, most at the peak, where
+the unity-gain frequency is highest. The drawn 0.50 pF keeps that zero at 150 MHz to 190 MHz, so at
+the peak the non-dominant poles prevail and the unity-gain frequency falls 1.7% short of the
+mid-band constant, which is why the held ratio (1.183) is below the gm ratio (1.199). The zero of
+the 2.27 pF on ``cfn`` lies near 43 MHz at the NMOS end, where ``xmn6`` carries the least current,
+and lifts that end by 1.2%. Of the three splits the drawn one gives the flattest held sweep.
+
+Followers at the rails
+~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot the held level and the true follower at VCM 0.1 V, and the same at VDD - 0.1 V (2.9 V),
+hand-run on the extracted core of 166c9b6 (``vdss`` is the model's saturation voltage, the output
+node's conductance is the 20 kohm load and both devices' gds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Held, VCM 0.1 V
+     - Follower, 0.1 V
+     - Held, VCM 2.9 V
+     - Follower, 2.9 V
+   * - Output
+     - 1.500 V
+     - 0.100 V
+     - 1.500 V
+     - 2.900 V
+   * - ``xmpo`` VDS and vdss
+     - 1.500 V, 0.261 V
+     - 2.900 V, 0.237 V
+     - 1.500 V, 0.279 V
+     - 0.100 V, 0.332 V
+   * - ``xmpo`` id, gm, gds
+     - 535 uA, 3.05 mS, 0.015 mS
+     - 395 uA, 2.56 mS, 0.010 mS
+     - 656 uA, 3.42 mS, 0.017 mS
+     - 538 uA, 1.50 mS, 4.02 mS
+   * - ``xmno`` VDS and vdss
+     - 1.500 V, 0.274 V
+     - 0.100 V, 0.332 V
+     - 1.500 V, 0.293 V
+     - 2.900 V, 0.261 V
+   * - ``xmno`` id, gm, gds
+     - 535 uA, 3.28 mS, 0.051 mS
+     - 466 uA, 1.55 mS, 3.43 mS
+     - 656 uA, 3.69 mS, 0.058 mS
+     - 466 uA, 3.05 mS, 0.049 mS
+   * - Output node conductance
+     - 0.116 mS
+     - 3.49 mS
+     - 0.126 mS
+     - 4.12 mS
+   * - Output stage gain, summed gm over that conductance
+     - 54.7
+     - 1.18
+     - 56.6
+     - 1.10
+   * - Unity-gain frequency, phase margin
+     - 21.31 MHz, 61.5 deg
+     - 15.89 MHz, 61.8 deg
+     - 21.50 MHz, 59.6 deg
+     - 15.40 MHz, 59.0 deg
+
+Tian's loop gain at VCM 0.1 V from the same decks (the cm bench's probe, 20 points a decade):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Held
+     - Follower
+   * - 10 Hz
+     - 99.97e3, -2.7 deg
+     - 1705, -0.1 deg
+   * - 100 Hz
+     - 90.43e3, -25.0 deg
+     - 1705, -0.6 deg
+   * - 1 kHz
+     - 20.89e3, -77.9 deg
+     - 1696, -6.0 deg
+   * - 10 kHz
+     - 2136, -88.8 deg
+     - 1175, -46.5 deg
+   * - 100 kHz
+     - 213.6, -90.0 deg
+     - 161.4, -84.8 deg
+   * - 1 MHz
+     - 21.37, -91.3 deg
+     - 16.17, -91.6 deg
+   * - 10 MHz
+     - 2.136, -103.4 deg
+     - 1.593, -107.8 deg
+   * - unity gain
+     - 21.31 MHz, -118.5 deg
+     - 15.89 MHz, -118.2 deg
+   * - 100 MHz
+     - 0.243, -234.4 deg
+     - 0.110, -275.2 deg
+   * - 1 GHz
+     - 1.03e-3, -571.5 deg
+     - 1.07e-3, -574.1 deg
+
+The loss is in the integrator constant and not in the non-dominant poles. From 100 kHz to 1 MHz both
+loops are integrators, and the follower's constant is 16.20 MHz against 21.37 MHz held (0.758), with
+the same Gm of 347.9 uS, so its effective capacitance is 3.42 pF against 2.59 pF. Between mid-band
+and the unity-gain frequency the follower loses another 1.9% and the held loop 0.2%. The Miller
+capacitors return the output to the cascode sources, and the gate nodes ``gp`` and ``gn`` lie
+between, so the effective capacitance is Cc + C_X/A, with C_X the capacitance of the gate nodes and
+A the output stage's gain. Held, A is 54.7 and the term is negligible. In the follower the output
+NMOS has 0.100 V across it against 0.332 V of saturation voltage, its gds (3.43 mS) exceeds its own
+gm (1.55 mS), and A falls to 1.18. Adding 0.5 pF from each of ``gp`` and ``gn`` to its rail
+(hand-run, same corner) raised the effective capacitance by 1.03 pF in the follower and by 0.02 pF
+held, which puts 1/A at about 1.0 in the follower (0.85 from the operating point) and C_X at about
+0.8 pF, of which the output devices' gates are 0.40 pF. At 2.9 V the roles swap. The PMOS runs in
+triode with 0.100 V against 0.332 V, A is 1.10, the constant falls to 0.718 of the held one (15.68
+MHz against 21.84 MHz), and the same test puts C_X at 0.93 pF, the triode device's gate-drain
+capacitance (0.11 pF) included.
+
+The non-dominant singularities were fitted to the loop gain from 0.3 MHz to 60 MHz as an integrator
+with two real poles and a right-half-plane zero. The fit is a description of the loop gain and names
+no node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Poles
+     - Right-half-plane zero
+     - Fit error, rms of log T
+     - Excess phase lag at the unity-gain frequency
+   * - Held, 0.1 V
+     - 124 and 176 MHz
+     - 96 MHz
+     - 0.9%
+     - 28.5 deg
+   * - Follower, 0.1 V
+     - 96 and 96 MHz
+     - 80 MHz
+     - 2.6%
+     - 28.2 deg
+   * - Held, 2.9 V
+     - 114 and 124 MHz
+     - 114 MHz
+     - 0.9%
+     - 30.4 deg
+   * - Follower, 2.9 V
+     - 80 and 80 MHz
+     - 74 MHz
+     - 3.6%
+     - 31.0 deg
+
+In the follower the non-dominant singularities come down by a fifth to two fifths. The single pole
+that gives the same phase lag at the unity-gain frequency falls from 39 MHz to 30 MHz at 0.1 V and
+from 37 MHz to 26 MHz at 2.9 V, in proportion to the unity-gain frequency, so the phase margin stays
+the same.
+
+The loss is not a physical limit of a common-source output with 0.1 V across it at 125 C. In weak
+inversion a device keeps gm/gds = (exp(VDS/UT) - 1)/n, about 13 at 0.1 V and UT = 34.3 mV, which
+would make 1/A about 0.08 and the loss about 2%. The drawn output NMOS carries 466 uA at an
+inversion coefficient near 9 (an estimate from its triode gm), and weak inversion at that current
+would need about 90 times its W/L. At practical sizes the stage's gain with 0.1 V across the triode
+device is of order one, so the loss goes as (C_X/A)/(Cc + C_X/A) and is set by the gate nodes'
+capacitance against Cc and by the current that the saturated device drives through the triode one,
+which raises the triode device's gds without raising its gm. Hand-run variants at ff_hot, VCM 0.1 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ``xmpo`` current in the follower
+     - Output stage gain in the follower
+     - Held unity-gain frequency and phase margin
+     - Follower unity-gain frequency
+     - Loss
+   * - class-AB lines at nine units (as drawn)
+     - 395 uA
+     - 1.18
+     - 21.31 MHz, 61.5 deg
+     - 15.89 MHz
+     - 25.5%
+   * - six units
+     - 198 uA
+     - 1.76
+     - 21.56 MHz, 58.4 deg
+     - 17.82 MHz
+     - 17.3%
+   * - three units
+     - 43 uA
+     - 2.75
+     - 20.78 MHz, 40.1 deg
+     - 18.85 MHz
+     - 9.3%
+   * - ``xmno`` and its replica ``xmn9`` twice as wide
+     - 445 uA
+     - 1.69
+     - 21.19 MHz, 61.5 deg
+     - 16.48 MHz
+     - 22.2%
+
+The expression with C_X = 0.8 pF gives 21%, 15% and 10% for the three currents, against the mid-band
+losses of 24%, 16% and 10%. A follower ratio of 1.3 against the held peak of 23.77 MHz at ff_hot
+needs a loss of at most 14%, that is C_X/A below about 0.42 pF. At the present C_X that takes the
+saturated device's current at the rail down to about 150 uA (six units gave 198 uA and 17.3%) while
+the quiescent current at mid-supply stays for the phase margin. The present class-AB control senses
+gate voltages, and the triode NMOS needs 0.92 V of gate voltage for less than its quiescent current
+(466 uA against 535 uA), so it holds ``xmpo`` at 74% of its quiescent current. The other way is C_X
+halved to 0.4 pF, which is as much as the output devices' gates alone. A wider output device alone
+gains little, because its gate capacitance grows with the gm that it adds.
+
+Low-power mode at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In low-power mode at ss_hot the cm bench's held sweep reads 3.926 MHz at VCM 0.1 V and 2.879 MHz at
+its lowest in the NMOS region, a ratio of 1.364. Hand-run decks on the extracted core of 166c9b6 at
+the two held levels give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - PMOS region, 0.10 V
+     - NMOS region, 2.87 V
+   * - Pair current, pair gm/ID (at 1% of the current)
+     - 8.08 uA, 19.0 (20.0)
+     - 6.35 uA, 22.5 (22.8)
+   * - Gm
+     - 77.0 uS
+     - 71.6 uS
+   * - Mid-band constant, effective capacitance
+     - 3.878 MHz, 3.16 pF
+     - 3.588 MHz, 3.18 pF
+   * - Unity-gain frequency, phase margin
+     - 3.923 MHz, 77.0 deg
+     - 2.877 MHz, 73.9 deg
+   * - PMOS cascodes ``xmp5``, ``xmp6`` (top sources 8.3 uA)
+     - 8.24 uA
+     - 5.13 uA
+   * - Floating source ``xmp7`` current and gm
+     - 6.63 uA, 78.7 uS
+     - 0.105 uA, 2.1 uS
+   * - Floating source ``xmn7`` current
+     - 1.61 uA
+     - 5.02 uA
+   * - Mirror gate ``bl``
+     - 0.643 V
+     - 0.574 V
+   * - Unity-gain frequency with 100 fF added on ``al``
+     - 3.920 MHz (-0.1%)
+     - 2.455 MHz (-14.7%)
+
+The gm accounts for 1.08 of the 1.364. Both pairs sit within 5% of their weak-inversion gm/ID, where
+the NMOS pair's is 1.18 times the PMOS pair's against 1.32 to 1.34 in fast mode at tt and ff_cold,
+so the 0.79 tail ratio leaves the NMOS region 7% short in gm at heat (0.845 would match it). The
+compensation split is not the cause, since the effective capacitance is the same in both regions
+within 0.5%. The other 1.26 comes from the node ``al``. The NMOS pair takes 3.1 uA of the 8.3 uA of
+each top source (38%, against 31% in fast mode at ss_hot, because the low-power tail keeps 1.2 line
+units, see Offset with the wide mirror) and leaves the PMOS cascodes 5.13 uA. Half of the NMOS
+pair's signal passes ``xmp5`` and the floating current source into the mirror. With the mirror's
+current low, ``bl`` sits 69 mV lower, ``xmn7`` draws 5.02 uA of the branch, and ``xmp7`` is left
+with 0.105 uA. The node ``al`` then has about 2 uS to drive its capacitance, and a fit of the ratio
+of the two regions' loop gains gives 24% of the loop gain arriving through a pole at 1.5 MHz, a
+doublet that lowers the unity-gain frequency by a fifth with little phase cost. In fast mode at
+ss_hot (a copy of the same deck with ``fast`` high) ``xmp7`` keeps 6.9 uA of 34.4 uA in the NMOS
+region, with 82 uS of gm. A hand-run copy with ``xmn7`` at half its width (2 um) gave 3.708 MHz in
+the NMOS region and 3.923 MHz in the PMOS region, a ratio of 1.058, with the mid-band constant
+unchanged. That copy was run at this corner and these two levels only.
