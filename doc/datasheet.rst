@@ -339,6 +339,16 @@ chopper and the output stage's recovery, where the model's single pole at the un
 frequency settles in tens of nanoseconds. Both give the same settled levels, and the residual's
 mean at VCM 0.1 V (up to 50 uV at ff_hot) is systematic, while its sigma comes from mismatch.
 
+The mean is the follower's own offset and is the same in both phases. With the output at 0.1 V the
+output NMOS works in triode and needs 80 mV (tt) to 120 mV (ff_hot) more gate voltage than at
+mid-supply, the NMOS cascodes after the summing chopper pass about a millivolt of it to the bottom
+mirror's drains, and the PMOS pair supplies the mirror's extra current with the same sign in either
+phase. Without mismatch each phase reads 23.25 uV at tt and 52.73 uV at ff_hot at VCM 0.1 V, against
+6.85 uV and 15.64 uV at VDD/2 (``chopoffset`` without mismatch samples, fast mode, extracted core of
+bbfa951, see Systematic residual at the bottom rail in the design notes). Chopping cannot remove it,
+but it does not depend on mismatch, so an ADC can subtract it after a calibration at the same input
+level, load, supply and temperature.
+
 Chopper control
 ~~~~~~~~~~~~~~~
 

@@ -1284,3 +1284,133 @@ ss_hot (a copy of the same deck with ``fast`` high) ``xmp7`` keeps 6.9 uA of 34.
 region, with 82 uS of gm. A hand-run copy with ``xmn7`` at half its width (2 um) gave 3.708 MHz in
 the NMOS region and 3.923 MHz in the PMOS region, a ratio of 1.058, with the mid-band constant
 unchanged. That copy was run at this corner and these two levels only.
+
+Systematic residual at the bottom rail
+--------------------------------------
+
+The chopped residual's mean at VCM 0.1 V is the follower's own offset, which both phases share and
+chopping cannot remove. The nominal circuit in fast mode, ``signoff sim signoff/allrail.toml
+chopoffset --samples 0`` on the extracted core of bbfa951 (the circuit of 92741e4), gives the same
+value in the straight and the crossed phase to within 0.1 nV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input level
+     - tt
+     - ff_hot
+   * - 0.1 V
+     - 23.251 uV
+     - 52.734 uV
+   * - VDD/2
+     - 6.854 uV
+     - 15.642 uV
+   * - VDD - 0.1 V
+     - 4.225 uV
+     - 12.817 uV
+
+The other figures come from hand-run decks made from the run folders of those runs, in the straight
+phase, with the bench's load (20 kohm to VDD/2 and 10 pF). The inverting input takes the output
+shifted by a fixed voltage, so that the pairs sit at VCM and the output at a chosen level, and the
+offset is the output minus that level, the bench's sign. With no shift a deck gives the bench's
+figure to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCM 0.1 V
+     - tt
+     - ff_hot
+   * - Follower, load to VDD/2
+     - 23.25 uV
+     - 52.73 uV
+   * - Follower, load returned to 0.1 V
+     - 14.16 uV
+     - 41.20 uV
+   * - Output held at VDD/2
+     - -2.70 uV
+     - 2.44 uV
+   * - ``gn`` in these three cases
+     - 0.911, 0.882, 0.831 V
+     - 0.920, 0.889, 0.800 V
+   * - Mirror gate ``bl``
+     - 0.837 V
+     - 0.789 V
+   * - Bottom mirror drains ``cfn`` - ``sp1``, follower and held
+     - 0.46 mV, -0.04 mV
+     - 1.06 mV, 0.10 mV
+   * - ``xmn3``, ``xmn4`` current and gds
+     - 62.6 uA, 15.7 uS
+     - 88.4 uA, 15.8 uS
+   * - Follower, ``xmn4`` - ``xmn3`` and PMOS pair difference
+     - 7.22 nA, 7.33 nA
+     - 16.66 nA, 17.55 nA
+   * - PMOS pair gm, each device
+     - 328 uS
+     - 348 uS
+
+The load current is not the main cause. Returned to 0.1 V, the load leaves 61% of the mean at tt and
+78% at ff_hot. The rest comes from the output level itself. With 0.1 V across it the output NMOS is
+in triode and must carry the class-AB current (302 uA at tt and 418 uA at ff_hot without load), so
+its gate ``gn`` rises 51 mV and 89 mV above the held level, and the load's current adds 29 mV and 31
+mV. The mirror side of the NMOS cascodes, ``bl``, is set by the mirror's current and does not move.
+``xmn6`` passes 1/160 (tt) to 1/125 (ff_hot) of ``gn`` - ``bl`` to its source, so the two mirror
+devices see drain voltages a millivolt apart at ff_hot, and the mirror's output conductance turns
+that into 16.7 nA, which the PMOS pair must supply. The mirror is chopped, but the drain voltages
+are set by the cascodes after the summing chopper, so the current keeps its sign in both phases. The
+PMOS side adds 0.9 nA at ff_hot, because ``gp`` moves half as far, the PMOS cascodes pass only 1/225
+of it and the top sources' conductance (7.0 uS) is half the mirror's. The pair's difference of 17.55
+nA over each device's 348 uS is 50.5 uV, and the pair's own drain conductance gives most of the
+remaining 2.3 uV.
+
+Over the held sweep at VCM 0.1 V the offset follows ``gn`` - ``bl`` at 0.30 to 0.32 uV/mV at tt and
+0.37 to 0.41 uV/mV at ff_hot for every output level up to 0.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - tt, offset and ``gn`` - ``bl``
+     - ff_hot, offset and ``gn`` - ``bl``
+   * - 0.1 V
+     - 23.25 uV, 74.2 mV
+     - 52.73 uV, 131.5 mV
+   * - 0.2 V
+     - 12.12 uV, 38.3 mV
+     - 25.67 uV, 62.2 mV
+   * - 0.3 V
+     - 9.40 uV, 29.9 mV
+     - 18.69 uV, 46.1 mV
+   * - 0.5 V
+     - 6.83 uV, 22.0 mV
+     - 13.76 uV, 35.1 mV
+   * - 0.8 V
+     - 4.07 uV, 13.6 mV
+     - 9.80 uV, 26.6 mV
+   * - VDD/2
+     - -2.70 uV, -6.3 mV
+     - 2.44 uV, 11.2 mV
+   * - VDD - 0.1 V
+     - -22.55 uV, -61.3 mV
+     - -38.87 uV, -62.0 mV
+
+From 0.3 V to VDD/2 the offset changes by 12.1 uV at tt and 16.2 uV at ff_hot, and from 0.3 V down
+to 0.1 V by 13.9 uV and 34.0 uV. So 60% (tt) and 65% (ff_hot) of the follower's offset at 0.1 V is
+open-loop gain lost where the output NMOS's drain voltage falls below its saturation voltage (0.24 V
+at tt, 0.33 V at ff_hot). A hand-run copy with ``xmn3`` and ``xmn4`` at twice their width and length
+(mirror gds 9.1 uS at ff_hot) lowered the follower's offset less the held one from 25.9 to 16.3 uV
+at tt and from 50.3 to 32.1 uV at ff_hot, a ratio of 0.63 and 0.64 against 0.58 in the mirror's
+conductance at ff_hot. That copy was a diagnosis only, run at VCM 0.1 V at these two corners and at
+no other level.
+
+At VDD - 0.1 V the same path is weaker and its two parts cancel in part. The bottom mirror then
+carries only the top sources' current less the NMOS pair's (30.7 uA at tt, 43.5 uA at ff_hot), with
+a third of the drain conductance. With that smaller current ``bl`` sits lower, while ``gn`` stays
+where the output devices need it, so with the pairs at VDD - 0.1 V and the output held at VDD/2
+``gn`` is 101 mV (tt) and 155 mV (ff_hot) above ``bl``, which gives 11.26 uV and 26.95 uV. In the
+follower the triode PMOS lowers the class-AB current (``xmno`` 438 uA to 324 uA at tt, 656 uA to 466
+uA at ff_hot), ``gn`` falls to 43 mV and 77 mV above ``bl``, and the offset to 4.22 uV and 12.82 uV.
+At VDD/2 both pairs share the tail and the offset is 6.85 uV and 15.64 uV. Changes to the input
+pairs or to the output stage's current move these microvolts but not the mechanism. The mean is the
+first stage's finite gain against the gate voltage that the output stage needs, and it is the same
+in both phases.
