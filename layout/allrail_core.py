@@ -141,7 +141,7 @@ def read_devices():
                 # IHP's PCells draw fingers without contacts off this grid
                 if device.finger < 0.3 or abs(device.finger * 100 - round(device.finger * 100)) > 1e-6:
                     raise ValueError(f"{path}: a finger of {device.finger:g} um is under 0.3 um or off the 10 nm grid")
-            elif model != "cap_cmim":
+            elif model not in ("cap_cmim", "rppd"):
                 raise ValueError(f"{path} is a {model}, which this script does not draw")
             devices[path] = device
     return ports, devices
@@ -428,6 +428,33 @@ def draw_capacitor(drawing, kit, device, left, bottom):
     return snap(bottom + height + 0.6), snap(pad[2])
 
 
+def draw_resistor(drawing, kit, device, left, bottom):
+    # a vertical rppd whose two end contacts step up to Metal4 pads, wired to the trunks on Metal4
+    first_net, second_net, _ = device.nets
+    cell = kit.cell("rppd", f"rppd_w{size_name(device.w)}_l{size_name(device.l)}",
+                    w=f"{device.w:g}u", l=f"{device.l:g}u")
+    ends = sorted(layer_boxes(cell, METAL1), key=lambda box: box[1])
+    if len(ends) != 2:
+        raise RuntimeError(f"the rppd PCell came out with {len(ends)} Metal1 shapes, not two end contacts")
+    origin_y = bottom - ends[0][1] + 1.2
+    drawing.place(cell, left, origin_y)
+    right = left
+    for net, (x0, y0, x1, y1), outward in ((first_net, ends[0], -1), (second_net, ends[1], 1)):
+        x0, x1 = left + x0, left + x1
+        y0, y1 = origin_y + y0, origin_y + y1
+        # the contact row is 0.3 um high, so Metal1 runs 1 um outward to a landing of its own
+        landing = (y0 - 1.0, y0) if outward < 0 else (y1, y1 + 1.0)
+        drawing.box(METAL1, x0, min(y0, landing[0]), x1, max(y1, landing[1]))
+        for layer in (VIA1, VIA2, VIA3):
+            drawing.cuts(layer, x0, landing[0], x1, landing[1])
+        for layer in (METAL2, METAL3, METAL4):
+            drawing.box(layer, x0, landing[0], x1, landing[1])
+        drawing.wire(net, METAL4, (landing[0] + landing[1]) / 2, track_width(net), x1 - 0.3)
+        right = max(right, x1)
+    top = origin_y + ends[1][3] + 1.0
+    return snap(top + 0.6), snap(right)
+
+
 def place_trunks(drawing, ports, nets, left):
     # one Metal3 trunk per net in a channel, ports first; returns the channel's right edge
     x = left
@@ -472,11 +499,11 @@ def floorplan(devices):
         Row("nmos", [single(d["xin.xmncd"]), single(d["xin.xmnt"]), interdigitated(d["xsum.xmn3"], d["xsum.xmn4"])]),
         Row("nmos", [single(d["xsum.xmnmd"]), single(d["xsum.xmnmr"]), single(d["xsum.xmncr"]), single(d["xsum.xmn5"]),
                      single(d["xsum.xmn6"]), *chopper("n")]),
-        Row("nmos", [single(d["xout.xmno"]), single(d["xsum.xmn8d"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
+        Row("nmos", [single(d["xout.xmno"]), single(d["xout.xmncl"]), single(d["xsum.xmn8d"]), single(d["xsum.xmn8"]), single(d["xsum.xmn7"]),
                      single(d["xsum.xmn7d"]), single(d["xsum.xmn10"]), single(d["xsum.xmn9"])]),
     ]
     pmos = [
-        Row("pmos", [single(d["xout.xmpo"]), single(d["xsum.xmp8"]), single(d["xsum.xmp7"]),
+        Row("pmos", [single(d["xout.xmpo"]), single(d["xout.xmpcl"]), single(d["xsum.xmp8"]), single(d["xsum.xmp7"]),
                      single(d["xsum.xmp10"]), single(d["xsum.xmp9"])]),
         Row("pmos", [single(d["xsum.xmpnf"]), single(d["xsum.xmpmr"]), single(d["xsum.xmpcr"]), single(d["xsum.xmp5"]), single(d["xsum.xmp6"])]),
         Row("pmos", [single(d["xsum.xmptd"]), interdigitated(d["xsum.xmp3"], d["xsum.xmp4"]), *chopper("p")]),
@@ -485,28 +512,31 @@ def floorplan(devices):
         Row("pmos", pmos_pair_upper),
     ]
     capacitors = [d["xsum.xcncas"], d["xout.xcc2"], d["xout.xcc1"], d["xsum.xcpcas"]]
-    return nmos, pmos, capacitors
+    resistors = [d["xout.xrz"]]
+    return nmos, pmos, capacitors, resistors
 
 
-def check_drawn(devices, rows, capacitors):
+def check_drawn(devices, rows, capacitors, resistors):
     # every device once at its full width, with its body on its row's rail
     width = {name: 0.0 for name in devices}
     for transistor in (transistor for row in rows for transistor in row.transistors):
         for name, fingers in transistor.counts.items():
             width[name] += fingers * transistor.finger
-    for capacitor in capacitors:
-        width[capacitor.name] += capacitor.w
+    for passive in capacitors + resistors:
+        width[passive.name] += passive.w
     for device in devices.values():
         if abs(width[device.name] - device.w) > 0.01 * device.w:
             raise ValueError(f"{device.name} is drawn {width[device.name]:g} um wide, not {device.w:g} um")
-        if device.model != "cap_cmim" and device.nets[3] != RAILS[device.kind]:
+        if device.model == "rppd" and device.nets[2] != "vss":
+            raise ValueError(f"{device.name} has its body on {device.nets[2]}, not on the substrate's vss")
+        if device.model not in ("cap_cmim", "rppd") and device.nets[3] != RAILS[device.kind]:
             raise ValueError(f"{device.name} has its body on {device.nets[3]}, not {RAILS[device.kind]}")
 
 
 def build(output):
     ports, devices = read_devices()
-    nmos, pmos, capacitors = floorplan(devices)
-    check_drawn(devices, nmos + pmos, capacitors)
+    nmos, pmos, capacitors, resistors = floorplan(devices)
+    check_drawn(devices, nmos + pmos, capacitors, resistors)
     library = gdstk.Library(TOP)
     top = gdstk.Cell(TOP)
     library.add(top)
@@ -517,6 +547,9 @@ def build(output):
     y, cap_right = 3.6, 0.0
     for capacitor in capacitors:
         high, right = draw_capacitor(drawing, kit, capacitor, 0.0, y)
+        y, cap_right = high + CAP_GAP, max(cap_right, right)
+    for resistor in resistors:
+        high, right = draw_resistor(drawing, kit, resistor, 0.0, y)
         y, cap_right = high + CAP_GAP, max(cap_right, right)
     nets = {net for device in devices.values() for net in device.nets}
     left = snap(place_trunks(drawing, ports, nets, snap(cap_right + 1.5)) + 1.0)

@@ -23,8 +23,8 @@ cwabn ib_abn vss 15f $ estimate: 150 um bias to core
 cwvref vref vss 15f $ estimate: 150 um bias to core
 
 * the input chopper sits beside the pairs, the phase generator beside the chopper
-cwgate_p gate_p vss 10f $ estimate: 100 um chopper to pair
-cwgate_n gate_n vss 10f $ estimate: 100 um chopper to pair
+cwgate_p gate_p vss 20f $ estimate: 100 um chopper to pair, twice the wire alone for the drawn chopper's own wiring
+cwgate_n gate_n vss 20f $ estimate: 100 um chopper to pair, twice the wire alone for the drawn chopper's own wiring
 cwstraight straight vss 40f $ estimate: 400 um phase generator to both choppers
 cwstraight_b straight_b vss 40f $ estimate: 400 um phase generator to both choppers
 cwcrossed crossed vss 40f $ estimate: 400 um phase generator to both choppers

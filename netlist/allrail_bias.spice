@@ -67,8 +67,8 @@ xmqfc ib_pcas ncasc_fast pcas_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five casco
 
 xmau abp_unit nbias vss vss sg13_hv_nmos w=3u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmauc ib_abp ncasc abp_unit vss sg13_hv_nmos w=8u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmaf abp_fast nbias vss vss sg13_hv_nmos w=24u l=3u ng=8 $ eight units, so the output stage carries half as much again in fast mode for the phase margin with the choppers
-xmafc ib_abp ncasc_fast abp_fast vss sg13_hv_nmos w=64u l=1u ng=8 $ eight cascodes
+xmaf abp_fast nbias vss vss sg13_hv_nmos w=15u l=3u ng=5 $ five units, the output stage scales with the mode
+xmafc ib_abp ncasc_fast abp_fast vss sg13_hv_nmos w=40u l=1u ng=5 $ five cascodes
 
 * source lines
 xmnu ncas_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
@@ -78,13 +78,13 @@ xmnfc ib_ncas pcasc_fast ncas_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five casco
 
 xmbu abn_unit pbias vdd vdd sg13_hv_pmos w=8u l=3u ng=1 $ 1.25 uA unit, long for matching
 xmbuc ib_abn pcasc abn_unit vdd sg13_hv_pmos w=10u l=1u ng=1 $ wide cascode for a small saturation voltage
-xmbf abn_fast pbias vdd vdd sg13_hv_pmos w=64u l=3u ng=8 $ eight units, as xmaf
-xmbfc ib_abn pcasc_fast abn_fast vdd sg13_hv_pmos w=80u l=1u ng=8 $ eight cascodes
+xmbf abn_fast pbias vdd vdd sg13_hv_pmos w=40u l=3u ng=5 $ five units, as xmaf
+xmbfc ib_abn pcasc_fast abn_fast vdd sg13_hv_pmos w=50u l=1u ng=5 $ five cascodes
 
 * input-stage midpoint
 * each replica carries 2.5 uA from two units and about 0.6 uA of divider current, and is
 * scaled from its input device for 3.125 uA
-xmrp replica_p replica_p vdd vdd sg13_hv_pmos w=50u l=1u ng=5 $ pmos input device at 15 uA, an earlier cut's current, same length
+xmrp replica_p replica_p vdd vdd sg13_hv_pmos w=50u l=0.8u ng=5 $ pmos input device at 15 uA, an earlier cut's current, same length
 xmrps replica_p_sink nbias vss vss sg13_hv_nmos w=6u l=3u ng=2 $ two units
 xmrpc replica_p ncasc replica_p_sink vss sg13_hv_nmos w=16u l=1u ng=2 $ two cascodes
 xmrn replica_n replica_n vss vss sg13_hv_nmos w=51.6u l=1.5u ng=6 $ nmos input device at 12 uA, an earlier cut's current, same length

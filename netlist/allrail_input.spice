@@ -8,11 +8,11 @@ xmpt ps ib_tail vdd vdd sg13_hv_pmos w=38u l=2u ng=4 $ 36 uA tail, vsd,sat near 
 * pmos pair, wells at vdd
 * the well stays at vdd so that the body effect lifts vsg near the bottom rail and leaves the
 * summing node cfn room below the pair's source
-xmp1 dp1 inn ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ 18 uA at gm/id 18, 240 um2 for offset
-xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ matched to xmp1
+xmp1 dp1 inn ps vdd sg13_hv_pmos w=240u l=0.8u ng=30 $ 18 uA at gm/id 18.5, 0.8 um for a smaller takeover bulge and gate load, 192 um2 for offset
+xmp2 dp2 inp ps vdd sg13_hv_pmos w=240u l=0.8u ng=30 $ matched to xmp1
 
 * comparison transistor
-xmpc nc vref ps vdd sg13_hv_pmos w=240u l=1u ng=30 $ one pair device wide, so half the tail moves at vcm near vref
+xmpc nc vref ps vdd sg13_hv_pmos w=240u l=0.8u ng=30 $ one pair device wide, so half the tail moves at vcm near vref
 
 * nmos tail mirror
 xmncd nc nc vss vss sg13_hv_nmos w=32u l=8u ng=4 $ takes the steered current, 8 um so the ratio holds within 1.5% as ns moves over 1 V

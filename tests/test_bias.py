@@ -16,8 +16,6 @@ LINES = {"ib_tail": "sink", "ib_top": "sink", "ib_pcas": "sink", "ib_abp": "sink
 TARGET = {"fast": 7.5e-6, "low": 1.25e-6}
 # the tail line keeps 1.2 units in low-power mode, a fifth of its fast current
 TAIL_LOW = 1.5e-6
-# the class-ab lines carry nine units in fast mode, half as much again as the others
-CLASS_AB_FAST = 11.25e-6
 LINE_TOLERANCE = 0.15
 VREF_RANGE = (1.5, 1.9)
 BIAS_BUDGET = 30e-6
@@ -88,8 +86,6 @@ def test_line_current(lines, mode, line):
     target = TARGET[mode]
     if (line, mode) == ("ib_tail", "low"):
         target = TAIL_LOW
-    if line in ("ib_abp", "ib_abn") and mode == "fast":
-        target = CLASS_AB_FAST
     error = current / target - 1
     assert abs(error) < LINE_TOLERANCE, f"{line} in {mode} mode is {current * 1e6:.3f} uA, {error:+.1%} from target"
 

@@ -70,14 +70,14 @@ def test_quad_centroids(fingers):
 
 def test_project_floorplan_draws_every_device():
     ports, devices = core.read_devices()
-    nmos, pmos, capacitors = core.floorplan(devices)
-    core.check_drawn(devices, nmos + pmos, capacitors)
+    nmos, pmos, capacitors, resistors = core.floorplan(devices)
+    core.check_drawn(devices, nmos + pmos, capacitors, resistors)
     assert len(ports) == 16
 
 
 def test_chopper_switches_alternate_in_one_row():
     ports, devices = core.read_devices()
-    nmos, pmos, capacitors = core.floorplan(devices)
+    nmos, pmos, capacitors, resistors = core.floorplan(devices)
     for kind, rows in (("n", nmos), ("p", pmos)):
         names = [f"xch.xm{kind}{name}" for name in ("s1", "c1", "s2", "c2")]
         row = next(row for row in rows if any(names[0] in transistor.counts for transistor in row.transistors))
@@ -89,10 +89,10 @@ def test_chopper_switches_alternate_in_one_row():
 
 def test_check_drawn_finds_a_missing_half():
     ports, devices = core.read_devices()
-    nmos, pmos, capacitors = core.floorplan(devices)
+    nmos, pmos, capacitors, resistors = core.floorplan(devices)
     del nmos[0].transistors[1]
     with pytest.raises(ValueError, match="drawn"):
-        core.check_drawn(devices, nmos + pmos, capacitors)
+        core.check_drawn(devices, nmos + pmos, capacitors, resistors)
 
 
 def test_micron_values():
