@@ -121,8 +121,8 @@ DEVICES = (
     # sized by ratio to a row above, or carrying no signal (switches, start-up, logic)
     Fixed("allrail_summing.spice", "xmp7", "pmos", 20, 0.5, 2,
           "copy of xmp8"),
-    Fixed("allrail_summing.spice", "xmn7", "nmos", 4, 0.6, 1,
-          "half of xmn8, because the wide short mirror holds bl below gn"),
+    Fixed("allrail_summing.spice", "xmn7", "nmos", 2, 0.6, 1,
+          "quarter of xmn8, so xmp7 keeps current and al stays fast in low power at 125 C"),
     Fixed("allrail_bias.spice", "xmrp", "pmos", 50, 0.8, 5,
           "pmos input device replica, scaled from an earlier cut's 15 uA, about 17% denser than the pair"),
     Fixed("allrail_bias.spice", "xmrn", "nmos", 51.6, 1.5, 6,
@@ -269,7 +269,7 @@ DEVICES = (
 )
 
 # unity-gain frequency chain
-CHAIN = Chain(input_device="xmp1", cc1_pf=0.50, cc2_pf=2.27, cgd_output_ff=65)
+CHAIN = Chain(input_device="xmp1", cc1_pf=0.53, cc2_pf=2.39, cgd_output_ff=65)
 
 CHAIN_CORNER = "ss_hot"
 PTAT_FACTOR = 398 / 300

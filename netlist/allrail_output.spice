@@ -9,8 +9,8 @@ xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ about 190 uA quiescent at 
 xmpcl gp vdd vdd vdd sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum size, pulls gp to vdd to turn xmpo off
 xmncl gn vss vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum size, pulls gn to vss to turn xmno off
 
-* miller capacitors to the cascode nodes
-xcc1 cfp out cap_cmim w=18.32u l=18.32u $ 0.50 pF to the nmos-pair side, the smaller share keeps the takeover peak down
-xcc2 zero out cap_cmim w=38.94u l=38.94u $ 2.27 pF to the pmos-pair side, together 2.77 pF for the unity-gain frequency at ss_hot
-xrz cfn zero vss rppd w=2u l=3.6u $ about 500 ohm, a zero near 130 MHz that returns phase at the takeover peak
+* miller capacitors to the cascode nodes, the larger through a series resistor
+xcc1 cfp out cap_cmim w=18.77u l=18.77u $ 0.53 pF to the nmos-pair side, the smaller share keeps the takeover peak down
+xcc2 zero out cap_cmim w=39.9u l=39.9u $ 2.39 pF to the pmos-pair side, together 2.92 pF for the unity-gain frequency at ss_hot
+xrz cfn zero vss rppd w=2u l=2u $ about 300 ohm added to the cascode source, which lowers the compensation zero for 4 deg at the takeover peak
 .ends

@@ -17,7 +17,7 @@ xcpcas vdd ib_pcas cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against th
 
 * floating current source
 xmp7 bl ib_abp al vdd sg13_hv_pmos w=20u l=0.5u ng=2 $ copy of xmp8
-xmn7 al_drop ib_abn bl vss sg13_hv_nmos w=4u l=0.6u ng=1 $ half of xmn8, because the wide short mirror holds bl below gn
+xmn7 al_drop ib_abn bl vss sg13_hv_nmos w=2u l=0.6u ng=1 $ quarter of xmn8, so xmp7 keeps current and al stays fast in low power at 125 C
 xmn7d al al al_drop vss sg13_hv_nmos w=8u l=0.6u ng=2 $ copy of xmn8d
 
 * floating class-ab control
