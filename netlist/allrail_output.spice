@@ -2,8 +2,8 @@
 .subckt allrail_output vdd vss gp gn out cfp cfn
 
 * output devices
-xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ about 190 uA quiescent at tt, sources 80 uA into the load at vdd - 0.3 V
-xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ about 190 uA quiescent at tt, sinks 80 uA from the load at 0.3 V
+xmpo out gp vdd vdd sg13_hv_pmos w=200u l=0.5u ng=25 $ about 200 uA quiescent at tt in fast mode and 38 uA in low power, sources 80 uA into the load at vdd - 0.3 V
+xmno out gn vss vss sg13_hv_nmos w=80u l=0.6u ng=10 $ matched to xmpo in current, sinks 80 uA from the load at 0.3 V
 
 * power-down clamps, held off here; power-down will drive their gates
 xmpcl gp vdd vdd vdd sg13_hv_pmos w=0.3u l=0.5u ng=1 $ minimum size, pulls gp to vdd to turn xmpo off
