@@ -456,7 +456,9 @@ def fit_open_loop(freq, loop_gain):
     A0 is |T| at the lowest frequency, which must have a positive real part and lie a decade
     below fp1. fp1 is where |T| has fallen by 3 dB. fp2 and fz come from a linear least-squares
     fit (Levy's) of T (1 + jf/fp1) / A0 = (1 + jf/fz) / (1 + jf/fp2) from 10 fp1 to twice the
-    unity-gain frequency.
+    unity-gain frequency. The fit is held to fp2 > 0: where the free fit puts the second pole in
+    the right half-plane, the best fit with a pole in the left half-plane has none below infinity,
+    and fz alone is fitted with fp2 infinite.
     """
     freq = _frequencies(freq)
     loop_gain = _vector(loop_gain, "loop gain", complex)
@@ -484,9 +486,14 @@ def fit_open_loop(freq, loop_gain):
     vector = np.concatenate([target.real, target.imag])
     (inverse_pole2, inverse_zero), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
     if inverse_pole2 <= 0:
-        raise ModelError("the fit gives no second pole in the left half-plane")
+        # the least-squares error is convex in both, so the bound is where it is least
+        inverse_pole2 = 0.0
+        (inverse_zero,), *_ = np.linalg.lstsq(matrix[:, 1:], vector, rcond=None)
+    if inverse_pole2 == 0 and inverse_zero == 0:
+        raise ModelError("the fit gives neither a second pole nor a zero")
+    pole2 = math.inf if inverse_pole2 == 0 else 1 / inverse_pole2
     zero = math.inf if inverse_zero == 0 else 1 / inverse_zero
-    return OpenLoop(a0, pole1, float(1 / inverse_pole2), float(zero))
+    return OpenLoop(a0, pole1, float(pole2), float(zero))
 
 
 def fit_supply_gain(freq, transfer, pole1_hz, top_hz):

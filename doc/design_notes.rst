@@ -1414,3 +1414,75 @@ At VDD/2 both pairs share the tail and the offset is 6.85 uV and 15.64 uV. Chang
 pairs or to the output stage's current move these microvolts but not the mechanism. The mean is the
 first stage's finite gain against the gate voltage that the output stage needs, and it is the same
 in both phases.
+
+Phase margin back with six class-AB units
+-----------------------------------------
+
+The output stage went back to six class-AB units in fast mode (current bench at tt, extracted core
+of b608022: 431.7 uA against 643.7 uA with nine units, 97.2 uA unchanged in low-power mode). With
+the power-down clamps' estimated loads on ``gp`` and ``gn`` (a minimum-size device on each, held
+off) and the input chopper's wiring at 20 fF a side, the cm bench at ff_cold in fast mode then gave
+49.04 deg at the takeover peak (28.52 MHz), below the locked 50 deg. Each attempt below ran the cm
+bench at ff_cold in fast mode on a copy of the project with its core extracted, unless it is named
+hand-run, which means a deck built from that run folder with its levels around the peak and Tian's
+probe at the same frequency grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Smallest phase margin
+     - Held flatness
+   * - six units, clamps and 20 fF (the start)
+     - 49.04 deg
+     - 1.194
+   * - Miller split 0.34 and 2.43 pF, or 0.79 and 2.00 pF, same total
+     - 49.95 deg, 48.01 deg
+     - 1.196, 1.193
+   * - NMOS tail mirror at 4 um instead of 8 um, for a faster steering path
+     - 47.71 deg
+     - 1.182
+   * - bottom mirror 24 um by 1 um (pole from 225 MHz to 543 MHz)
+     - 51.53 deg
+     - 1.212
+   * - PMOS pair at 0.8 um, NMOS pair at 1 um
+     - 52.39 deg
+     - 1.205
+   * - PMOS pair at 0.8 um
+     - 49.96 deg
+     - 1.155
+   * - PMOS pair at 0.8 um, Miller capacitors 10% larger
+     - 54.18 deg
+     - 1.152
+   * - PMOS pair at 0.8 um, 500 ohm in series with the larger Miller capacitor
+     - 55.91 deg
+     - 1.175
+   * - PMOS pair at 0.8 um, 300 ohm in series, Miller capacitors 5% larger (taken)
+     - 55.96 deg
+     - 1.159
+
+A hand-run probe of 50 fF on single nodes at the peak cost 1.7 deg on ``gp_drop``, 1.1 deg on
+``gn``, 0.8 deg on ``gp``, 0.55 deg on ``bl`` and 0.47 deg on the NMOS pair's gate line, and
+nothing measurable on the folding nodes. Resizing ``xmn8d`` (4 um or 16 um) moved the margin by less
+than 0.1 deg. The shorter PMOS pair helps twice: at 0.8 um its gate capacitance is a fifth lower, so
+the pole of the 1 kohm source with the pairs' gates rises, and its gm/ID is higher, which leaves room
+for larger Miller capacitors at ss_hot (``python -m allrail.size`` gives 11.72 MHz at the ends
+against the 11.5 MHz floor). A resistor in series with the larger Miller capacitor adds to the NMOS
+cascode's source resistance and moves the compensation zero down towards the unity-gain frequency.
+Hand-run on the 10% copy, 200 ohm, 500 ohm and 1 kohm gave 57.3, 61.7 and 67.3 deg, but each also
+raised the peak's unity-gain frequency (27.1, 28.1 and 31.1 MHz against 26.7 MHz), and the same
+resistor on the smaller capacitor gave 0.5 deg. The resistor is the kit's rppd (2 um by 2 um, about
+300 ohm at tt), drawn beside the Miller capacitors.
+
+The step overshoot does not follow the margin. The step bench at ff_cold in fast mode gave 29.9%
+with 500 ohm and the capacitors as drawn, 29.1% with 400 ohm, 25.8% with 500 ohm and 5% more
+capacitance, 24.7% with 300 ohm and 5% more, and 24.3% with 100 ohm and 7% more, against 21.2% with
+nine units and no resistor. The ringing sits at the peak's levels (9.6% two levels below the peak,
+24% at it) and is a closed-loop zero near the unity-gain frequency from the compensation through the
+cascode, which the resistor moves lower, so the overshoot falls with the unity-gain frequency and not
+with the margin.
+
+The Miller split (the dissection above) and the pairs' lengths set the held flatness only to within a
+few percent. By the kit's gm/ID tables the PMOS pair's bulge at ff_cold is 1.15 at 0.5 um, the
+shortest that the device stress allows, against 1.18 at 0.8 um, so no length of the pairs reaches a
+held flatness of 1.10 at ff_cold.

@@ -207,6 +207,15 @@ def test_fit_open_loop_returns_parameters(tmp_path):
         assert fit.zero_hz == pytest.approx(TRUE.zero_hz, rel=1e-2)
 
 
+def test_fit_open_loop_bound_at_no_second_pole():
+    # a right-half-plane zero alone makes the free fit's second pole negative
+    loop = 1e5 * (1 - 1j * SWEEP / 6e7) / (1 + 1j * SWEEP / 300)
+    fit = fit_open_loop(SWEEP, loop)
+    assert fit.pole2_hz == math.inf
+    assert fit.zero_hz == pytest.approx(-6e7, rel=1e-2)
+    assert fit.pole1_hz == pytest.approx(300, rel=1e-2)
+
+
 def test_fit_supply_gain_returns_parameters():
     transfer = 0.5 * (1 + 1j * SWEEP / 1e6) / (1 + 1j * SWEEP / 100)
     fit = fit_supply_gain(SWEEP, transfer, 100.0, 1e8)
