@@ -1486,3 +1486,186 @@ The Miller split (the dissection above) and the pairs' lengths set the held flat
 few percent. By the kit's gm/ID tables the PMOS pair's bulge at ff_cold is 1.15 at 0.5 um, the
 shortest that the device stress allows, against 1.18 at 0.8 um, so no length of the pairs reaches a
 held flatness of 1.10 at ff_cold.
+
+Offset variance at ss_hot in low-power mode
+-------------------------------------------
+
+The locked row ``offset_sigma`` read 2.93 mV from its 30 samples at ss_hot in low-power mode with
+VCM at 0.1 V, against 2.54 mV from the 200 samples of ``make mismatch`` (2.32 mV in fast mode). The
+offset bench's run folders of ``signoff sim signoff/allrail.toml offset --corner ss_hot --at fast=0
+--at cm_position=0`` on commit 166c9b6 (extracted core, fingers merged) were copied and rerun with
+``mm_ok=0`` on every kit device outside one group, with the seeds of the row and of ``make
+mismatch`` (1 to 60 for every group, 1 to 200 for the three largest and for the whole). The
+unchanged copies repeated signoff's values, 2.542 mV over the 200 samples. The kit draws a device's
+numbers only while its mismatch is on, so a group's run gives the other devices other numbers, and
+the groups are independent samples whose variances add up to the whole only within their
+uncertainty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Samples
+     - Sigma
+     - Share of the variance
+   * - every device (the whole)
+     - 200
+     - 2.542 mV
+     - 100%
+   * - bottom mirror ``xmn3``, ``xmn4``
+     - 200
+     - 2.451 mV
+     - 92.9% (9.3% one sigma)
+   * - top sources ``xmp3``, ``xmp4`` and their line diode
+     - 200
+     - 0.771 mV
+     - 9.2% (0.9%)
+   * - PMOS pair
+     - 200
+     - 0.574 mV
+     - 5.1% (0.5%)
+   * - NMOS cascodes and their replicas
+     - 60
+     - 41 uV
+     - 0.03%
+   * - PMOS cascodes and their replicas
+     - 60
+     - 22 uV
+     - 0.01%
+   * - summing chopper
+     - 60
+     - 1.2 uV
+     - below 0.001%
+   * - bias block, its lines and ``vref``
+     - 60
+     - 1.2 uV
+     - below 0.001%
+   * - floating source and class-AB devices
+     - 60
+     - 0.5 uV
+     - below 0.001%
+   * - output devices
+     - 60
+     - 0.4 uV
+     - below 0.001%
+   * - PMOS tail and comparison transistor
+     - 60
+     - 0.3 uV
+     - below 0.001%
+   * - NMOS tail mirror, NMOS pair, input chopper, level shifters, phase generator and capacitors
+     - 60
+     - below 0.1 uV, the bench's resolution
+     - none
+
+The shares add up to 107%, inside the 10% uncertainty of the mirror's variance and of the whole.
+In fast mode at the same point (seeds 1 to 60) the whole gave 2.359 mV, the mirror 2.227 mV (89%),
+the top sources 0.813 mV (12%) and the PMOS pair 0.610 mV (7%), the same split.
+
+At VCM 0.1 V only the PMOS pair conducts, and the mirror carries the pair's current and the folded
+branch's. The operating point without mismatch gives the mirror 12.3 uA at a gm of 136 uS (gm/ID
+11.1) and each pair device 4.0 uA at 76.9 uS (gm/ID 19.0), so the mirror's threshold mismatch
+reaches the input multiplied by 1.77. By Pelgrom, sigma_VT = 7 mV um over the square root of
+54 um2 is 0.95 mV a device, 1.35 mV between the two, and 2.38 mV at the input. The kit also draws
+an absolute length error of 3 nm a device, which does not shrink with area. At 1.5 um it is 0.2% of
+the current, 0.28% between the two, and 0.45 mV at the input through the mirror's current over the
+pair's gm. Together they give 2.42 mV against the 2.45 mV of the group. The top sources (gm 92.9 uS,
+ratio 1.21 on 0.55 mV of PMOS threshold mismatch, 0.30 mV from length) give 0.73 mV against 0.77 mV,
+and the pair's own 240 um2 give 0.41 mV and 0.22 mV from length against 0.57 mV. A longer mirror
+lowers both of its terms, the threshold term through its area and its lower gm/ID, the length term
+as 1/L. A wider one lowers only the threshold term: 48 um by 1.5 um gave 0.956 of the whole's sigma
+on the same 60 seeds.
+
+The extracted netlist lists the devices in the order of Magic's extraction, and a new mirror size
+moves ``xmn3`` in that list (from the 25th device to the 16th at 1.75 um), so the same seeds give
+every device other numbers. On the baseline's device order each candidate keeps its draws and
+compares sample by sample with the baseline. The mirror at 1.9 um gave 2.149 mV that way and 2.376
+mV on its own extraction, and that extraction with its device lines put back into the baseline's
+order repeated the baseline order's values sample by sample. The unchanged circuit of 166c9b6, with
+its device lines in the order of the 2 um and the 1.9 um extractions, gave 2.464 mV and 2.817 mV
+(200 samples each) against 2.542 mV in its own order. A fixed-seed sigma therefore moves by its
+sampling error (about 5% at 200 samples, 13% at 30) whenever the layout reorders the extraction,
+while the ratio of two circuits on one order holds (0.816 and 0.817 for the 2 um mirror on two
+orders, 0.845 and 0.843 for the 1.9 um mirror). The three orders together put the baseline's sigma
+at 2.61 mV (600 samples, 3% one sigma). A merged netlist written in the schematic's device order
+would keep each device's draws across layout changes. ``layout/merge_fingers.py`` is unchanged here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror ``xmn3``, ``xmn4``
+     - Sigma, baseline order
+     - Sigma, own extraction
+     - Mirror pole, ff_cold fast
+     - Phase margin, ff_cold fast and low power
+     - DC gain, ff_hot fast and low power
+     - Mirror VDS less VDSsat, ff_hot fast and low power
+     - Core width
+   * - 36 um by 1.5 um (166c9b6)
+     - 2.542 mV
+     - 2.542 mV
+     - 225.4 MHz
+     - 52.96 and 70.62 deg
+     - 87.61 and 92.26 dB
+     - 0.107 and 0.030 V
+     - 185.1 um
+   * - 36 um by 1.75 um
+     - 2.276 mV
+     - 2.437 mV
+     - 177.3 MHz
+     - 51.94 and 69.97 deg
+     - not run
+     - not run
+     - 187.4 um
+   * - 42 um by 1.75 um
+     - 2.225 mV
+     - 2.385 mV
+     - 163.2 MHz
+     - 51.47 deg, low power not run
+     - not run
+     - not run
+     - 187.4 um
+   * - 36 um by 1.9 um
+     - 2.149 mV
+     - 2.376 mV
+     - 156.2 MHz
+     - 51.32 and 69.56 deg
+     - 87.48 and 92.15 dB
+     - 0.081 and 0.020 V
+     - 189.2 um
+   * - 36 um by 2 um (366deb7)
+     - 2.074 mV
+     - 2.013 mV
+     - 144.4 MHz
+     - 50.90 and 69.28 deg
+     - 87.37 and 92.06 dB
+     - 0.074 and 0.018 V
+     - 190.4 um
+
+Every sigma in that table is of 200 samples at ss_hot in low-power mode with VCM at 0.1 V, seeds 1
+to 200. The baseline order is the copied run folder of 166c9b6 with the mirror's lines resized, and
+the own extraction is ``signoff sim`` on the candidate after ``make extracted``. The phase margin and
+the mirror pole are from the cm bench at ff_cold, the gain and the margins from the gain bench at
+ff_hot, both modes, all on the extracted core. ``make rules`` passed on every candidate's layout.
+
+The mirror is now 36 um by 2 um, the only candidate under 2.35 mV on both orders. Its ratio of 0.816
+on the pooled 2.61 mV gives 2.13 mV, so a 200-sample reading on a later order stays under 2.35 mV
+unless it lands two of its sampling errors high. Its 30-sample row at the same point reads 1.92 mV,
+and 200 samples in fast mode at the same point read 1.82 mV (own extraction, against 2.32 mV from
+``make mismatch`` before). The takeover bench at all five corners in both modes gives the same
+figures as the CI run in the README (smallest steering margin 0.172 V at ss_hot in fast mode, sum
+error at most 1.37%, tail mirror ratio 0.785 to 0.796), since the mirror sits outside the steering.
+The price is 2.1 deg of phase margin at ff_cold in fast mode, 0.24 dB of gain at ff_hot and 33 mV of
+the mirror's margin at ff_hot in fast mode. The same cm runs at ff_cold in fast mode gave a flatness
+of 1.169 against 1.183 and a follower flatness of 1.318 against 1.335. The top sources keep the
+stack's smallest margin (7 mV in low-power mode at ff_hot) before and after. The mirror at 1.9 um
+costs 1.6 deg, but read 2.38 mV on its own extraction, and its ratio of 0.845 on the pooled baseline
+gives 2.21 mV.
+
+A larger low-power tail was tried as well, 1.5 line units instead of 1.2 (``xmtu`` 4.5 um and
+``xmtf`` 13.5 um with their cascodes, the fast tail unchanged), which raises the pair's gm against
+every summing device. The core was not redrawn, so its 200 samples compare sample by sample with
+the baseline and gave 2.201 mV. The top sources then leave the folded branch less current when the
+NMOS pair takes over, and at ff_hot in low-power mode the unity-gain frequency above VCM 1.7 V fell
+from 5.5 MHz to 4.4 MHz while it rose from 6.0 MHz to 7.4 MHz below, a ratio of 1.74 against 1.11
+(cm bench, extracted core of 166c9b6 with the bias so resized). The low-power phase margin at
+ff_cold fell from 70.62 deg to 66.27 deg. That variant is not taken.
