@@ -12,5 +12,5 @@ xmncl gn vss vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 $ minimum size, pulls gn to
 * miller capacitors to the cascode nodes, the larger through a series resistor
 xcc1 cfp out cap_cmim w=18.77u l=18.77u $ 0.53 pF to the nmos-pair side, the smaller share keeps the takeover peak down
 xcc2 zero out cap_cmim w=39.9u l=39.9u $ 2.39 pF to the pmos-pair side, together 2.92 pF for the unity-gain frequency at ss_hot
-xrz cfn zero vss rppd w=2u l=2u $ about 300 ohm added to the cascode source, which lowers the compensation zero for 4 deg at the takeover peak
+xrz cfn zero vss rppd w=2u l=2.8u $ about 400 ohm added to the cascode source, which lowers the compensation zero for 5 deg at the takeover peak
 .ends

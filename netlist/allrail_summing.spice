@@ -39,8 +39,8 @@ xmn6 gn ncas sp2 vss sg13_hv_nmos w=120u l=1.5u ng=16 $ matched to xmn5
 xcncas ncas vss cap_cmim w=26u l=26u $ 1 pF holds the cascode gate against the miller current
 
 * bottom mirror, input through xmn5
-xmn3 dp1 bl vss vss sg13_hv_nmos w=36u l=1.5u ng=6 $ up to 90 uA at ff_hot, wide and short for a small saturation voltage, pole near 230 MHz at ff_cold
-xmn4 dp2 bl vss vss sg13_hv_nmos w=36u l=1.5u ng=6 $ matched to xmn3
+xmn3 dp1 bl vss vss sg13_hv_nmos w=36u l=2u ng=6 $ up to 90 uA at ff_hot, wide for a small saturation voltage, 2 um for offset and noise at VCM 0.1 V, pole near 147 MHz at ff_cold
+xmn4 dp2 bl vss vss sg13_hv_nmos w=36u l=2u ng=6 $ matched to xmn3
 
 * class-ab bias stacks
 xmp9 abp1 abp1 vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 $ output pmos replica, sets the quiescent current
