@@ -23,6 +23,14 @@ vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
 rinp src inp 1k
 rinn out inn 1k
 
+* the phase generator's straight state with chop low, from which gmin stepping converges at ss_cold
+* for every sample; from zero it failed for a third of them and took the transient fallback.
+* These names follow allrail_phasegen.
+.nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
+.nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
+.nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
+.nodeset v(xdut.xphase.cx1)=0 v(xdut.xphase.cx2)={vdd} v(xdut.crossed)=0 v(xdut.xphase.cy1)=0 v(xdut.crossed_b)={vdd}
+
 .control
 * The first operating point starts from zero, where the direct iteration never converged and only
 * delayed gmin stepping by about a second, so it is skipped. Where every stepping method fails
