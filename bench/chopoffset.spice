@@ -96,7 +96,13 @@ shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -
 remcirc
 source chop_phase.spice
 alter vphase dc = logic_high
+* The direct iteration converged for about half of the samples. Where it fails, gmin stepping
+* failed too for nine of eleven samples (tt and ss_cold) and cost about 2.7 s, so it is skipped
+* and source stepping, which fails in a fraction of that, leads to the transient fallback. With
+* gmin and source stepping both off, the fallback starts from the failed iteration and stops.
+optran 1 0 1 5n 5u 0
 op
+optran 1 1 1 5n 5u 0
 set op_plot = $curplot
 setplot const
 let crossed_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
