@@ -26,6 +26,14 @@ vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
 rinp src inp 1k
 rinn out inn 1k
 
+* the phase generator's straight state with chop low, from which gmin stepping converges at ss_cold;
+* from zero it failed there and the transient fallback took 20 us. The circuit that the phases
+* reload leaves these lines out. These names follow allrail_phasegen.
+.nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
+.nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
+.nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
+.nodeset v(xdut.xphase.cx1)=0 v(xdut.xphase.cx2)={vdd} v(xdut.crossed)=0 v(xdut.xphase.cy1)=0 v(xdut.crossed_b)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +45,7 @@ set wr_vecnames
 * resolves the level shifters straight first and then throws the choppers across, so it starts
 * from the straight solution with the logic nodes below set crossed. These names follow
 * allrail_levelup and allrail_phasegen.
-shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
+shell sed -n -e "/^\.control/,/^\.endc/d" -e "/^\.nodeset/d" -e "wchop_circuit.spice" "$inputdir"/*.sp
 echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
 echo ".include chop_nodeset.spice" >> chop_phase.spice
@@ -47,9 +55,12 @@ echo "* no logic nodes set" > chop_logic.spice
 
 * straight with chop low, whose stepping converges more often than with chop high, then with
 * chop high from its solution, crossed from that, then both at a tolerance tight enough for a
-* microvolt
+* microvolt. The first operating point starts from zero, where the direct iteration never
+* converges, so it is skipped.
 alter vchop dc = 0
+optran 0 1 1 5n 20u 0
 op
+optran 1 1 1 5n 20u 0
 set op_plot = $curplot
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
@@ -101,7 +112,10 @@ shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -
 remcirc
 source chop_phase.spice
 alter vhold dc = logic_high
+* as in the chopped residual's bench, gmin stepping is skipped for the crossed phase
+optran 1 0 1 5n 20u 0
 op
+optran 1 1 1 5n 20u 0
 print all > chop_crossed.txt
 destroy $curplot
 echo "* no logic nodes set" > chop_logic.spice
