@@ -26,6 +26,13 @@ iprobe 0 out dc 0 ac 0
 vshift sh fb dc 0
 rinn sh inn 1k
 
+* the phase generator's straight state with chop low, from which gmin stepping converges at ss_cold;
+* from zero it failed there and took the transient fallback. These names follow allrail_phasegen.
+.nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
+.nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
+.nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
+.nodeset v(xdut.xphase.cx1)=0 v(xdut.xphase.cx2)={vdd} v(xdut.crossed)=0 v(xdut.xphase.cy1)=0 v(xdut.crossed_b)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,6 +46,9 @@ echo ".include gain_circuit.spice" >> gain_level.spice
 echo ".include level_nodeset.spice" >> gain_level.spice
 echo ".end" >> gain_level.spice
 
+* Until the first reload every operating point starts from zero, where the direct iteration never
+* converges, so it is skipped; the reloaded circuits iterate directly from their .nodeset.
+optran 0 1 1 5n 20u 0
 op
 set op_plot = $curplot
 setplot const
@@ -102,6 +112,7 @@ while input_index < 3
     shell sed -n "s/^\.ic /.nodeset /w level_nodeset.spice" level_solution.txt
     remcirc
     source gain_level.spice
+    optran 1 1 1 5n 20u 0
     option reltol=1e-5
     let output_index = output_index + 1
   end
