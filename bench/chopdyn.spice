@@ -26,9 +26,11 @@ vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
 rinp src inp 1k
 rinn out inn 1k
 
-* the phase generator's straight state with chop low, from which gmin stepping converges at ss_cold;
-* from zero it failed there and the transient fallback took 20 us. The circuit that the phases
-* reload leaves these lines out. These names follow allrail_phasegen.
+* With any .nodeset in the circuit, ngspice iterates once more before it accepts each step of gmin
+* stepping, and gmin stepping then converged at ss_cold where it had failed and the transient
+* fallback took over. The lines set the phase generator's straight state, which the logic inputs
+* fix; these names follow allrail_phasegen.
+* The circuit that the phases reload leaves these lines out.
 .nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
 .nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
 .nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
