@@ -108,16 +108,13 @@ echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
-echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
 alter vhold dc = logic_high
-* as in the chopped residual's bench, gmin stepping is skipped for the crossed phase
-optran 1 0 1 5n 20u 0
 op
-optran 1 1 1 5n 20u 0
 print all > chop_crossed.txt
 destroy $curplot
 echo "* no logic nodes set" > chop_logic.spice

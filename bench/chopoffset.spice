@@ -90,19 +90,13 @@ echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
-echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
 source chop_phase.spice
 alter vphase dc = logic_high
-* The direct iteration converged for about half of the samples. Where it fails, gmin stepping
-* failed too for nine of eleven samples (tt and ss_cold) and cost about 2.7 s, so it is skipped
-* and source stepping, which fails in a fraction of that, leads to the transient fallback. With
-* gmin and source stepping both off, the fallback starts from the failed iteration and stops.
-optran 1 0 1 5n 5u 0
 op
-optran 1 1 1 5n 5u 0
 set op_plot = $curplot
 setplot const
 let crossed_loose = {$op_plot}.v(out) - {$op_plot}.v(src)
