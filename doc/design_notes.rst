@@ -795,3 +795,103 @@ were found and mended, each checked to give the same figures on the same samples
   factor of two and 360 on the copies, instead of at all five corners. The benches also run in an
   order that starts the single long runs first, with the flow and the mixed-signal bench among
   them, and leaves the many short mismatch runs to fill the cores at the end.
+
+Direct operating points and CPU time
+------------------------------------
+
+From zero, ngspice's direct iteration ends with every node at NaN on the whole amplifier at tt and
+ss_cold, and on the phase generator alone at ss_cold with both inputs low. The smallest case found
+is the generator's request inverter followed by its two 0.3/5 um delay inverters with the request
+input high; with the delay devices 0.6 um wide, or with the input low, the same chain converges in
+about 30 iterations. The generator's input gate, request inverter and delay inverters, both inputs
+low, converge in 11 iterations with their four nodes set to their known levels. Setting every logic
+node of the shifters and the generator to its known level does not make the amplifier converge: its
+direct iteration converged (14 iterations) only from a ``.nodeset`` that also held the named nodes
+inside the core, which a bench deck cannot name while the core changes. Gmin stepping takes 1,000 to
+1,700 iterations, about 1 s at tt, from any ``.nodeset``, the exact solution included, because it
+starts from its own state. Every operating point from zero therefore costs gmin stepping, and the
+benches now make it converge rather than fall back (hand-run copies of the offset and chopped
+residual run folders, extracted core).
+
+Gmin stepping failed at ss_cold in 12 of 36 offset runs (samples 1 and 2 of seed 7 at every VCM and
+mode), in the first operating point of all four chopped transient runs, and in the operating points
+from zero of the step, gain and cm benches, and each took the transient fallback. With any
+``.nodeset`` in the circuit, ngspice's iteration takes one more pass before it accepts each step of
+gmin stepping (ngspice's Newton iteration, ``NIiter``), and gmin stepping then converged in all of
+these runs but one; a ``.nodeset`` on the supply-driven node ``mid`` alone did the same for two
+offset samples. The offset, chopped transient, step, gain and cm decks set the phase generator's
+straight state, which the logic inputs fix, and skip the direct iteration where it starts from zero
+(``optran 0 1 1``), until a reload gives it a ``.nodeset``. The chopped transient bench leaves these
+lines out of the circuit that its phases reload. Every printed figure stayed the same except the
+offset at ss_cold in the six runs that had taken the fallback, which moved by up to 30 uV: the 5 us
+fallback had not settled, and one of them rerun with a 20 us fallback gives the new output level,
+96.007 mV, to the digit. The sigma of six samples moved by at most 7.9 uV.
+
+The crossed phase of the chopped residual and chopped transient benches starts from the straight
+solution with the logic nodes set crossed. That ``.nodeset`` held ``cy1`` of the phase generator low
+while ``crossed_n`` was low, which the crossed state makes high, and from it the direct iteration
+ended in NaN and gmin stepping, source stepping and the transient fallback followed, in 8 of 12
+chopped residual runs at tt and 1 of 12 at ss_cold (six samples, seed 7) and 2 of 4 chopped
+transient runs at tt. With ``cy1`` high the crossed phase converges directly in about 20 iterations
+in every run, the printed figures are the same, and only the printed refinement of the chopped
+residual changes, from up to 0.09 uV to 0.00 uV, because the loose crossed solution is now an
+operating point and no longer the fallback's state after 5 us.
+
+Two fallbacks remain in the runs below, and the cause of neither was found. The step bench at
+ss_cold in low-power mode fails gmin and source stepping in its first operating point, input at 1 V.
+The cm bench at ff_cold fails them in the three operating points from zero of its first held level,
+VCM 0.1 V with the output held at mid-supply, in both modes. There the NMOS tail mirror and pair
+source of the input stage carry only leakage (0.34 V and 0.37 V), yet the direct iteration converges
+from the fallback's solution with or without those two nodes in its ``.nodeset``.
+
+The table gives the CPU time of the benches on the extracted core before (commit 166c9b6) and after
+(commit 75d9243; the offset, step, gain and cm rows ran on 2a8d320, whose decks differ from it in
+comments only), measured as the user and system time of ``signoff sim signoff/allrail.toml BENCH
+--corner CORNER --seed 7 -j 1`` with ``--samples 6`` for the offset and chopped residual benches at
+tt and ss_cold and ``--samples 2`` at the other corners. Each pair of runs shared the machine at the
+same time, one core each, so that both saw the same load. The time includes signoff's own work and
+the post scripts, a few tenths of a second a run. Under the load of other simulations the CPU time
+of one deck varied by up to a factor of two between repeats, so a ratio near 1 means no change: two
+repeats of the offset bench at tt gave 1.19 and 1.02, and of the step bench at tt 1.08 and 0.94. The
+iteration count of the offset bench at tt rose by 3% with the ``.nodeset`` (eight runs). The
+start-up bench, whose time is its four transients, was not changed. The rows at tt of the offset and
+step benches are the means of the two repeats. Fallbacks counts the operating points that took the
+transient fallback in the runs of the row.
+
+=================  =======  ====  ==========  =========  =====  =========
+Bench              Corner   Runs  Before (s)  After (s)  Ratio  Fallbacks
+=================  =======  ====  ==========  =========  =====  =========
+offset             tt       36    72.4        80.3       1.11   0 to 0
+offset             ss_cold  36    157.0       92.6       0.59   12 to 0
+offset             ss_hot   12    24.0        24.4       1.02   0 to 0
+offset             ff_cold  12    27.3        27.4       1.00   0 to 0
+offset             ff_hot   12    22.7        23.4       1.03   0 to 0
+chopped residual   tt       12    99.7        39.5       0.40   8 to 0
+chopped residual   ss_cold  12    46.7        39.9       0.85   1 to 0
+chopped residual   ss_hot   4     17.4        15.0       0.86   0 to 0
+chopped residual   ff_cold  4     28.5        14.5       0.51   2 to 0
+chopped residual   ff_hot   4     17.4        16.2       0.93   0 to 0
+chopped transient  tt       4     137.9       109.4      0.79   2 to 0
+chopped transient  ss_cold  4     144.4       96.9       0.67   4 to 0
+step               tt       2     96.9        98.2       1.01   0 to 0
+step               ss_cold  2     173.4       114.8      0.66   4 to 1
+gain               tt       2     61.5        59.2       0.96   0 to 0
+gain               ss_cold  2     108.5       51.4       0.47   4 to 0
+cm                 tt       2     95.0        94.8       1.00   0 to 0
+cm                 ss_cold  2     132.0       83.8       0.63   4 to 0
+cm                 ff_cold  2     157.0       153.5      0.98   6 to 6
+offset             sum            303.5       248.1      0.82
+chopped residual   sum            209.8       125.2      0.60
+chopped transient  sum            282.3       206.3      0.73
+step               sum            270.3       213.0      0.79
+gain               sum            170.0       110.6      0.65
+cm                 sum            384.0       332.0      0.86
+all six            sum            1619.8      1235.0     0.76
+=================  =======  ====  ==========  =========  =====  =========
+
+Scaled to the counts of a sign-off run, 180 offset runs and 60 chopped residual runs a corner at
+each corner's mean from the table, the offset bench goes from about 2,260 to 1,990 CPU seconds
+(0.88) and the chopped residual from 1,680 to 1,080 (0.64) on this machine. Half was not reached.
+Each run of the two mismatch benches solves at least one operating point from zero, whose gmin
+stepping takes about 1 s of an offset run's 1.8 s at tt, and the offset bench took the fallback at
+ss_cold only.
