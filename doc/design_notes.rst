@@ -802,10 +802,10 @@ Direct operating points and CPU time
 From zero, ngspice's direct iteration ends with every node at NaN on the whole amplifier at tt and
 ss_cold, and on the phase generator alone at ss_cold with both inputs low. The smallest case found
 is the generator's request inverter followed by its two 0.3/5 um delay inverters with the request
-input high; with the delay devices 0.6 um wide, or with the input low, the same chain converges in
+input high. With the delay devices 0.6 um wide, or with the input low, the same chain converges in
 about 30 iterations. The generator's input gate, request inverter and delay inverters, both inputs
 low, converge in 11 iterations with their four nodes set to their known levels. Setting every logic
-node of the shifters and the generator to its known level does not make the amplifier converge: its
+node of the shifters and the generator to its known level does not make the amplifier converge. Its
 direct iteration converged (14 iterations) only from a ``.nodeset`` that also held the named nodes
 inside the core, which a bench deck cannot name while the core changes. Gmin stepping takes 1,000 to
 1,700 iterations, about 1 s at tt, from any ``.nodeset``, the exact solution included, because it
@@ -818,14 +818,14 @@ mode), in the first operating point of all four chopped transient runs, and in t
 from zero of the step, gain and cm benches, and each took the transient fallback. With any
 ``.nodeset`` in the circuit, ngspice's iteration takes one more pass before it accepts each step of
 gmin stepping (ngspice's Newton iteration, ``NIiter``), and gmin stepping then converged in all of
-these runs but one; a ``.nodeset`` on the supply-driven node ``mid`` alone did the same for two
+these runs but one. A ``.nodeset`` on the supply-driven node ``mid`` alone did the same for two
 offset samples. The offset, chopped transient, step, gain and cm decks set the phase generator's
 straight state, which the logic inputs fix, and skip the direct iteration where it starts from zero
 (``optran 0 1 1``), until a reload gives it a ``.nodeset``. The chopped transient bench leaves these
 lines out of the circuit that its phases reload. Every printed figure stayed the same except the
-offset at ss_cold in the six runs that had taken the fallback, which moved by up to 30 uV: the 5 us
-fallback had not settled, and one of them rerun with a 20 us fallback gives the new output level,
-96.007 mV, to the digit. The sigma of six samples moved by at most 7.9 uV.
+offset at ss_cold in the six runs that had taken the fallback, which moved by up to 30 uV because
+the 5 us fallback had not settled. One of them, rerun with a 20 us fallback, gives the new output
+level, 96.007 mV, to the digit. The sigma of six samples moved by at most 7.9 uV.
 
 The crossed phase of the chopped residual and chopped transient benches starts from the straight
 solution with the logic nodes set crossed. That ``.nodeset`` held ``cy1`` of the phase generator low
@@ -837,26 +837,27 @@ in every run, the printed figures are the same, and only the printed refinement 
 residual changes, from up to 0.09 uV to 0.00 uV, because the loose crossed solution is now an
 operating point and no longer the fallback's state after 5 us.
 
-Two fallbacks remain in the runs below, and the cause of neither was found. The step bench at
-ss_cold in low-power mode fails gmin and source stepping in its first operating point, input at 1 V.
-The cm bench at ff_cold fails them in the three operating points from zero of its first held level,
-VCM 0.1 V with the output held at mid-supply, in both modes. There the NMOS tail mirror and pair
-source of the input stage carry only leakage (0.34 V and 0.37 V), yet the direct iteration converges
-from the fallback's solution with or without those two nodes in its ``.nodeset``.
+Two fallbacks remain in the runs of the table below, and the cause of neither was found. The step
+bench at ss_cold in low-power mode fails gmin and source stepping in its first operating point,
+input at 1 V. The cm bench at ff_cold fails them in the three operating points from zero of its
+first held level, VCM 0.1 V with the output held at mid-supply, in both modes. There the NMOS tail
+mirror and pair source of the input stage carry only leakage (0.34 V and 0.37 V), yet the direct
+iteration converges from the fallback's solution with or without those two nodes in its ``.nodeset``
+(a copy of the fast-mode run folder).
 
 The table gives the CPU time of the benches on the extracted core before (commit 166c9b6) and after
-(commit 75d9243; the offset, step, gain and cm rows ran on 2a8d320, whose decks differ from it in
-comments only), measured as the user and system time of ``signoff sim signoff/allrail.toml BENCH
---corner CORNER --seed 7 -j 1`` with ``--samples 6`` for the offset and chopped residual benches at
-tt and ss_cold and ``--samples 2`` at the other corners. Each pair of runs shared the machine at the
-same time, one core each, so that both saw the same load. The time includes signoff's own work and
-the post scripts, a few tenths of a second a run. Under the load of other simulations the CPU time
-of one deck varied by up to a factor of two between repeats, so a ratio near 1 means no change: two
-repeats of the offset bench at tt gave 1.19 and 1.02, and of the step bench at tt 1.08 and 0.94. The
-iteration count of the offset bench at tt rose by 3% with the ``.nodeset`` (eight runs). The
-start-up bench, whose time is its four transients, was not changed. The rows at tt of the offset and
-step benches are the means of the two repeats. Fallbacks counts the operating points that took the
-transient fallback in the runs of the row.
+(commit 75d9243, whose offset, step, gain and cm decks differ only in comments from those of
+2a8d320, on which those rows ran), measured as the user and system time of ``signoff sim
+signoff/allrail.toml BENCH --corner CORNER --seed 7 -j 1`` with ``--samples 6`` for the offset and
+chopped residual benches at tt and ss_cold and ``--samples 2`` at the other corners. Each pair of
+runs shared the machine at the same time, one core each, so that both saw the same load. The time
+includes signoff's own work and the post scripts, a few tenths of a second a run. Under the load of
+other simulations the CPU time of one deck varied by up to a factor of two between repeats, so a
+ratio near 1 means no change. Two repeats of the offset bench at tt gave 1.19 and 1.02, and of the
+step bench at tt 1.08 and 0.94. The iteration count of the offset bench at tt rose by 3% with the
+``.nodeset`` (eight runs). The start-up bench, whose time is its four transients, was not changed.
+The rows at tt of the offset and step benches are the means of the two repeats. Fallbacks counts the
+operating points that took the transient fallback in the runs of the row.
 
 =================  =======  ====  ==========  =========  =====  =========
 Bench              Corner   Runs  Before (s)  After (s)  Ratio  Fallbacks
