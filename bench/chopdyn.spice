@@ -26,6 +26,16 @@ vcm src 0 {0.1 + cm_position*(vdd - 0.2)}
 rinp src inp 1k
 rinn out inn 1k
 
+* With any .nodeset in the circuit, ngspice iterates once more before it accepts each step of gmin
+* stepping, and gmin stepping then converged at ss_cold where it had failed and the transient
+* fallback took over. The lines set the phase generator's straight state, which the logic inputs
+* fix; these names follow allrail_phasegen.
+* The circuit that the phases reload leaves these lines out.
+.nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
+.nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
+.nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
+.nodeset v(xdut.xphase.cx1)=0 v(xdut.xphase.cx2)={vdd} v(xdut.crossed)=0 v(xdut.xphase.cy1)=0 v(xdut.crossed_b)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +47,7 @@ set wr_vecnames
 * resolves the level shifters straight first and then throws the choppers across, so it starts
 * from the straight solution with the logic nodes below set crossed. These names follow
 * allrail_levelup and allrail_phasegen.
-shell sed -n "/^\.control/,/^\.endc/!w chop_circuit.spice" "$inputdir"/*.sp
+shell sed -n -e "/^\.control/,/^\.endc/d" -e "/^\.nodeset/d" -e "wchop_circuit.spice" "$inputdir"/*.sp
 echo "* chopped phase" > chop_phase.spice
 echo ".include chop_circuit.spice" >> chop_phase.spice
 echo ".include chop_nodeset.spice" >> chop_phase.spice
@@ -47,9 +57,12 @@ echo "* no logic nodes set" > chop_logic.spice
 
 * straight with chop low, whose stepping converges more often than with chop high, then with
 * chop high from its solution, crossed from that, then both at a tolerance tight enough for a
-* microvolt
+* microvolt. The first operating point starts from zero, where the direct iteration never
+* converges, so it is skipped.
 alter vchop dc = 0
+optran 0 1 1 5n 20u 0
 op
+optran 1 1 1 5n 20u 0
 set op_plot = $curplot
 setplot const
 let vdd_value = {$op_plot}.v(vdd)
@@ -95,7 +108,7 @@ echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
-echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc

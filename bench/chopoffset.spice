@@ -90,7 +90,7 @@ echo ".nodeset v(xdut.straight_b)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.xphase.cx2)=0" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed)=$&vdd_value" >> chop_logic.spice
-echo ".nodeset v(xdut.xphase.cy1)=0" >> chop_logic.spice
+echo ".nodeset v(xdut.xphase.cy1)=$&vdd_value" >> chop_logic.spice
 echo ".nodeset v(xdut.crossed_b)=0" >> chop_logic.spice
 shell grep -v -e branch -e "^n[.]" chop_straight.txt | tr -d "[:blank:]" | sed -n -e "s/=/)=/" -e "s/^/.nodeset v(/w chop_nodeset.spice"
 remcirc
