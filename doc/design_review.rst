@@ -8,7 +8,8 @@ Where a part is not built yet, the cover is named as pending and the fault stand
 ``signoff/pending``. The plan beyond the specification (a fifth corner, a chopped mode with its
 logic, the whole macro drawn) had a review of its own, whose faults are the B rows. B2 to B4 concern
 the chopped mode, whose analog half is built. B5 concerns the power-down, which is not built yet and
-stands in ``signoff/pending``.
+stands in ``signoff/pending``. The C rows come from the review of the fast mode's margin, the
+power-down and the drawn leaves. C3 and C4 concern the power-down and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -194,10 +195,10 @@ stands in ``signoff/pending``.
      - medium
      - The cm bench at ff_cold ran first with the straight switches and their estimated wiring:
        the summing chopper cost 0.8 deg and the input chopper 3.4 deg (``doc/design_notes.rst``,
-       "Phase margin with the input chopper"). The recovery runs the output stage at half as much
-       again in fast mode (class-AB lines at nine units) and splits the Miller capacitance 0.50 and
-       2.27 pF. Its cost is 212 uA at tt in fast mode (644 uA against 432 uA before and the
-       specification's 700 uA, CI run of e3707d9) and none in low power. Larger Miller capacitors were
+       "Phase margin with the input chopper"). The first recovery ran the output stage at nine
+       class-AB units in fast mode for 212 uA at tt. It was replaced (design review C1): six units,
+       the PMOS pair at 0.8 um and 400 ohm of rppd in series with the larger Miller capacitor
+       (``doc/design_notes.rst``, "Phase margin back with six class-AB units"). Larger Miller capacitors were
        not taken, because the unity-gain chain at ss_hot must hold 11.5 MHz.
      - The cm bench at every corner with the switches in the drawn core and the input chopper in the
        schematic (row ``phase_margin``); 52.96 deg at ff_cold on the extracted core of c02c99a.
@@ -227,4 +228,50 @@ stands in ``signoff/pending``.
        mixed-signal bench, a transient with the chopper control's RTL, gives the pair average of the
        first two mismatch samples at tt within 0.01 uV of their static means (run datasheet at
        6d0168e, rows ``cosim_*`` on the nominal circuit in CI).
-
+   * - C1
+     - ff_cold, fast mode, takeover peak, choppers straight: six class-AB units give about 1.9 deg
+       less than nine, so 52.96 deg becomes about 51, and the power-down clamps on ``gp`` and ``gn``
+       and the drawn input chopper's wiring take the rest.
+     - high
+     - A minimum-size clamp on each output gate, held off, and 20 fF on each pair-gate line stand in
+       the schematic now. With six units they gave 49.04 deg. The PMOS pair at 0.8 um (less gate
+       load, more gm for larger Miller capacitors) and 400 ohm of rppd in series with the larger
+       Miller capacitor, which lowers the compensation zero, give it back at the same current
+       (``doc/design_notes.rst``, "Phase margin back with six class-AB units").
+     - The cm bench at every corner in both modes (row ``phase_margin``) with the clamps and the
+       wiring estimate in place: 55.02 deg at ff_cold in fast mode and 71.9 deg or more in low-power
+       mode, on a copy of d15adb4 with its core extracted, and 431.7 uA at tt in fast mode (current
+       bench on d15adb4).
+   * - C2
+     - ss_hot, fast mode: the noise row ran at VDD/2 alone, inside the takeover, where it read 29.2
+       against 30 nV/rtHz, while the bottom of the range read 34.5.
+     - medium
+     - The lock's noise row runs at VCM 0.1 V, VDD/2 and VDD - 0.1 V. The peak was not lowered by
+       taking gm from the centre. The bottom mirror, which carried 38% of the noise at VCM 0.1 V, is
+       2 um long instead of 1.5 um, and the shorter PMOS pair has more gm.
+     - The noise bench at every corner at the three levels (row ``noise``): 28.86, 25.96 and 25.94
+       nV/rtHz at ss_hot on a copy of d15adb4 with its core extracted.
+   * - C3
+     - ``chop`` high while ``en`` falls and rises: the chopper logic has no ``en``, so ``sample``
+       strobes a high-impedance output, ``phase`` reports crossed while the switches are forced
+       straight, and the phase generator and the ``vref`` divider keep drawing.
+     - high
+     - Not built: ``en`` enters ``allrail_chopctl`` with the power-down.
+     - Pending (``signoff/pending``, ``design_review_c3``).
+   * - C4
+     - VDD up before ``vdd_logic``, or ``vdd_logic`` removed in standby: the shifters' latches keep
+       their power-up state, so ``en`` at 0 V can leave the amplifier on.
+     - high
+     - Not built: a defined state with ``vdd_logic`` absent comes with the power-down.
+     - Pending (``signoff/pending``, ``design_review_c4``).
+   * - C5
+     - The whole CI after the power-down and the drawn leaves: the review's clean-clone run took
+       2759 s with about 16,200 CPU-seconds of ngspice, over the 30 minutes aimed at, and more than
+       two hours on a two-core machine.
+     - medium
+     - The benches' operating points start from the phase generator's straight state and skip the
+       direct iteration, so gmin stepping converges where it fell back to the transient, and the
+       chopped benches' crossed phase converges directly (``doc/design_notes.rst``, "Direct
+       operating points and CPU time"). The CPU time fell to 0.76 of its value on the measured
+       benches, not to half; the halving stays in ``signoff/pending``.
+     - The per-bench table of CPU-seconds and the wall time of the clean-clone CI run in the README.
