@@ -1770,3 +1770,22 @@ each corner's mean from the table, the offset bench goes from about 2,260 to 1,9
 Each run of the two mismatch benches solves at least one operating point from zero, whose gmin
 stepping takes about 1 s of an offset run's 1.8 s at tt, and the offset bench took the fallback at
 ss_cold only.
+
+Low-power flatness at 125 C and the bottom mirror's length
+----------------------------------------------------------
+
+The floating current source's NMOS half ``xmn7`` is now a quarter of ``xmn8`` (2 um instead of
+4 um). With half, at ss_hot in low-power mode, ``xmn7`` took nearly all of the branch and left
+``xmp7`` 0.1 uA, so ``al`` formed a pole near 1.5 MHz in the NMOS pair's path (the dissection
+above). The cm bench in low-power mode on copies with the core extracted gave a held ratio of 1.123
+at ss_hot with the quarter against 1.389 with the half (same circuit otherwise), and 1.07 to 1.13 at
+the other corners. The row ``ugf_flatness_lowpower`` holds it at 1.3.
+
+The bottom mirror is 2 um long instead of 1.5 um, from the offset shares above. On a copy of
+5f461b1 with the core extracted, the noise bench at ss_hot in fast mode gave 32.53, 28.77 and 27.92
+nV/rtHz at VCM 0.1 V, VDD/2 and VDD - 0.1 V with 1.5 um, 30.41, 27.14 and 26.78 with 1.75 um and
+28.86, 25.96 and 25.94 with 2 um, because the longer mirror has less gm at the same current. Its
+pole fell from 230 MHz to 147 MHz at ff_cold, which cost 2.1 deg at the takeover peak (53.83 deg),
+and the series resistor went from 300 ohm to 400 ohm for it (55.02 deg). ``make mismatch`` on
+a622e9b (200 samples at ss_hot, VCM 0.1 V, extracted core) gave 2.15 mV in low-power mode and
+1.85 mV in fast mode, against 2.54 mV and 2.32 mV on 6d0168e.
