@@ -1425,7 +1425,10 @@ off) and the input chopper's wiring at 20 fF a side, the cm bench at ff_cold in 
 49.04 deg at the takeover peak (28.52 MHz), below the locked 50 deg. Each attempt below ran the cm
 bench at ff_cold in fast mode on a copy of the project with its core extracted, unless it is named
 hand-run, which means a deck built from that run folder with its levels around the peak and Tian's
-probe at the same frequency grid.
+probe at the same frequency grid. Each copy also ran the noise bench at ss_hot in fast mode at the
+three levels of the lock's row, which read 34.45, 29.22 and 27.92 nV/rtHz on 92741e4. The start's
+noise comes from a copy that also had the series resistor, which leaves the noise unchanged to the
+second decimal in every pair of rows that differ by it.
 
 .. list-table::
    :header-rows: 1
@@ -1433,33 +1436,55 @@ probe at the same frequency grid.
    * - Attempt
      - Smallest phase margin
      - Held flatness
+     - Noise at ss_hot, VCM 0.1 V, VDD/2, VDD - 0.1 V (nV/rtHz)
    * - six units, clamps and 20 fF (the start)
      - 49.04 deg
      - 1.194
-   * - Miller split 0.34 and 2.43 pF, or 0.79 and 2.00 pF, same total
-     - 49.95 deg, 48.01 deg
-     - 1.196, 1.193
+     - 34.45, 29.21, 27.92
+   * - Miller split 0.34 and 2.43 pF, same total
+     - 49.95 deg
+     - 1.196
+     - 34.45, 29.22, 27.93
+   * - Miller split 0.79 and 2.00 pF, same total
+     - 48.01 deg
+     - 1.193
+     - 34.45, 29.21, 27.92
    * - NMOS tail mirror at 4 um instead of 8 um, for a faster steering path
      - 47.71 deg
      - 1.182
+     - 34.45, 29.24, 27.87
    * - bottom mirror 24 um by 1 um (pole from 225 MHz to 543 MHz)
      - 51.53 deg
      - 1.212
+     - 43.52, 35.98, 32.96
    * - PMOS pair at 0.8 um, NMOS pair at 1 um
      - 52.39 deg
      - 1.205
+     - 32.53, 28.73, 26.26
+   * - PMOS pair at 0.8 um, NMOS pair at 1.2 um
+     - 51.48 deg
+     - 1.176
+     - 32.53, 28.88, 26.92
    * - PMOS pair at 0.8 um
      - 49.96 deg
      - 1.155
+     - 32.53, 29.10, 27.92
    * - PMOS pair at 0.8 um, Miller capacitors 10% larger
      - 54.18 deg
      - 1.152
+     - 32.53, 29.10, 27.93
    * - PMOS pair at 0.8 um, 500 ohm in series with the larger Miller capacitor
      - 55.91 deg
      - 1.175
-   * - PMOS pair at 0.8 um, 300 ohm in series, Miller capacitors 5% larger (taken)
+     - 32.53, 28.76, 27.92
+   * - PMOS pair at 0.8 um, 300 ohm in series, Miller capacitors 5% larger
      - 55.96 deg
      - 1.159
+     - 32.53, 28.77, 27.92
+   * - as above with the bottom mirror at 2 um and 400 ohm (taken)
+     - 55.02 deg
+     - 1.152
+     - 28.86, 25.96, 25.94
 
 A hand-run probe of 50 fF on single nodes at the peak cost 1.7 deg on ``gp_drop``, 1.1 deg on
 ``gn``, 0.8 deg on ``gp``, 0.55 deg on ``bl`` and 0.47 deg on the NMOS pair's gate line, and
