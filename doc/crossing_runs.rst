@@ -123,6 +123,113 @@ phase margin at -40 C. The hbt case follows the passives, although the amplifier
 The earlier crossing ``ff_hot_3v0`` (ff, 3.0 V, 125 C, bcs) is now the locked corner ``ff_hot``,
 which CI runs.
 
+With six class-AB units and the series resistor
+-----------------------------------------------
+
+``make crossing JOBS=8`` on commit a622e9b ran every crossing with the output stage at six class-AB
+units, the PMOS pair at 0.8 um, the bottom mirror at 2 um and 400 ohm in series with the larger
+Miller capacitor (extracted core, schematic bias and chopper drive), the new crossing ``ss_hot_3v6``
+(ss, 3.6 V, 125 C, passives at wcs) included. It ended in SIGNOFF FAIL on the follower flatness and
+on the current bench at sf_cold_3v6, which stopped in both modes with 'timestep too small' at the
+chopper's logic input 1.6 us into the supply ramp. The current bench now shunts every node with
+10 Gohm, as the start-up bench does, and ``signoff sim signoff/crossing/allrail_crossing.toml current
+--corner sf_cold_3v6`` then gave 406 uA and 93.9 uA. At tt the shunts add 0.25 uA and 0.18 uA
+(431.9 uA and 97.3 uA against 431.7 uA and 97.2 uA).
+
+The smallest phase margin over the crossings is 54.42 deg (sf_cold_3v0, fast mode), the smallest DC
+gain 87.43 dB (ff_hot_3v6), the smallest unity-gain frequency 12.33 MHz and 3.36 MHz (ss_hot_3v6).
+The follower flatness misses at seven crossings, all hot, up to 1.471 at sf_hot_3v6, where the
+output device in triode at 0.1 V from a rail slows the true followers most. The supply current, a
+record here, reaches 670 uA in fast mode and 149 uA in low-power mode at ff_hot_3v6.
+
+.. list-table:: make crossing on a622e9b
+   :header-rows: 1
+
+   * - Crossing
+     - Fast mode: smallest UGF (MHz), held flatness, follower flatness, phase margin (deg), DC gain (dB)
+     - Fast mode: VDD and VSS rejection at 100 kHz and 1 MHz (dB)
+     - Low-power mode: smallest UGF (MHz), held flatness, phase margin (deg), DC gain (dB)
+     - Start-up error, fast and low power (mV)
+     - Supply current, fast and low power (uA)
+   * - ff_cold_wcs
+     - 15.89, 1.123, 1.187, 68.0, 96.7
+     - 58.3, 46.0, 37.8, 26.2
+     - 4.11, 1.092, 77.1, 94.8
+     - 0.023, 0.011
+     - 321, 75
+   * - ff_hot_3v6
+     - 17.16, 1.126, 1.464, 58.1, 87.4
+     - 60.2, 48.6, 39.8, 28.7
+     - 5.09, 1.113, 73.3, 92.6
+     - 0.063, 0.008
+     - 670, 149
+   * - fs_cold_3v0
+     - 21.89, 1.146, 1.222, 55.0, 96.7
+     - 61.1, 48.9, 40.5, 29.0
+     - 5.96, 1.082, 71.9, 94.0
+     - 0.028, 0.005
+     - 373, 85
+   * - fs_cold_3v6
+     - 22.24, 1.162, 1.261, 55.4, 96.8
+     - 61.5, 49.3, 40.9, 29.4
+     - 6.18, 1.069, 72.3, 95.5
+     - 0.027, 0.007
+     - 404, 93
+   * - fs_hot_3v0
+     - 17.10, 1.117, 1.387, 58.1, 89.2
+     - 60.0, 48.2, 39.4, 28.4
+     - 4.96, 1.107, 73.4, 92.5
+     - 0.053, 0.007
+     - 628, 138
+   * - fs_hot_3v6
+     - 16.96, 1.126, 1.457, 58.5, 88.9
+     - 60.2, 48.5, 39.7, 28.6
+     - 5.04, 1.101, 73.6, 92.9
+     - 0.050, 0.010
+     - 665, 148
+   * - sf_cold_3v0
+     - 21.77, 1.168, 1.240, 54.4, 97.2
+     - 61.0, 48.8, 40.4, 29.0
+     - 5.94, 1.109, 71.5, 94.3
+     - 0.025, 0.007
+     - 375, 85
+   * - sf_cold_3v6
+     - 22.30, 1.164, 1.271, 55.0, 97.3
+     - 61.3, 49.2, 40.8, 29.3
+     - 6.18, 1.095, 71.9, 95.8
+     - 0.024, 0.009
+     - stopped, stopped
+   * - sf_hot_3v0
+     - 17.10, 1.137, 1.401, 57.8, 89.5
+     - 60.0, 48.1, 39.3, 28.3
+     - 4.95, 1.133, 73.1, 92.9
+     - 0.050, 0.009
+     - 630, 139
+   * - sf_hot_3v6
+     - 16.97, 1.141, 1.471, 58.2, 89.2
+     - 60.1, 48.4, 39.6, 28.6
+     - 5.04, 1.126, 73.3, 93.3
+     - 0.047, 0.011
+     - 667, 148
+   * - ss_cold_3v6
+     - 15.39, 1.127, 1.191, 68.2, 97.0
+     - 58.0, 45.8, 37.5, 25.9
+     - 4.02, 1.093, 77.2, 94.4
+     - 0.018, 0.015
+     - 314, 73
+   * - ss_hot_3v6
+     - 12.33, 1.107, 1.323, 70.0, 91.6
+     - 56.9, 45.0, 36.4, 25.1
+     - 3.36, 1.121, 78.1, 93.4
+     - 0.029, 0.019
+     - 522, 116
+   * - ss_hot_bcs
+     - 17.04, 1.129, 1.379, 57.9, 90.5
+     - 59.9, 48.0, 39.2, 28.2
+     - 4.92, 1.120, 73.3, 93.1
+     - 0.042, 0.010
+     - 625, 138
+
 With the choppers
 -----------------
 

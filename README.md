@@ -8,7 +8,7 @@ complementary input pairs share one tail current that a comparison transistor st
 pair to the NMOS pair as the common mode rises, and both pairs run near weak inversion, where gm
 follows current. A folded-cascode summing circuit adds the four drain currents and holds a floating
 class-AB control for the push-pull output, compensated by two Miller capacitors to the cascode
-nodes. Its cascode gates come from replicas of each stack, mirror and cascode in series on a copy of
+nodes, the larger through a 400 ohm rppd that moves the compensation zero down for phase margin. Its cascode gates come from replicas of each stack, mirror and cascode in series on a copy of
 the branch current, so the stacks keep their headroom under the output gates at every corner. A
 static pin selects a fast mode and a low-power mode, which differ by a factor of six in every core
 current (five in the input tail) and keep the same compensation. A chopped mode, driven from 1.2 V
@@ -118,8 +118,9 @@ stretch row against the 20% aimed for. The offset sigma of 2.93 mV at ss_hot in 
 a 30-sample estimate; the 200 samples of `make mismatch` below give 2.54 mV there.
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core, chopping off)
-gave an offset sigma of 2.54 mV in low-power mode and 2.32 mV in fast mode on commit 6d0168e (the
-circuit of this README's table), and `make crossing` is recorded in `doc/crossing_runs.rst`. The
+gave an offset sigma of 2.15 mV in low-power mode and 1.85 mV in fast mode on commit a622e9b (the
+circuit of this README's table; 2.54 mV and 2.32 mV on 6d0168e before the bottom mirror was
+lengthened), and `make crossing` is recorded in `doc/crossing_runs.rst`. The
 design history of these figures is in `doc/design_notes.rst` and the review's cases in
 `doc/design_review.rst`.
 
