@@ -44,9 +44,20 @@ rinp_n src inp_n 1k
 eshift_n sh_n out_n src mid 1
 rinn_n sh_n inn_n 1k
 
+* With any .nodeset in the circuit, ngspice iterates once more before it accepts each step of gmin
+* stepping, and gmin stepping then converged at ss_cold where it had failed and the transient
+* fallback took over. The lines set the phase generator's straight state, which the logic inputs
+* fix; these names follow allrail_phasegen.
+.nodeset v(xdut.xphase.pn)={vdd} v(xdut.xphase.request)=0 v(xdut.xphase.delay_b)={vdd} v(xdut.xphase.delayed)=0
+.nodeset v(xdut.xphase.straight_n)={vdd} v(xdut.xphase.straight_x)={vdd} v(xdut.xphase.crossed_n)={vdd}
+.nodeset v(xdut.xphase.st1)=0 v(xdut.straight)={vdd} v(xdut.xphase.sb1)=0 v(xdut.xphase.sb2)={vdd} v(xdut.straight_b)=0
+.nodeset v(xdut.xphase.cx1)=0 v(xdut.xphase.cx2)={vdd} v(xdut.crossed)=0 v(xdut.xphase.cy1)=0 v(xdut.crossed_b)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
+* no direct iteration from zero, where it never converges; gmin stepping from the .nodeset
+optran 0 1 1 5n 20u 0
 op
 set op_plot = $curplot
 setplot const

@@ -1814,3 +1814,10 @@ pole fell from 230 MHz to 147 MHz at ff_cold, which cost 2.1 deg at the takeover
 and the series resistor went from 300 ohm to 400 ohm for it (55.02 deg). ``make mismatch`` on
 a622e9b (200 samples at ss_hot, VCM 0.1 V, extracted core) gave 2.15 mV in low-power mode and
 1.85 mV in fast mode, against 2.54 mV and 2.32 mV on 6d0168e.
+
+The noise, psrr, buffer and takeover decks fell back to the transient operating point at ss_cold
+(and the takeover deck at tt) in the run datasheet on a622e9b. They now carry the same ``.nodeset``
+of the phase generator's straight state and skip the direct iteration from zero. ``signoff sim`` of
+each at ss_cold, and of the takeover deck at tt, then converged by gmin stepping with the same
+printed figures, except the buffer's largest error at ss_cold, 0.0245 mV against 0.0248 mV after
+the fallback.
