@@ -149,9 +149,8 @@ Every figure below was simulated at the five corners of the specification: tt (3
 ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (3.0 V, 125 C),
 with the rppd resistor and cap_cmim at their worst or best case beside the transistors and
 ``vdd_logic`` at 1.2 V at tt, 1.32 V at ff_cold and 1.08 V elsewhere. The generated tables and
-curves are from the run datasheet at 6d0168e (``make datasheet``). The generated files name it
-6d0168e-dirty, because the working tree differed from that commit in the documentation and the
-regenerated layout picture while it ran.
+curves are from the run datasheet at f6fba07 (``make datasheet``). The generated files name it
+f6fba07-dirty, because the working tree differed from that commit in the README while it ran.
 
 Electrical characteristics
 --------------------------
@@ -171,14 +170,16 @@ each corner and input level.
 The supply current is at most 700 uA in fast mode and 120 uA in low-power mode by the
 specification, which states it at tt, so the current rows run at tt alone.
 ``make mismatch`` repeats the offset at its worst combination (ss_hot, VCM 0.1 V) with 200 samples:
-2.54 mV in low-power mode and 2.32 mV in fast mode (``make mismatch`` at 6d0168e, extracted core).
+2.15 mV in low-power mode and 1.85 mV in fast mode (``make mismatch`` at a622e9b, the circuit of
+f6fba07, extracted core).
 Its histogram is below.
 
 Two rows of the specification are not met. The ripple row (peak output error under the supply
 ripple below) is missed at every corner, as the section on the supply ripple explains. The
 flatness row of the true follower (``ugf_flatness_follower``, a project row) is missed in fast
-mode at four corners, 1.545 at ff_hot against 1.3. The device-stress row is a stretch goal and is
-missed at 3.6 V (see Device stress), and so is the step overshoot (21.2% at ff_cold against 20%).
+mode at ff_hot, 1.400 against 1.3, and met at the other corners. The device-stress row is a stretch
+goal and is missed at 3.6 V (see Device stress), and so is the step overshoot (26.2% at ff_cold
+against 20%).
 
 Typical curves
 --------------
@@ -261,7 +262,7 @@ edge half a clock after ``sample`` falls, through the level shifters and the pha
      - cosim bench at tt
 
 At 4 MHz and N = 8 the follower is within 0.1 mV of its level 337 ns before ``sample``
-rises and leaves it 126 ns after ``sample`` falls (cosim bench at tt, run datasheet at 6d0168e, extracted
+rises and leaves it 126 ns after ``sample`` falls (cosim bench at tt, run datasheet at f6fba07, extracted
 core). The row ``chopped_settling`` holds the follower within 0.1 mV of its static level over the
 last quarter of each half-period at every corner, at 500 kHz in fast mode and 125 kHz in low-power
 mode. ``chop`` and ``div`` pass two-flop synchronisers. A change of ``div`` is taken three clocks
@@ -329,23 +330,27 @@ is the model's bound, the mean plus three sigma.
 The mixed-signal bench runs the chopper control's RTL in Icarus through ngspice's ``d_cosim``,
 driving the level shifters, the phase generator and both choppers of the whole follower at
 500 kHz. On the nominal circuit at tt and VCM 0.1 V its pair average over the settled quarters is
-23.254 uV from the input, against a static mean of 23.251 uV and a pair average of 23.254 uV in
+-12.438 uV from the input, against a static mean of -12.440 uV and a pair average of -12.438 uV in
 the ``chopdyn`` bench, whose phases come from sources. With the first two mismatch samples its
-residual is 2.837 uV and -15.936 uV and its alternating amplitude 1.648 mV and 3.425 mV, against
-2.830 uV, -15.940 uV, 1.648 mV and 3.426 mV from the same samples' operating points in
-``chopoffset`` (run datasheet at 6d0168e and its cosim run chopwave, extracted core). The
+residual is 16.243 uV and 25.223 uV and its alternating amplitude 2.057 mV and 1.303 mV, against
+16.240 uV, 25.220 uV, 2.057 mV and 1.303 mV from the same samples' operating points in
+``chopoffset`` (run datasheet at f6fba07 and its cosim run chopwave, extracted core). The
 transistors recover from each edge over about 0.3 us, through the switching spike of the input
 chopper and the output stage's recovery, where the model's single pole at the unity-gain
 frequency settles in tens of nanoseconds. Both give the same settled levels, and the residual's
-mean at VCM 0.1 V (up to 50 uV at ff_hot) is systematic, while its sigma comes from mismatch.
+mean at VCM 0.1 V (-8 to -27 uV, ff_hot the largest, chopdyn bench in the same run) is systematic,
+while its sigma comes from mismatch.
 
 The mean is the follower's own offset and is the same in both phases. With the output at 0.1 V the
 output NMOS works in triode and needs 80 mV (tt) to 120 mV (ff_hot) more gate voltage than at
 mid-supply, the NMOS cascodes after the summing chopper pass about a millivolt of it to the bottom
 mirror's drains, and the PMOS pair supplies the mirror's extra current with the same sign in either
-phase. Without mismatch each phase reads 23.25 uV at tt and 52.73 uV at ff_hot at VCM 0.1 V, against
+phase. Without mismatch each phase read 23.25 uV at tt and 52.73 uV at ff_hot at VCM 0.1 V, against
 6.85 uV and 15.64 uV at VDD/2 (``chopoffset`` without mismatch samples, fast mode, extracted core of
-bbfa951, see Systematic residual at the bottom rail in the design notes). Chopping cannot remove it,
+bbfa951, see Systematic residual at the bottom rail in the design notes). With the bottom mirror at
+2 um, whose drain conductance is lower, the run datasheet at f6fba07 gives -12.44 uV at tt and
+-27.43 uV at ff_hot at VCM 0.1 V (chopdyn bench, static mean); the hand-run dissection was not
+repeated on this circuit. Chopping cannot remove it,
 but it does not depend on mismatch, so an ADC can subtract it after a calibration at the same input
 level, load, supply and temperature.
 
@@ -357,7 +362,7 @@ kit's 1.2 V standard cells (``flow/flow.py``). On the routed block, with a 200 n
 and each Liberty corner timed in its own session, the worst setup slack is 59.2 ns at the slow
 corner (1.08 V, 125 C) and the worst hold slack 0.10 ns at the fast corner (1.32 V, -40 C), with no
 routing or antenna violation. The block holds 82 standard-cell instances in 1706 um2 of cell area on a
-10,960 um2 die (run datasheet at 6d0168e). The setup slack is set by the outputs that the falling
+10,960 um2 die (run datasheet at f6fba07). The setup slack is set by the outputs that the falling
 edge launches, which have half a clock to the next rising edge. The RTL testbench compares the
 block with a reference model at every clock over every division, enable and ``div`` change at
 every clock of a half-period and resets while chopping, and the reset test finds no unknown output
@@ -440,7 +445,7 @@ error at the output, the line divided by the rejection at its frequency, in phas
 
 The housekeeping ADC resolves one LSB of a 12-bit conversion of a 3.3 V range, 0.8 mV, which is the
 limit of the project's row ``ripple_error``. The model, fitted to the extracted core at each corner
-in the run datasheet at 6d0168e, predicts a peak error of 5.1 mV (ff_cold) to 8.3 mV (ss_hot), the
+in the run datasheet at f6fba07, predicts a peak error of 5.1 mV (ff_cold) to 8.4 mV (ss_hot), the
 worst of the three input levels at each corner (see the model table), so the
 row is missed by a factor of seven to eleven. Each harmonic contributes about the same error,
 because its amplitude falls as 1/k while the loop gain falls as 1/f, and at tt every frequency from
@@ -457,12 +462,12 @@ Buffer. Connect ``out`` to ``inn`` for a unity-gain follower. The input may sit 
 to VDD, and the benches show the follower from 0.1 V to VDD-0.1 V into the rated load. On the buffer
 bench's staircase from 0.1 V to VDD-0.1 V, whose steps last 1.5 us going up and 4 us going down, the
 follower error over the last 0.3 us to 0.5 us of each step is below 0.1 mV at every corner (at most
-0.053 mV, run datasheet at 6d0168e, extracted core). Load capacitance above 10 pF lowers the phase
-margin, which is 52.96 deg at ff_cold with 10 pF (same run).
+0.075 mV, run datasheet at f6fba07, extracted core). Load capacitance above 10 pF lowers the phase
+margin, which is 55.02 deg at ff_cold with 10 pF (same run).
 
 Mode pin. ``fast`` is a 1.2 V logic input, shifted into the VDD domain inside the macro. Fast mode
 gives a unity-gain frequency of at least 10 MHz and low-power mode at least 1.5 MHz, with
-644 uA and 97 uA of supply current at tt (same run). The pin must be driven, since an
+432 uA and 97 uA of supply current at tt (same run). The pin must be driven, since an
 open input floats. The buffer bench changes the mode while the output holds VDD-0.1 V and again at
 0.1 V, and 3.5 us later the follower error is within the same 0.1 mV.
 
