@@ -271,14 +271,16 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 The core is drawn by `make layout`, which runs `layout/allrail_core.py` into
 `build/gds/allrail_core.gds`. The script reads every device size from the netlists of the core's
 four blocks and places by bounding boxes, so a resize is one more run. Devices are the kit's
-PCells (nmosHV, pmosHV, cmim, ptap1, ntap1), made one at a time in KLayout and read into gdstk.
+PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1), made one at a time in KLayout and read into gdstk.
 The bias block stays a schematic.
 
 Transistors stand in rows, the NMOS rows at the bottom and the PMOS rows above them in one NWell at
 VDD. Each row has its source and drain tracks on Metal2 below the devices, its gate tracks above
 them and a substrate or well tie along its top, which keeps every device within the 20 um of LU.a
 and LU.b. Each net has one Metal3 trunk in a channel between the rows and the column of MIM
-capacitors, whose plates reach the trunks on Metal4. The ports are labelled on the tops of their
+capacitors, whose plates reach the trunks on Metal4. The Miller capacitor's series resistor, a
+vertical rppd, stands above that column, and its two end contacts step up to Metal4 pads wired to
+their trunks. The ports are labelled on the tops of their
 trunks.
 
 Both input pairs are cross-coupled quads of half devices with a two-finger dummy at each row end,
