@@ -10,10 +10,6 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vfast fastsrc 0 pwl(0 0 12u 0 12.001u {vdd_logic*fast})
 rfast fastsrc fast 1k
 
-* every node shunted by 10 Gohm, as in the start-up bench: at sf and 3.6 V at -40 C the ramp stopped
-* with 'timestep too small' at the chopper's logic input while the shifters had no supply yet
-.option rshunt=1e10
-
 * logic supply, chopper held straight
 vlogic vdd_logic 0 {vdd_logic}
 rchop chop 0 1k

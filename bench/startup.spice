@@ -7,11 +7,15 @@
 * iterate, so the run stops.
 .option trtol=1
 
-* 10 Gohm from every node to ground. While the supply is below threshold the chopper's gates are
-* off and the pairs' gates float on junction leakage alone, and the 3 ms ramp then stopped at
-* 0.44 ms at ff_cold and the 100 us ramp at 20 us at sf, -40 C and 3.0 V ('timestep too small'), and
-* 100 Gohm still stopped the latter; 0.36 nA at 3.6 V moves no figure of this bench.
-.option rshunt=1e10
+* 10 Gohm from each pair-gate line to ground. While the supply is below threshold the chopper's
+* gates are off and the pairs' gates float on junction leakage alone, and the 3 ms ramp then stopped
+* at 0.44 ms at ff_cold and the 100 us ramp at 20 us at sf, -40 C and 3.0 V ('timestep too small').
+* A shunt on every node instead (rshunt) started the bias without its start-up circuit, which
+* this bench is there to show, so only these lines of the two followers are shunted.
+rgate_p_low xlow.gate_p 0 10g
+rgate_n_low xlow.gate_n 0 10g
+rgate_p_high xhigh.gate_p 0 10g
+rgate_n_high xhigh.gate_n 0 10g
 
 * supply, and the mode pin at the logic's levels through 1 kohm
 * the flat corners 0.2 us before the dip's edges make the simulator enter each edge with a step of

@@ -131,10 +131,10 @@ units, the PMOS pair at 0.8 um, the bottom mirror at 2 um and 400 ohm in series 
 Miller capacitor (extracted core, schematic bias and chopper drive), the new crossing ``ss_hot_3v6``
 (ss, 3.6 V, 125 C, passives at wcs) included. It ended in SIGNOFF FAIL on the follower flatness and
 on the current bench at sf_cold_3v6, which stopped in both modes with 'timestep too small' at the
-chopper's logic input 1.6 us into the supply ramp. The current bench now shunts every node with
-10 Gohm, as the start-up bench does, and ``signoff sim signoff/crossing/allrail_crossing.toml current
---corner sf_cold_3v6`` then gave 406 uA and 93.9 uA. At tt the shunts add 0.25 uA and 0.18 uA
-(431.9 uA and 97.3 uA against 431.7 uA and 97.2 uA).
+chopper's logic input 1.6 us into the supply ramp. With 10 Gohm from every node to ground the same
+bench converged there (406 uA and 93.9 uA), but such shunts start the bias without its start-up
+circuit (design notes, "Shunts that start the bias"), and the current bench must print nothing on a
+dead bias, so they were not kept and the stop at sf_cold_3v6 stands in ``signoff/pending``.
 
 The smallest phase margin over the crossings is 54.42 deg (sf_cold_3v0, fast mode), the smallest DC
 gain 87.43 dB (ff_hot_3v6), the smallest unity-gain frequency 12.33 MHz and 3.36 MHz (ss_hot_3v6).

@@ -1821,3 +1821,21 @@ of the phase generator's straight state and skip the direct iteration from zero.
 each at ss_cold, and of the takeover deck at tt, then converged by gmin stepping with the same
 printed figures, except the buffer's largest error at ss_cold, 0.0245 mV against 0.0248 mV after
 the fallback.
+
+Shunts that start the bias
+--------------------------
+
+The clean-clone CI run of ea270fa caught four of its five planted faults: with the start-up
+pull-up's gate on VDD (``startup_pullup_gate``) the start-up bench at tt still printed 0.026 mV in
+fast mode and 0.011 mV in low-power mode. Its deck shunted every node with 10 Gohm
+(``.option rshunt=1e10``), and the shunts on the bias's own nodes were enough to pull the beta
+multiplier out of its zero-current state. On a copy of that run folder with the option removed,
+the 1 us ramp left the follower at 2.34 V against 0.77 V at its input. The deck now shunts only the
+pair-gate lines of its two followers, which float while the chopper's gates are below threshold,
+which is what the shunts were for. ``signoff sim`` of the start-up bench then gave 0.021 to
+0.067 mV in fast mode and 0.002 to 0.009 mV in low-power mode at the five locked corners and
+0.026 mV at the crossing sf_cold_3v0, where the shunts had been needed, and with the fault applied
+the bench at tt printed no figure (the follower 1.21 V from its input after the 100 us ramp). The
+same kind of shunt had been tried on the current bench for a stop at the crossing sf_cold_3v6 and
+was dropped for the same reason.
+
