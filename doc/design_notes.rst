@@ -1818,9 +1818,12 @@ a622e9b (200 samples at ss_hot, VCM 0.1 V, extracted core) gave 2.15 mV in low-p
 The noise, psrr, buffer and takeover decks fell back to the transient operating point at ss_cold
 (and the takeover deck at tt) in the run datasheet on a622e9b. They now carry the same ``.nodeset``
 of the phase generator's straight state and skip the direct iteration from zero. ``signoff sim`` of
-each at ss_cold, and of the takeover deck at tt, then converged by gmin stepping with the same
-printed figures, except the buffer's largest error at ss_cold, 0.0245 mV against 0.0248 mV after
-the fallback.
+each at ss_cold, and of the takeover deck at tt, gave the same printed figures, except the buffer's
+largest error at ss_cold, 0.0245 mV against 0.0248 mV after the fallback. In the clean-clone CI run
+of 86f7dc6 the noise, psrr and buffer benches no longer fell back anywhere, but the takeover bench
+still did at tt in both modes and at ff_cold in fast mode, in the operating point from zero that
+starts its sweep at VCM 0 V, where gmin and source stepping failed. The cm bench at ff_cold and the
+step bench at ss_cold in low-power mode fell back as described above.
 
 Shunts that start the bias
 --------------------------

@@ -240,8 +240,7 @@ power-down and the drawn leaves. C3 and C4 concern the power-down and stand in `
        (``doc/design_notes.rst``, "Phase margin back with six class-AB units").
      - The cm bench at every corner in both modes (row ``phase_margin``) with the clamps and the
        wiring estimate in place: 55.02 deg at ff_cold in fast mode and 71.9 deg or more in low-power
-       mode, on a copy of d15adb4 with its core extracted, and 431.7 uA at tt in fast mode (current
-       bench on d15adb4).
+       mode, and 431.7 uA at tt in fast mode (clean-clone CI run of 86f7dc6, extracted core).
    * - C2
      - ss_hot, fast mode: the noise row ran at VDD/2 alone, inside the takeover, where it read 29.2
        against 30 nV/rtHz, while the bottom of the range read 34.5.
@@ -250,7 +249,7 @@ power-down and the drawn leaves. C3 and C4 concern the power-down and stand in `
        taking gm from the centre. The bottom mirror, which carried 38% of the noise at VCM 0.1 V, is
        2 um long instead of 1.5 um, and the shorter PMOS pair has more gm.
      - The noise bench at every corner at the three levels (row ``noise``): 28.86, 25.96 and 25.94
-       nV/rtHz at ss_hot on a copy of d15adb4 with its core extracted.
+       nV/rtHz at ss_hot, the worst corner (clean-clone CI run of 86f7dc6, extracted core).
    * - C3
      - ``chop`` high while ``en`` falls and rises: the chopper logic has no ``en``, so ``sample``
        strobes a high-impedance output, ``phase`` reports crossed while the switches are forced
@@ -272,6 +271,7 @@ power-down and the drawn leaves. C3 and C4 concern the power-down and stand in `
      - The benches' operating points start from the phase generator's straight state and skip the
        direct iteration, so gmin stepping converges where it fell back to the transient, and the
        chopped benches' crossed phase converges directly (``doc/design_notes.rst``, "Direct
-       operating points and CPU time"). The CPU time fell to 0.76 of its value on the measured
-       benches, not to half; the halving stays in ``signoff/pending``.
+       operating points and CPU time"). The benches measured before and after took 0.76 of their
+       CPU time, and the whole run's summed time did not fall to half; the halving stays in
+       ``signoff/pending``.
      - The per-bench table of CPU-seconds and the wall time of the clean-clone CI run in the README.

@@ -44,7 +44,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit 74315e4 (the run of 5d2f20e gave the same table). Every analog row simulates the drawn core as extracted (wiring
+a clean clone of commit 86f7dc6 with an empty HOME. Every analog row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
 phase generator and the input chopper as their schematics, which is why signoff itself labels the
 rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
@@ -55,23 +55,23 @@ Rows that are not measured or missed are listed with their reasons in `signoff/p
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 11.533 | MHz | ss_hot fast=1 | 11.533 | 20.84 | met on the schematic |
-| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 2.6989 | MHz | ss_hot fast=0 | 2.6989 | 6.5712 | met on the schematic |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.183 |  | ff_cold fast=1 | 1.1092 | 1.183 | met on the schematic |
-| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 52.96 | deg | ff_cold fast=1 | 52.96 | 75.74 | met on the schematic |
-| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 87.61 | dB | ff_hot fast=1 | 87.61 | 96.97 | met on the schematic |
-| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 56.5 | dB | ss_hot fast=1 | 56.5 | 61.46 | met on the schematic |
-| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 44.91 | dB | ss_hot fast=1 | 44.91 | 49.34 | met on the schematic |
-| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 35.93 | dB | ss_hot fast=1 | 35.93 | 41.06 | met on the schematic (stretch) |
-| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 25.06 | dB | ss_hot fast=1 | 25.06 | 29.45 | met on the schematic (stretch) |
-| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.9312 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.6935 | 2.9312 | met on the schematic |
-| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 643.74 | uA | tt fast=1 | 643.74 | 643.74 | met on the schematic |
-| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.153 | uA | tt fast=0 | 97.153 | 97.153 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0259 | mV | ff_hot fast=1 | 0.0062 | 0.0259 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0233 | mV | tt | 0.0233 | 0.0233 | met on the schematic |
-| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0527 | mV | ff_hot | 0.016 | 0.0527 | met on the schematic |
-| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.3494 | dB | ff_hot | 0.07681 | 0.3494 | met on the schematic |
-| input-referred noise density at 100 kHz from .noise, fast mode | at most 30 | 29.215 | nV/rtHz | ss_hot fast=1 | 17.058 | 29.215 | met on the schematic (stretch) |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, fast mode | at least 10 | 12.313 | MHz | ss_hot fast=1 | 12.313 | 22.71 | met on the schematic |
+| smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, with the follower end points, low-power mode | at least 1.5 | 3.2848 | MHz | ss_hot fast=0 | 3.2848 | 6.2443 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, fast mode | at most 1.3 | 1.1524 |  | ff_cold fast=1 | 1.103 | 1.1524 | met on the schematic |
+| smallest phase margin in unity gain over VCM 0.1 V to VDD-0.1 V, with the follower end points, both modes | at least 50 | 55.02 | deg | ff_cold fast=1 | 55.02 | 77.96 | met on the schematic |
+| smallest open-loop DC gain for outputs from 0.3 V to VDD-0.3 V, both modes | at least 85 | 87.66 | dB | ff_hot fast=1 | 87.66 | 96.89 | met on the schematic |
+| rejection of VDD ripple at 100 kHz, unity gain, fast mode | at least 35 | 56.79 | dB | ss_hot fast=1 | 56.79 | 61.53 | met on the schematic |
+| rejection of VSS ripple at 100 kHz, unity gain, fast mode | at least 35 | 44.67 | dB | ss_hot fast=1 | 44.67 | 49.38 | met on the schematic |
+| rejection of VDD ripple at 1 MHz, unity gain, fast mode | at least 20 | 36.11 | dB | ss_hot fast=1 | 36.11 | 41.05 | met on the schematic (stretch) |
+| rejection of VSS ripple at 1 MHz, unity gain, fast mode | at least 20 | 24.87 | dB | ss_hot fast=1 | 24.87 | 29.5 | met on the schematic (stretch) |
+| input offset sigma from mismatch at VCM 0.1 V, VDD/2 and VDD-0.1 V, both modes | at most 3 | 2.3668 | mV | ss_hot cm_position=0 fast=0, sigma of 30 samples | 1.3549 | 2.3668 | met on the schematic |
+| largest supply current in fast mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 700 | 431.68 | uA | tt fast=1 | 431.68 | 431.68 | met on the schematic |
+| largest supply current in low-power mode, output at mid-supply, VCM at 0.1 V, VDD/2 and VDD-0.1 V | at most 120 | 97.16 | uA | tt fast=0 | 97.16 | 97.16 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes | at most 5 | 0.0672 | mV | ff_hot fast=1 | 0.0015 | 0.0672 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change, typical corner | at most 5 | 0.0303 | mV | tt | 0.0303 | 0.0303 | met on the schematic |
+| largest follower error on a 0.1 V to VDD-0.1 V staircase with a mode change | at most 5 | 0.0753 | mV | ff_hot | 0.0245 | 0.0753 | met on the schematic |
+| largest difference between model and transistors in 100 kHz supply and ground rejection, fast mode | at most 2 | 0.6785 | dB | ff_cold | 0.2593 | 0.6785 | met on the schematic |
+| input-referred noise density at 100 kHz from .noise, fast mode, VCM 0.1 V, VDD/2 and VDD-0.1 V | at most 30 | 28.862 | nV/rtHz | ss_hot cm_position=0 fast=1 | 15.364 | 28.862 | met on the schematic (stretch) |
 | clocks at which the chopper control differs from its reference model, or breaks the half-period, strobe or whole-period rules, over every division, enable and reset timing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Verilator warnings on the chopper control with every warning enabled | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output samples of the chopper control that are X or Z during and after reset, with the inputs at X, Z, 0 and 1 before and during reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,19 +82,20 @@ Rows that are not measured or missed are listed with their reasons in `signoff/p
 | design-rule violations left by detailed routing of allrail_chopctl | at most 0 | 0 |  | tt | 0 | 0 | met |
 | nets of allrail_chopctl that break the antenna rules after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | standard-cell area of allrail_chopctl, fill left out | at most 2000 | 1705.5 | um2 | tt | 1705.5 | 1705.5 | met (stretch) |
-| pair-averaged settled error of the follower chopped by the RTL at 500 kHz, VCM 0.1 V, fast mode, nominal devices | at most 50 | 23.254 | uV | tt | 23.254 | 23.254 | met on the schematic |
+| pair-averaged settled error of the follower chopped by the RTL at 500 kHz, VCM 0.1 V, fast mode, nominal devices | at most 50 | 12.438 | uV | tt | 12.438 | 12.438 | met on the schematic |
 | largest distance of the follower from its level in the last quarter of each half-period, chopped by the RTL at 500 kHz | at most 0.1 | 0.0001 | mV | tt | 0.0001 | 0.0001 | met on the schematic |
 | half-periods without exactly one sample strobe one clock wide, ending half a clock before the phase edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | time from the follower settling within 0.1 mV of its level to the rise of the sample strobe, chopped by the RTL at 500 kHz | at least 0 | 337.02 | ns | tt | 337.02 | 337.02 | met on the schematic |
-| time from the fall of the sample strobe to the follower leaving its level by 0.1 mV at the next phase edge | at least 0 | 126.12 | ns | tt | 126.12 | 126.12 | met on the schematic |
-| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.5445 |  | ff_hot fast=1 | 1.222 | 1.5445 | missed on the schematic |
-| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.3747 | % | ff_cold fast=0 | 0.4527 | 1.3747 | met on the schematic |
+| time from the fall of the sample strobe to the follower leaving its level by 0.1 mV at the next phase edge | at least 0 | 126.16 | ns | tt | 126.16 | 126.16 | met on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V with the follower end points, fast mode | at most 1.3 | 1.4 |  | ff_hot fast=1 | 1.1641 | 1.4 | missed on the schematic |
+| largest over smallest unity-gain frequency over VCM 0.1 V to VDD-0.1 V, output at mid-supply, low-power mode | at most 1.3 | 1.127 |  | ss_hot fast=0 | 1.0815 | 1.127 | met on the schematic |
+| largest departure of the two pairs' currents from the tail over VCM 0.1 V to VDD-0.1 V, both modes | at most 2 | 1.366 | % | ff_cold fast=0 | 0.4513 | 1.366 | met on the schematic |
 | nmos tail mirror ratio where the nmos pair has the whole tail, both modes | at least 0.76, at most 0.84 | 0.785 |  | ss_hot fast=1 | 0.785 | 0.7956 | met on the schematic |
 | nmos tail mirror ratio where the nmos pair has the whole tail, both modes, typical corner | at least 0.76, at most 0.84 | 0.7865 |  | tt fast=1 | 0.7865 | 0.7923 | met on the schematic |
-| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.172 | V | ss_hot fast=1 | 0.172 | 0.9076 | met on the schematic |
-| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 51.72 | deg | ff_cold | 51.72 | 65.74 | met on the schematic |
-| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.302 | mV | ss_hot | 5.141 | 8.302 | missed on the schematic |
-| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 21.19 | % | ff_cold fast=1 | 0.45 | 21.19 | missed on the schematic (stretch) |
+| smallest distance of the 2% and 98% steering points inside the pairs' conduction limits, both modes | at least 0.1 | 0.1934 | V | ss_hot fast=1 | 0.1934 | 0.9183 | met on the schematic |
+| smallest phase margin of the model's follower at VCM 0.3 V, VDD/2 and VDD-0.3 V, fitted on the extracted core, fast mode | at least 50 | 52.86 | deg | ff_cold | 52.86 | 69.35 | met on the schematic |
+| peak follower error predicted by the model under the stated supply ripple, VCM 0.3 V, VDD/2 and VDD-0.3 V, fast mode | at most 0.8 | 8.39 | mV | ss_hot | 5.088 | 8.39 | missed on the schematic |
+| largest overshoot of the follower on a 20 mV input step at twelve levels across the takeover, both modes | at most 20 | 26.15 | % | ff_cold fast=1 | 0.29 | 26.15 | missed on the schematic (stretch) |
 | largest \|VGS\| or \|VDS\| of any device, follower at 0.1 V and VDD-0.1 V and on a full-swing step, both modes | at most 3.3 | 3.6 | V | ff_cold | 3.6 | 3.6 | missed on the schematic (stretch) |
 | smallest output high over VDD or one less output low over VDD, level shifters at 500 kHz with the loads of fast_hv and phase_hv | at least 98 | 100 | % | tt | 100 | 100 | met on the schematic |
 | largest delay of a level shifter from half of vdd_logic at its input to half of VDD at its output, either edge | at most 20 | 3.5283 | ns | ss_hot | 1.3854 | 3.5283 | met on the schematic |
@@ -104,18 +105,21 @@ Rows that are not measured or missed are listed with their reasons in `signoff/p
 | largest departure of the four chopper phases from the straight state's rails while chop is low and phase toggles | at most 0.05 | 7.683e-07 | V | ff_hot | 2.372e-07 | 7.683e-07 | met on the schematic |
 | largest static supply current of the phase generator in either phase, chop high or low | at most 10 | 3.1433 | nA | ff_hot | 0.0001 | 3.1433 | met on the schematic |
 | mean supply current of the phase generator chopping at 500 kHz into both choppers' gates | at most 4 | 2.2231 | uA | ff_cold | 1.5944 | 2.2231 | met on the schematic (stretch) |
-| largest shift of the chopped follower's pair-averaged settled output from its static mean, chopping at 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 50 | 0.024 | uV | ss_hot cm_position=0 fast=1 | 0 | 0.024 | met on the schematic |
-| largest distance of the chopped follower from its static level in the last quarter of each half-period, 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 0.1 | 0.0011 | mV | ss_hot cm_position=0 fast=1 | 0 | 0.0011 | met on the schematic |
-| supply current added by chopping at 500 kHz (fast) and 125 kHz (low power) over the straight operating point, VCM 0.1 V and VDD-0.1 V | at most 10 | 3.613 | uA | ff_cold cm_position=0 fast=1 | 0.534 | 3.613 | met on the schematic (stretch) |
-| residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 33.005 | uV | ss_cold cm_position=0 fast=1, sigma of 30 samples | 10.646 | 33.005 | met on the schematic |
-| residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 31.94 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 31.94 | 31.94 | met on the schematic |
-| largest follower error after each supply ramp of the start-up bench, both modes, typical corner | at most 5 | 0.0141 | mV | tt fast=0 | 0.0109 | 0.0141 | met on the schematic |
+| largest shift of the chopped follower's pair-averaged settled output from its static mean, chopping at 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 50 | 0.027 | uV | ss_hot cm_position=1 fast=1 | 0 | 0.027 | met on the schematic |
+| largest distance of the chopped follower from its static level in the last quarter of each half-period, 500 kHz (fast) and 125 kHz (low power), VCM 0.1 V and VDD-0.1 V | at most 0.1 | 0.0012 | mV | ss_hot cm_position=1 fast=1 | 0 | 0.0012 | met on the schematic |
+| supply current added by chopping at 500 kHz (fast) and 125 kHz (low power) over the straight operating point, VCM 0.1 V and VDD-0.1 V | at most 10 | 3.461 | uA | ff_cold cm_position=0 fast=1 | 0.537 | 3.461 | met on the schematic (stretch) |
+| residual offset sigma of the chopped follower, mean of the straight and crossed operating points, VCM 0.1 V and VDD-0.1 V, fast mode | at most 50 | 29.299 | uV | ss_hot cm_position=0 fast=1, sigma of 30 samples | 13.333 | 29.299 | met on the schematic |
+| residual offset sigma of the chopped follower at the typical corner, VCM 0.1 V, fast mode | at most 50 | 27.982 | uV | tt cm_position=0 fast=1, sigma of 30 samples | 27.982 | 27.982 | met on the schematic |
+| largest follower error after each supply ramp of the start-up bench, both modes, typical corner | at most 5 | 0.0275 | mV | tt fast=1 | 0.0046 | 0.0275 | met on the schematic |
 
-The follower flatness misses at four corners, worst at ff_hot, where both true followers lose
-unity-gain frequency against the held sweep; the output stage's larger fast-mode current, which
-recovers the phase margin that the input chopper costs, made it worse. The step overshoot is a
-stretch row against the 20% aimed for. The offset sigma of 2.93 mV at ss_hot in low-power mode is
-a 30-sample estimate; the 200 samples of `make mismatch` below give 2.54 mV there.
+The follower flatness misses at ff_hot alone (1.400), where the true followers at 0.1 V from a rail
+run their output device in triode and lose unity-gain frequency against the held sweep (design notes,
+"Dissection of the takeover peak and the followers at the rails"). The output stage runs at six
+class-AB units in fast mode again, 432 uA at tt, and the phase margin, 55.02 deg at ff_cold with the
+power-down clamps and the input chopper's drawn wiring estimated, comes from the PMOS pair at
+0.8 um and the series resistor with the larger Miller capacitor. The step overshoot (26.2%) is a
+stretch row against the 20% aimed for. The offset sigma is a 30-sample estimate; the 200 samples of
+`make mismatch` below give 2.15 mV at ss_hot in low-power mode.
 
 Outside CI, `make mismatch` (200 samples at ss_hot with VCM at 0.1 V, extracted core, chopping off)
 gave an offset sigma of 2.15 mV in low-power mode and 1.85 mV in fast mode on commit a622e9b (the
@@ -135,7 +139,7 @@ the cascodes' side and the compensation is never chopped. The follower's output 
 and minus the unchopped offset, and an ADC that averages one settled sample from each half-period
 sees the residual. A phase generator of the project's own (`allrail_phasegen`, feed-forward) gives
 both choppers their gates from the shifted `phase`: the input chopper breaks before it makes, 2.6 ns
-to 10.1 ns apart over the corners (phasegen bench, CI run of 74315e4), and the summing chopper, which carries DC current, makes before
+to 10.1 ns apart over the corners (phasegen bench, CI run of 86f7dc6), and the summing chopper, which carries DC current, makes before
 it breaks by the same time. With `chop` low both choppers stay straight, which is how every locked
 row runs. The logic pins enter the VDD domain through `allrail_levelup`, which replaced the kit's
 `sg13g2_LevelUp` (design review B3, `doc/level_shifter.rst`).
@@ -310,12 +314,12 @@ Its tests use small cases that `tests/cases/rules/make_cases.py` writes.
 
 | item | result |
 |---|---|
-| size | 185.1 um by 214.2 um (39,653 um2 in signoff's area figure) |
+| size | 192.5 um by 214.2 um (41,234 um2 in signoff's area figure) |
 | DRC, the kit's KLayout decks | no errors |
 | LVS, Magic and netgen | match, with the dummies dropped |
 | own check of LU.b and the wide-metal spacing (`make rules`) | no violations |
-| wiring capacitance (`allrail_core.wiring_fF`) | 1924 fF, couplings included |
-| unity-gain frequency, follower at VDD/2, fast mode | 15.77 MHz at ss_hot, 28.37 MHz at ff_cold |
+| wiring capacitance (`allrail_core.wiring_fF`) | 1956 fF, couplings included |
+| unity-gain frequency, follower at VDD/2, fast mode | 15.76 MHz at ss_hot, 29.09 MHz at ff_cold |
 | planted fault `pair_drains_crossed` | caught by LVS |
 
 These are from `signoff run signoff/allrail_core.toml` in the same CI run, whose one row simulates
@@ -353,15 +357,34 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 5d2f20e, with an empty HOME, took 1374 s on this
-machine's 8 cores: about 30 s to set up and build the core, 1018 s for the rows of
-`signoff/allrail.toml`, 302 s for its five planted faults and about 25 s for the drawn core's
-configuration (1409 s on 74315e4). The logic's benches take little of it: the OpenROAD flow about 70 s on two cores,
-the mixed-signal bench about 60 s and the RTL benches a few seconds, all started among the first
-jobs. A first run with them took 2031 s for the rows and 546 s for the faults, and the causes
-mended since are in the design notes ("Run time with the logic's benches"): the offset deck's one
-`dc` sweep, the chopped residual's fewer reloads, the gain and step benches' levels reloaded from
-`.nodeset`s, first operating points that skip the direct iteration, and the short typical rows
-that two planted faults now fail. The offset bench's 900 runs and the chopped residual's 330
-remain most of the CPU time. Every transient deck prints `rusage tranpoints` and stays under 3e4
-points.
+A whole `.ci/run` on a clean clone of commit 86f7dc6, with an empty HOME, took 1137 s on this
+machine's 8 cores: about 20 s to set up and build the core, 867 s for the rows of
+`signoff/allrail.toml`, 226 s for its five planted faults and about 25 s for the drawn core's
+configuration (1374 s for 5d2f20e on the same machine before this work). A machine about half as fast
+took 2759 s for 92741e4.
+
+The table gives the run time of each bench in that run, summed over its run folders, from the time
+signoff wrote each run's command to the end of its log. Each run is one ngspice process on one
+thread, so the sum is an upper bound on its CPU time. The rows took 6666 s in all and the planted
+faults 1515 s, about 70 minutes on two cores.
+
+| bench | runs | seconds | share |
+|---|---|---|---|
+| offset | 900 | 2016 | 30% |
+| chopoffset | 300 | 1007 | 15% |
+| startup | 10 | 781 | 12% |
+| cm | 10 | 541 | 8% |
+| chopdyn | 20 | 483 | 7% |
+| takeover | 10 | 448 | 7% |
+| step | 10 | 448 | 7% |
+| model | 5 | 323 | 5% |
+| gain | 10 | 314 | 5% |
+| buffer, flow, psrr, cosim, noise, current, phasegen, stress, levelshift, rtl, rtl_reset | 48 | 305 | 5% |
+
+The benches' operating points now start from the phase generator's straight state, and the
+chopped benches' crossed phase converges directly. Measured before and after on the same machine at
+two or three corners each, the offset, chopped residual and transient, step, gain and cm benches
+took 0.76 of their CPU time (design notes, "Direct operating points and CPU time"), not the half
+aimed for, and the whole summed time is about what the review's run implies for this machine
+(16,200 CPU-seconds at half the speed). Every mismatch run still pays about 1 s of gmin stepping
+from zero. Every transient deck prints `rusage tranpoints` and stays under 3e4 points.
