@@ -349,7 +349,7 @@ shifters' hv side and of the phase generator switches full swing, the chopper sw
 supply on their gates when on, and the output devices see it across drain and source on a
 full-swing step. Every hv device is at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The stress bench
 at ff_cold (run datasheet at f6fba07, extracted core, schematic bias and chopper drive) lists 167
-devices, the power-down clamps and the series resistor's core among them, and finds 72 above 3.3 V: those of the mode buffer, the mode clamps
+devices, the two power-down clamps among them, and finds 72 above 3.3 V: those of the mode buffer, the mode clamps
 and the start-up pull-up (3.6 V gate-source), the mode pull-down (3.6 V drain-source), the level
 shifters' and the phase generator's (3.6 V), the input chopper's and the summing chopper's
 switches (3.46 V to 3.5 V gate-source), the NMOS input pair (3.47 V drain-source at the bottom of
