@@ -44,7 +44,7 @@ libraries" (IEEE Journal of Solid-State Circuits, 1994).
 ## Results
 
 The table below is `spec/table.md` of the `signoff run signoff/allrail.toml` that `.ci/run` made on
-a clean clone of commit 86f7dc6 with an empty HOME. Every analog row simulates the drawn core as extracted (wiring
+a clean clone of commit 86f7dc6 with an empty HOME (the run of cdda3b9 gave the same table). Every analog row simulates the drawn core as extracted (wiring
 capacitance, fingers merged and named by `make extracted`) with the bias, the level shifters, the
 phase generator and the input chopper as their schematics, which is why signoff itself labels the
 rows "on the schematic". Every locked row runs with `chop` low and both choppers straight. Worst is
@@ -360,7 +360,7 @@ the input range) and the output devices (3.5 V drain-source on the full-swing st
 A whole `.ci/run` on a clean clone of commit 86f7dc6, with an empty HOME, took 1137 s on this
 machine's 8 cores: about 20 s to set up and build the core, 867 s for the rows of
 `signoff/allrail.toml`, 226 s for its five planted faults and about 25 s for the drawn core's
-configuration (1374 s for 5d2f20e on the same machine before this work). A machine about half as fast
+configuration (1374 s for 5d2f20e on the same machine before this work; 1063 s for cdda3b9). A machine about half as fast
 took 2759 s for 92741e4.
 
 The table gives the run time of each bench in that run, summed over its run folders, from the time
