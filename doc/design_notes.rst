@@ -1496,8 +1496,8 @@ against the 11.5 MHz floor). A resistor in series with the larger Miller capacit
 cascode's source resistance and moves the compensation zero down towards the unity-gain frequency.
 Hand-run on the 10% copy, 200 ohm, 500 ohm and 1 kohm gave 57.3, 61.7 and 67.3 deg, but each also
 raised the peak's unity-gain frequency (27.1, 28.1 and 31.1 MHz against 26.7 MHz), and the same
-resistor on the smaller capacitor gave 0.5 deg. The resistor is the kit's rppd (2 um by 2 um, about
-300 ohm at tt), drawn beside the Miller capacitors.
+resistor on the smaller capacitor gave 0.5 deg. The resistor is the kit's rppd (2 um by 2.8 um, about
+400 ohm at tt, once the bottom mirror was lengthened below), drawn beside the Miller capacitors.
 
 The step overshoot does not follow the margin. The step bench at ff_cold in fast mode gave 29.9%
 with 500 ohm and the capacitors as drawn, 29.1% with 400 ohm, 25.8% with 500 ohm and 5% more
