@@ -489,8 +489,6 @@ def fit_open_loop(freq, loop_gain):
         # the least-squares error is convex in both, so the bound is where it is least
         inverse_pole2 = 0.0
         (inverse_zero,), *_ = np.linalg.lstsq(matrix[:, 1:], vector, rcond=None)
-    if inverse_pole2 == 0 and inverse_zero == 0:
-        raise ModelError("the fit gives neither a second pole nor a zero")
     pole2 = math.inf if inverse_pole2 == 0 else 1 / inverse_pole2
     zero = math.inf if inverse_zero == 0 else 1 / inverse_zero
     return OpenLoop(a0, pole1, float(pole2), float(zero))

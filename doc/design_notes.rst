@@ -1423,7 +1423,8 @@ of b608022: 431.7 uA against 643.7 uA with nine units, 97.2 uA unchanged in low-
 the power-down clamps' estimated loads on ``gp`` and ``gn`` (a minimum-size device on each, held
 off) and the input chopper's wiring at 20 fF a side, the cm bench at ff_cold in fast mode then gave
 49.04 deg at the takeover peak (28.52 MHz), below the locked 50 deg. Each attempt below ran the cm
-bench at ff_cold in fast mode on a copy of the project with its core extracted, unless it is named
+bench at ff_cold in fast mode on a copy of 166c9b6 with those three changes and the one named, its
+core drawn and extracted again (the last two rows are copies of 5f461b1 and d15adb4), unless it is named
 hand-run, which means a deck built from that run folder with its levels around the peak and Tian's
 probe at the same frequency grid. Each copy also ran the noise bench at ss_hot in fast mode at the
 three levels of the lock's row, which read 34.45, 29.22 and 27.92 nV/rtHz on 92741e4. The start's
@@ -1841,4 +1842,30 @@ which is what the shunts were for. ``signoff sim`` of the start-up bench then ga
 the bench at tt printed no figure (the follower 1.21 V from its input after the 100 us ramp). The
 same kind of shunt had been tried on the current bench for a stop at the crossing sf_cold_3v6 and
 was dropped for the same reason.
+
+Model fit with the series resistor
+----------------------------------
+
+With 500 ohm in series with the larger Miller capacitor, the model bench stopped at ss_hot (model
+bench on 5f461b1, extracted core) with "the fit gives no second pole in the left half-plane" at the
+follower at VDD - 0.3 V, so ``model_agreement`` and ``model_phase_margin`` had no value there. The
+resistor's zero flattens the loop gain's roll-off, and the free least-squares fit of the second pole
+and the zero then put the pole in the right half-plane, where it had been a little way into the left
+half-plane at the other levels. The fit is linear in 1/fp2 and 1/fz, so its error is convex, and the
+best fit with 1/fp2 at least zero lies on that bound: ``fit_open_loop`` now refits the zero alone
+with fp2 infinite when the free fit's pole comes out on the wrong side. At that level it gives
+73.7 deg against the 74.5 deg that the cm-style measurement of the same loop gain gives, and the
+known-answer test is a loop with one pole and a right-half-plane zero.
+
+Offset with the shorter PMOS pair
+---------------------------------
+
+With the PMOS pair at 0.8 um (192 um2 instead of 240 um2) the offset bench at ss_hot in low-power
+mode, VCM 0.1 V, gave 3.08 mV from the row's 30 samples (copy of 5f461b1, extracted core), above the
+locked 3 mV, where it had read 2.93 mV. The pair is 5% of the variance there and the bottom mirror
+93% (the section on the offset variance above), and the 30 fixed-seed samples draw other numbers for
+every device whenever the extraction lists the devices in another order, so the step is partly the
+pair's area and partly a new draw. A pair at 300 um by 0.8 um gave 2.89 mV for 1.8 deg of phase
+margin and was not taken. The bottom mirror at 2 um was: 2.37 mV from the same 30 samples and
+2.15 mV from the 200 of ``make mismatch``.
 
